@@ -1,0 +1,228 @@
+// Vernier TDC calibration engine
+
+module tdc_engine (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        trim_en,
+  input  logic [1:0]  line_sel,
+  input  logic        tbl_shift,
+  input  logic        tbl_din,
+  output logic        tbl_dout,
+  input  logic [30:0] therm,
+  input  logic        hit,
+  input  logic        seen,
+  output logic [2:0]  line_en,
+  output logic [4:0]  code_raw,
+  output logic [4:0]  code,
+  output logic        valid
+);
+
+  localparam logic [2:0] LineMain = 3'b001;
+  localparam logic [2:0] LineA    = 3'b010;
+  localparam logic [2:0] LineB    = 3'b100;
+
+  function automatic logic [4:0] ones_count(input logic [30:0] bits);
+    logic [4:0] total;
+    total = 5'd0;
+    for (int i = 0; i < 31; i++)
+      total = total + {4'd0, bits[i]};
+    return total;
+  endfunction
+
+  function automatic logic [4:0] median3(input logic [4:0] a, input logic [4:0] b,
+                                         input logic [4:0] c);
+    logic [4:0] low;
+    logic [4:0] high;
+    low  = (a < b) ? a : b;
+    high = (a < b) ? b : a;
+    if (c <= low)
+      return low;
+    else if (c >= high)
+      return high;
+    else
+      return c;
+  endfunction
+
+  // Reset release synchroniser
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // Sequence state
+  logic       trim_q;
+  logic       writing;
+  logic [4:0] write_index;
+  logic       table_valid;
+  logic [4:0] main_code;
+  logic       main_valid;
+  logic [4:0] a_code;
+  logic       a_valid;
+
+  // Sample decode
+  logic [4:0] sample_code;
+
+  always_comb
+    if (seen && hit)
+      sample_code = ones_count(therm);
+    else
+      sample_code = 5'd31;
+
+  // Table lookup and saturation
+  logic [2:0] table_entry [32];
+  logic [2:0] entry;
+  logic [6:0] corrected;
+  logic [4:0] corrected_code;
+  logic       apply_table;
+
+  assign entry = table_entry[sample_code];
+  assign corrected = {2'b00, sample_code} + {{4{entry[2]}}, entry};
+
+  assign corrected_code = corrected[6] ? 5'd0 : corrected[5] ? 5'd31 : corrected[4:0];
+
+  assign apply_table = table_valid && line_sel == 2'd0 && line_en == LineMain
+                       && !trim_en && !trim_q && !writing;
+
+  // Median offset of one triple
+  logic [4:0]        median;
+  logic signed [5:0] offset;
+  logic signed [3:0] offset_clamped;
+  logic              triple_ready;
+
+  assign median = median3(main_code, a_code, sample_code);
+  assign offset = $signed({1'b0, median}) - $signed({1'b0, main_code});
+
+  assign offset_clamped = (offset < -6'sd8) ? -4'sd8
+                        : (offset > 6'sd7) ? 4'sd7 : offset[3:0];
+
+  assign triple_ready = trim_q && line_en == LineB && main_valid && a_valid && seen;
+
+  // Accumulator read port, shared by the sweep and the table write
+  logic signed [11:0] offset_sum [32];
+  logic [7:0]         hit_count [32];
+  logic [4:0]         read_index;
+  logic signed [11:0] read_sum;
+  logic [7:0]         read_count;
+
+  assign read_index = writing ? write_index : main_code;
+  assign read_sum   = offset_sum[read_index];
+  assign read_count = hit_count[read_index];
+
+  // Rounded mean by binary search
+  // The rounded mean is floor(t / 2c) with t = 2*sum + count. Its three bits, offset
+  // by 4, come from comparing t with 0, then with 4c either side, then with 2c.
+  logic signed [13:0] rounding_sum;
+  logic signed [13:0] count_x2;
+  logic signed [13:0] count_x4;
+  logic signed [13:0] half_step;
+  logic [2:0]         rank;
+  logic [2:0]         rounded_entry;
+
+  assign rounding_sum = {read_sum[11], read_sum, 1'b0} + {6'd0, read_count};
+  assign count_x2     = {5'd0, read_count, 1'b0};
+  assign count_x4     = {4'd0, read_count, 2'd0};
+  assign rank[2]      = !rounding_sum[13];
+  assign half_step    = rank[2] ? rounding_sum - count_x4 : rounding_sum + count_x4;
+  assign rank[1]      = !half_step[13];
+  assign rank[0]      = half_step >= (rank[1] ? count_x2 : -count_x2);
+
+  assign rounded_entry = (read_count == 8'd0) ? 3'd0 : (rank ^ 3'b100);
+
+  // Conversion, line select and sequence
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      line_en     <= 3'b000;
+      code_raw    <= 5'd0;
+      code        <= 5'd0;
+      valid       <= 1'b0;
+      trim_q      <= 1'b0;
+      writing     <= 1'b0;
+      write_index <= 5'd0;
+      table_valid <= 1'b0;
+      main_code   <= 5'd0;
+      main_valid  <= 1'b0;
+      a_code      <= 5'd0;
+      a_valid     <= 1'b0;
+    end else begin
+      code_raw <= sample_code;
+      code     <= apply_table ? corrected_code : sample_code;
+      valid    <= seen;
+      trim_q   <= trim_en;
+
+      if (trim_en && trim_q) begin
+        case (line_en)
+          LineMain: line_en <= LineA;
+          LineA:    line_en <= LineB;
+          default:  line_en <= LineMain;
+        endcase
+      end else if (trim_en) begin
+        line_en <= LineMain;
+      end else begin
+        case (line_sel)
+          2'd2:    line_en <= LineA;
+          2'd3:    line_en <= LineB;
+          default: line_en <= LineMain;
+        endcase
+      end
+
+      if (trim_q && line_en == LineMain) begin
+        main_code  <= sample_code;
+        main_valid <= seen;
+      end
+      if (trim_q && line_en == LineA) begin
+        a_code  <= sample_code;
+        a_valid <= seen;
+      end
+
+      if (trim_en) begin
+        writing <= 1'b0;
+      end else if (trim_q) begin
+        writing     <= 1'b1;
+        write_index <= 5'd0;
+        table_valid <= 1'b0;
+      end else if (writing) begin
+        write_index <= write_index + 5'd1;
+        if (write_index == 5'd31) begin
+          writing     <= 1'b0;
+          table_valid <= 1'b1;
+        end
+      end
+
+      if (tbl_shift)
+        table_valid <= 1'b1;
+    end
+
+  // Sweep accumulators
+  // Every register here sits behind trim_en alone so the flow can gate its clock.
+  always_ff @(negedge clk)
+    if (trim_en) begin
+      if (!trim_q) begin
+        for (int i = 0; i < 32; i++) begin
+          offset_sum[i] <= 12'sd0;
+          hit_count[i]  <= 8'd0;
+        end
+      end else if (triple_ready && read_count != 8'd255) begin
+        offset_sum[main_code] <= read_sum + 12'(offset_clamped);
+        hit_count[main_code]  <= read_count + 8'd1;
+      end
+    end
+
+  // Correction table, not reset
+  always_ff @(negedge clk)
+    if (tbl_shift) begin
+      table_entry[0] <= {table_entry[0][1:0], tbl_din};
+      for (int k = 1; k < 32; k++)
+        table_entry[k] <= {table_entry[k][1:0], table_entry[k - 1][2]};
+    end else if (writing) begin
+      table_entry[write_index] <= rounded_entry;
+    end
+
+  assign tbl_dout = table_entry[31][2] & (table_valid | tbl_shift);
+
+endmodule

@@ -1,0 +1,78 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Vernier core, 31 stages} -300 -500 0 0 0.4 0.4 {}
+T {Stage k of the array is instance xstage[k-1]. hit is the done of stage 31, so it rises only once the last arbiter has resolved.} -300 -460 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -400 0 0 {name=p1 lab=start0}
+C {ipin.sym} -300 -380 0 0 {name=p2 lab=start1}
+C {ipin.sym} -300 -360 0 0 {name=p3 lab=start2}
+C {ipin.sym} -300 -340 0 0 {name=p4 lab=stop0}
+C {ipin.sym} -300 -320 0 0 {name=p5 lab=stop1}
+C {ipin.sym} -300 -300 0 0 {name=p6 lab=stop2}
+C {ipin.sym} -300 -280 0 0 {name=p7 lab=en0}
+C {ipin.sym} -300 -260 0 0 {name=p8 lab=en1}
+C {ipin.sym} -300 -240 0 0 {name=p9 lab=en2}
+C {ipin.sym} -300 -220 0 0 {name=p10 lab=vbn}
+C {ipin.sym} -300 -200 0 0 {name=p11 lab=vbp}
+C {opin.sym} -300 -180 0 0 {name=p12 lab=therm[30:0]}
+C {opin.sym} -300 -160 0 0 {name=p13 lab=hit}
+C {iopin.sym} -300 -140 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -300 -120 0 0 {name=p15 lab=vss}
+
+C {tdc_stage.sym} 200 0 0 0 {name=xstage[30:0]}
+C {lab_pin.sym} 100 -100 0 0 {name=l1 lab=s0[30:1],start0}
+C {lab_pin.sym} 100 -80 0 0 {name=l2 lab=s1[30:1],start1}
+C {lab_pin.sym} 100 -60 0 0 {name=l3 lab=s2[30:1],start2}
+C {lab_pin.sym} 100 -40 0 0 {name=l4 lab=f0[30:1],stop0}
+C {lab_pin.sym} 100 -20 0 0 {name=l5 lab=f1[30:1],stop1}
+C {lab_pin.sym} 100 0 0 0 {name=l6 lab=f2[30:1],stop2}
+C {lab_pin.sym} 100 20 0 0 {name=l7 lab=en0}
+C {lab_pin.sym} 100 40 0 0 {name=l8 lab=en1}
+C {lab_pin.sym} 100 60 0 0 {name=l9 lab=en2}
+C {lab_pin.sym} 100 80 0 0 {name=l10 lab=vbn}
+C {lab_pin.sym} 100 100 0 0 {name=l11 lab=vbp}
+C {lab_pin.sym} 300 -100 0 0 {name=l12 lab=s0[31:1]}
+C {lab_pin.sym} 300 -80 0 0 {name=l13 lab=s1[31:1]}
+C {lab_pin.sym} 300 -60 0 0 {name=l14 lab=s2[31:1]}
+C {lab_pin.sym} 300 -40 0 0 {name=l15 lab=f0[31:1]}
+C {lab_pin.sym} 300 -20 0 0 {name=l16 lab=f1[31:1]}
+C {lab_pin.sym} 300 0 0 0 {name=l17 lab=f2[31:1]}
+C {lab_pin.sym} 300 20 0 0 {name=l18 lab=therm[30:0]}
+C {lab_pin.sym} 300 40 0 0 {name=l19 lab=hit,done[29:0]}
+C {lab_pin.sym} 300 80 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} 300 100 0 0 {name=l21 lab=vss}
+
+T {line ends, loaded as by one more cell} 600 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l22 lab=s0[31]}
+C {lab_pin.sym} 600 30 0 0 {name=l23 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C2 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 0 {name=l24 lab=s1[31]}
+C {lab_pin.sym} 700 30 0 0 {name=l25 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C3 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l26 lab=s2[31]}
+C {lab_pin.sym} 800 30 0 0 {name=l27 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=C4 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l28 lab=f0[31]}
+C {lab_pin.sym} 900 30 0 0 {name=l29 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C5 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=l30 lab=f1[31]}
+C {lab_pin.sym} 1000 30 0 0 {name=l31 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C6 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l32 lab=f2[31]}
+C {lab_pin.sym} 1100 30 0 0 {name=l33 lab=vss}
+
+T {bias rails along the line, about 400 um of wire each} 600 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=C7 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 600 170 0 0 {name=l34 lab=vbn}
+C {lab_pin.sym} 600 230 0 0 {name=l35 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=C8 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 700 170 0 0 {name=l36 lab=vbp}
+C {lab_pin.sym} 700 230 0 0 {name=l37 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+T {hit wire to the macro edge} 820 160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 170 0 0 {name=l38 lab=hit}
+C {lab_pin.sym} 800 230 0 0 {name=l39 lab=vss}
