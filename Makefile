@@ -5,11 +5,36 @@ XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist clean
+.PHONY: all netlist cosim stdcell stimulus test convert-tt clean
 
-all: netlist
+all: netlist cosim stdcell
 
 netlist: $(NETLISTS)
+
+# Verilator build of the engine for d_cosim
+cosim: build/cosim/tdc_engine_cosim.so
+
+build/cosim/tdc_engine_cosim.so: rtl/tdc_engine.sv rtl/tdc_engine_cosim.sv scripts/build_cosim.sh
+	scripts/build_cosim.sh
+
+# Kit standard cells at a path the benches can name
+stdcell: build/stdcell/sg13g2_stdcell.spice
+
+build/stdcell/sg13g2_stdcell.spice: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+	mkdir -p build/stdcell
+	cp $< $@
+
+# Regenerate the convert stimulus and its checks (committed)
+stimulus:
+	python3 scripts/convert_stimulus.py
+
+# Whole circuit converting at the typical corner
+convert-tt: all
+	signoff sim signoff/kurri_vernier.toml convert --corner tt
+
+test: all
+	python3 -m pytest -q tests
+	tests/engine/run.sh
 
 # Netlist one schematic with its whole hierarchy
 build/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCHEMATICS) | build

@@ -32,17 +32,24 @@ cseen seen 0 5f
 
 .control
 set num_threads=1
-save hit v(xdut.start0) v(xdut.stop0) start
-+ v(xdut.xcore.xstage[0].start_tap) v(xdut.xcore.xstage[0].stop_tap)
-+ v(xdut.xcore.xstage[1].start_tap) v(xdut.xcore.xstage[1].stop_tap)
-tran 10p 6n
 
-meas tran t_pin when v(start)=0.6 rise=1
-meas tran t_line when v(xdut.start0)=0.6 rise=1
-meas tran t_hit when v(hit)=0.6 rise=1
-meas tran ts0 when v(xdut.xcore.xstage[0].start_tap)=0.6 rise=1
-meas tran tf0 when v(xdut.xcore.xstage[0].stop_tap)=0.6 rise=1
-meas tran ts1 when v(xdut.xcore.xstage[1].start_tap)=0.6 rise=1
-meas tran tf1 when v(xdut.xcore.xstage[1].stop_tap)=0.6 rise=1
+* save the supply, the pins and every selected tap
+save v(vdd) start hit
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  save v(xdut.xcore.xstage[$k].start_tap) v(xdut.xcore.xstage[$k].stop_tap)
+end
+tran 10p 10n 0 1n
+let half = v(vdd)[0] / 2
+
+* report pin, hit and tap arrivals for the line figures
+meas tran t_pin when v(start)=half rise=1
+meas tran t_hit when v(hit)=half rise=1
+echo "time pin $&t_pin"
+echo "time hit $&t_hit"
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  meas tran t_start when v(xdut.xcore.xstage[$k].start_tap)=half rise=1
+  meas tran t_stop when v(xdut.xcore.xstage[$k].stop_tap)=half rise=1
+  echo "tap $k $&t_start $&t_stop"
+end
 .endc
 .end

@@ -1,0 +1,63 @@
+* kurri-vernier convert: whole circuit with its engine
+.include build/tdc_macro.spice
+.include spice/kurri_vernier.sp
+.include $ROOT/build/stdcell/sg13g2_stdcell.spice
+
+* engine and bridges for kurri_vernier
+.model tdc_engine_cosim d_cosim(simulation="$ROOT/build/cosim/tdc_engine_cosim.so" delay=10p)
+.model kv_to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model kv_to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise=30p t_fall=30p)
+
+* supply and bias reference
+vsupply vsupply 0 {vdd}
+rsupply vsupply vdd 0.5
+iref vdd iref_pin 10u
+rref vdd iref_pin 20Meg
+cref iref_pin 0 1p
+
+* tester: pin levels from the stimulus file, 50 ps edges, 50 Ohm drivers
+asource [d_clk d_start d_stop d_rst d_trim d_sel0 d_sel1 d_shift d_din] tester
+.model tester d_source(input_file="$ROOT/tests/cases/convert_stimulus.txt")
+adrive [d_clk d_start d_stop d_rst d_trim d_sel0 d_sel1 d_shift d_din]
++ [s_clk s_start s_stop s_rst s_trim s_sel0 s_sel1 s_shift s_din] tester_edge
+.model tester_edge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise=50p t_fall=50p)
+rclk s_clk clk 50
+rstart s_start start 50
+rstop s_stop stop 50
+rrst s_rst rst_n 50
+rtrim s_trim trim_en 50
+rsel0 s_sel0 line_sel0 50
+rsel1 s_sel1 line_sel1 50
+rshift s_shift tbl_shift 50
+rdin s_din tbl_din 50
+
+xdut start stop clk iref_pin rst_n trim_en line_sel0 line_sel1 tbl_shift tbl_din
++ tbl_dout code_raw0 code_raw1 code_raw2 code_raw3 code_raw4
++ code0 code1 code2 code3 code4 valid vdd vdd 0 kurri_vernier
+
+* tester loads on the outputs
+cl_dout tbl_dout 0 50f
+cl_r0 code_raw0 0 50f
+cl_r1 code_raw1 0 50f
+cl_r2 code_raw2 0 50f
+cl_r3 code_raw3 0 50f
+cl_r4 code_raw4 0 50f
+cl_c0 code0 0 50f
+cl_c1 code1 0 50f
+cl_c2 code2 0 50f
+cl_c3 code3 0 50f
+cl_c4 code4 0 50f
+cl_valid valid 0 50f
+
+.control
+set num_threads=1
+save v(vdd) code_raw0 code_raw1 code_raw2 code_raw3 code_raw4
++ code0 code1 code2 code3 code4 valid tbl_dout
+tran 50p 1520n 0 2n
+echo "convert transient done"
+wrdata convert_pins.txt v(vdd) code_raw0 code_raw1 code_raw2 code_raw3 code_raw4
++ code0 code1 code2 code3 code4 valid tbl_dout
+.endc
+.end

@@ -1,0 +1,90 @@
+* kurri-vernier cycle: full-scale conversion and reset
+.include build/tdc_macro.spice
+.include $ROOT/build/stdcell/sg13g2_stdcell.spice
+.param full_scale=0
+
+* supply and bias reference
+vsupply vsupply 0 {vdd}
+rsupply vsupply vdd 0.5
+iref vdd iref_pin 10u
+rref vdd iref_pin 20Meg
+cref iref_pin 0 1p
+
+* standard-cell drivers for the window and the main line enable
+* The window is held open to 9.5 ns so that a late hit can still be timed.
+vclk clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 9.5n {vdd} 9.55n 0)
+rclk clk_src clk 50
+xclk arm clk vdd 0 sg13g2_buf_4
+ven en_src 0 {vdd}
+xen0 en0 en_src vdd 0 sg13g2_buf_8
+xen1 en1 0 vdd 0 sg13g2_buf_8
+xen2 en2 0 vdd 0 sg13g2_buf_8
+
+* Start 1.0 ns after clk, Stop one full scale later
+vstart start_src 0 pwl(0 0 1.5n 0 1.55n {vdd} 2.5n {vdd} 2.55n 0)
+rstart start_src start 50
+vstop stop_src 0 pwl(0 0 {1.5n + full_scale} 0 {1.55n + full_scale} {vdd}
++ {2.5n + full_scale} {vdd} {2.55n + full_scale} 0)
+rstop stop_src stop 50
+
+xdut start stop arm en0 en1 en2 iref_pin
++ t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15
++ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ hit seen vdd 0 tdc_macro
+
+* receivers as in kurri_vernier
+xrx_hit hit_b hit vdd 0 sg13g2_buf_1
+xrx_seen seen_b seen vdd 0 sg13g2_buf_1
+xrx_t30 t30_b t30 vdd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save v(vdd) clk arm start stop hit v(xdut.xcore.xstage[30].start_tap) v(xdut.xcore.xstage[30].stop_tap)
++ v(xdut.s0[31]) v(xdut.f0[31]) v(xdut.xcore.s0[31]) v(xdut.xcore.f0[31])
+
+* find the full scale from the stage-31 transition level at zero interval
+tran 10p 9n 0 1n
+let half = v(vdd)[0] / 2
+meas tran t_start31 when v(xdut.xcore.xstage[30].start_tap)=half rise=1
+meas tran t_stop31 when v(xdut.xcore.xstage[30].stop_tap)=half rise=1
+let scale = t_start31 - t_stop31
+echo "full scale at zero interval: $&scale"
+alterparam full_scale = $&scale
+reset
+
+* convert at full scale, then reset
+tran 10p 15n 0 1n
+let half = v(vdd)[0] / 2
+let low = v(vdd)[0] / 10
+meas tran t_clk when v(clk)=half rise=1
+meas tran t_start when v(start)=half rise=1
+meas tran t_hit when v(hit)=half rise=1
+meas tran t_arm_fall when v(arm)=half fall=1
+meas tran t_slow_low when v(xdut.xcore.s0[31])=low fall=1
+meas tran t_fast_low when v(xdut.xcore.f0[31])=low fall=1
+meas tran t_hit_low when v(hit)=low fall=1
+let conversion_ns = (t_hit - t_start) * 1e9
+let start_after_clk_ns = (t_start - t_clk) * 1e9
+let reset_end = t_slow_low
+if t_fast_low gt reset_end
+  let reset_end = t_fast_low
+end
+if t_hit_low gt reset_end
+  let reset_end = t_hit_low
+end
+let reset_ns = (reset_end - t_arm_fall) * 1e9
+
+* Start may come 1.0 ns after clk and the engine needs 0.1 ns of setup, so the
+* window half of the cycle holds 1.1 ns plus the conversion.
+let window_half_ns = 1.1 + conversion_ns
+let cycle_ns = 2 * window_half_ns
+if reset_ns gt window_half_ns
+  let cycle_ns = 2 * reset_ns
+end
+let cycle_sum_ns = conversion_ns + reset_ns
+echo "conversion_ns = $&conversion_ns"
+echo "reset_ns = $&reset_ns"
+echo "cycle_sum_ns = $&cycle_sum_ns"
+echo "cycle_ns = $&cycle_ns"
+.endc
+.end

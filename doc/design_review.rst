@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second set of cases was
+worked through it later. Each case is kept here with its severity, the fix taken or
+the reason for none, and the testbench or run that covers it. Cases marked pending
+cover a part that is not built yet. The figures come from the runs named in the
+README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - critical
+     - The integer trim table never lowers the 99th-percentile maximum INL by 20%. At
+       a stage sigma of 0.1 LSB it rises from 0.55 to 1.26 LSB by code density.
+     - No fix keeps the specified algorithm, and no row is eased. Stage mismatch is
+       held small so that the trimmed INL stays near 1 LSB. trim_gain is expected to
+       stay unmet.
+     - pending: the model bench (rows inl_trimmed, trim_gain) is not built.
+   * - R2
+     - major
+     - INL from code centres skips a code that trim leaves missing.
+     - INL is taken by code density everywhere. On transistors it comes from the
+       transition levels of a zero-interval run, which equals code density for a
+       uniform sweep.
+     - ``line`` (inl_raw, 8 seeds); the model's missing-code test is pending.
+   * - R3
+     - major
+     - The engine was left out of the power budget, and d_cosim draws no current.
+     - ``kurri_vernier`` gives the macro its own supply (``vdda``), and the power row
+       reads that supply alone. The engine's accumulators sit behind one enable so
+       that the flow can gate their clock.
+     - ``staircase`` (power); the engine's routed power is pending with the flow.
+   * - R4
+     - major
+     - 10 uA charging 15 to 20 pF of starving gates settles in 1.1 to 1.5 us.
+     - Output branches of ``tdc_bias`` run at 4 x iref.
+     - ``startup`` at every corner.
+   * - R5
+     - minor
+     - ``hit`` from the stage-31 tap leads its arbiter, so a late Stop reads 30.
+     - ``hit`` is the ``done`` of the stage-31 arbiter.
+     - ``convert``, case stop_3ns_late.
+   * - R6
+     - major
+     - A level-set conditioner fires under a Stop still high when the window opens.
+     - The conditioner flip-flop is clocked by the input with D tied to ``arm``.
+     - ``convert``, case stop_high_at_opening.
+   * - R7
+     - major
+     - A reset clears the volatile table or leaves unknown bits on ``code``.
+     - A 96-bit shift port reads the table out and loads it. ``rst_n`` clears only
+       table-valid, and ``tbl_dout`` is forced low while the table is neither valid
+       nor shifting, so it is known after reset.
+     - ``convert`` (trimmed table read out, new table loaded and applied); engine
+       testbench (reset keeps the table). The Icarus reset row is pending.
+   * - R8
+     - minor
+     - A Stop that has not reached stage 31 looks like a missing Stop.
+     - The Stop conditioner's ``seen`` is sampled. Seen without ``hit`` reads 31 with
+       valid high.
+     - ``convert``, case stop_3ns_late.
+   * - R9
+     - minor
+     - With a fixed starving current, ff_hot rather than ss_cold could be the slowest
+       corner for the lines.
+     - The ``line`` testbench prints tau_f and the window sum at every corner. On the
+       first-cut cells ss_cold is the slowest corner, and the window sum exceeds
+       5 ns at tt and ss_cold.
+     - ``line`` at every corner; open, see the delay-cell failure note.
+   * - R10
+     - minor
+     - The whole-circuit runs exceed the CI time budget.
+     - Conversions are timed per bench and the times are given in the README. The
+       simulator runs KLU, and the XSPICE trtol reduction is undone.
+     - CI run time, README.
+   * - S1
+     - major
+     - ``seen`` drops 0.1 to 0.2 ns after ``clk`` falls, so an engine with a clock
+       tree could sample 0 for a good conversion.
+     - ``tdc_cond`` holds ``seen`` in a latch that is transparent while ``arm`` is
+       high and closes before the delayed clear reaches the flip-flop. The input
+       delay constraints belong to the engine flow.
+     - ``convert`` (every case reads ``seen`` late); flow constraints pending.
+   * - S2
+     - major
+     - ``cycle_ns`` passes although a full-scale conversion does not fit the half
+       cycle when Start comes 1.0 ns after ``clk``.
+     - ``cycle_ns`` is now twice the larger of the window half (1.0 ns, the
+       full-scale conversion and 0.1 ns of engine setup) and the reset.
+     - ``cycle``; open. The row is unmet at tt, and ``convert`` and ``staircase``
+       still present Start 0.3 ns after ``clk``.
+   * - S3
+     - major
+     - Reading the table with ``tbl_din`` held low erases it while table-valid stays
+       set.
+     - A readback must return ``tbl_dout`` to ``tbl_din`` for exactly 96 clocks,
+       which leaves the table intact. The README states the rule.
+     - Engine testbench (recirculating readback followed by a corrected
+       conversion). ``convert`` reads the trimmed table out while it loads a new one;
+       the recirculating readback is not repeated on transistors, to hold CPU time.

@@ -1,0 +1,76 @@
+# kurri-vernier
+
+kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG13G2 at 1.2 V, built to stamp photon arrivals against the laser pulse in a wearable time-domain near-infrared spectroscopy chip. A Start edge runs down a line of slow current-starved delay cells and a Stop edge down a line of fast ones. Each of the 31 stages has a StrongARM arbiter clocked by the Stop tap that samples the Start tap, so the number of stages where Start still leads is the raw code. Two replica line pairs sit beside the main pair. During a production trim a SystemVerilog engine converts every interval on all three lines, takes the median, and keeps for each main-line code the rounded mean of median minus main in a 32-entry table of signed 3-bit entries. In run mode only the main line switches, and the engine adds the table entry to the raw code.
+
+```
+ start -> [tdc_cond] -+-> slow line main --+                 +-----------------+
+                      +-> slow line A    --+-> [tdc_sel3] -d->|                 |-- therm[30:0] -->+
+                      +-> slow line B    --+   (each stage)   | 31 x tdc_arb    |-- hit ---------->|
+ stop  -> [tdc_cond] -+-> fast line main --+                  |                 |                  | tdc_engine
+          |           +-> fast line A    --+-> [tdc_sel3] -ck>|                 |                  | (d_cosim) --> code_raw, code,
+          |           +-> fast line B    --+                 +-----------------+                  |               valid, tbl_dout
+          +-- seen ----------------------------------------------------------------------------->+
+ iref -> [tdc_bias] -> vbn, vbp        clk -> arm          en[2:0] <- engine line_en[2:0]
+```
+
+The macro (`tdc_macro`) holds two conditioners, the bias and the 31-stage core. The top level (`kurri_vernier`) joins it to the engine through sg13g2 standard-cell buffers from the kit's transistor netlists, so no ideal element sits between the logic and the analog blocks.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine of this kind, from the project root:
+
+| Command | What it does |
+|---|---|
+| `make convert-tt` | builds the netlists and the engine, then runs the whole circuit converting at the typical corner (`signoff sim signoff/kurri_vernier.toml convert --corner tt`) |
+| `bash .ci/run` | installs what the project uses, builds everything from source, runs the tests (`make test`) and then `signoff run` on each configuration in `signoff/` |
+
+The project needs these tools on the machine: the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and `vlnggen`, xschem, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pending`, which CI prints.
+
+## Pins
+
+| Pin | Dir | Function |
+|---|---|---|
+| `start`, `stop` | in | Rising edges are timed. Any width from 0.3 ns. |
+| `clk` | in | 100 MHz. High is the conversion window, low is reset. |
+| `iref` | in | 10 uA sunk by the macro. |
+| `rst_n` | in | Engine reset, asserted asynchronously and released on the clock. Clears table-valid but not the table. |
+| `trim_en` | in | High for the trim sweep. Its falling edge computes the table and then sets table-valid. |
+| `line_sel[1:0]` | in | Test override. 0 lets the engine choose, 1 to 3 force main, replica A or replica B, and `code` then equals `code_raw`. |
+| `tbl_shift`, `tbl_din`, `tbl_dout` | in, in, out | 96-bit table shift port on the falling edge of `clk`. A load sets table-valid. |
+| `code_raw[4:0]` | out | Ones count of the thermometer. |
+| `code[4:0]` | out | `code_raw` plus its table entry while table-valid, saturated to 0 to 31. |
+| `valid` | out | A Stop edge was seen in the window. |
+| `vdda`, `vddd`, `vss` | supply | Macro supply, buffer and engine supply, ground. 1.08 to 1.32 V. |
+
+The engine registers on the falling edge of `clk`. A code is therefore on the outputs during the low half that follows its window. The cases are:
+
+| Case | code_raw | valid |
+|---|---|---|
+| Stop seen, `hit` high | ones count | 1 |
+| Stop seen, `hit` low (beyond range) | 31 | 1 |
+| Stop before Start | 0 | 1 |
+| No Stop in the window | 31 | 0 |
+
+## Trim table and readback
+
+While `trim_en` is high the engine converts on main, A and B in turn, starting with main in the second window after `trim_en` rises. For each triple with all three codes valid it adds median minus main, clamped to -8..7, to an accumulator for the main code. When `trim_en` falls it writes each entry as floor(sum/count + 1/2) clamped to -4..3, one entry a clock, and sets table-valid after the last (34 clocks in all).
+
+The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1, and so on down to entry 0 bit 0. Each falling edge of `clk` with `tbl_shift` high takes one bit from `tbl_din` and presents the next on `tbl_dout`. To read the table without losing it, you must return `tbl_dout` to `tbl_din` for exactly 96 clocks. A readback with `tbl_din` held low leaves a table of zeros that is still marked valid.
+
+## Testbenches
+
+BENCH_TABLE
+
+Every testbench is a plain ngspice deck in `benches/`, run by `signoff` with the kit's models at each corner. The line, staircase and convert figures are computed by the post scripts in `scripts/`, which have their own tests in `tests/`. The convert testbench takes its pin stimulus and its list of checks from `tests/cases/`, both generated by `scripts/convert_stimulus.py` (`make stimulus`).
+
+Three simulator settings matter for run time and are set for every testbench. ngspice runs the KLU solver (SPARSE took 80 s for one operating point of the macro against 9 s). XSPICE devices make ngspice cut `trtol` to 1, which doubles the time points, so `xtrtol=7` restores it. `reltol=1e-4` with Gear integration is kept, because the default tolerance stopped the convert testbench with a time step too small.
+
+The engine runs under d_cosim from a Verilator build (`scripts/build_cosim.sh`). The glue code that ngspice installs for Verilator builds its bit masks from an `int`, so every input above bit 31 of the 40-bit input vector is lost. The build script compiles a copy of that glue with 64-bit masks.
+
+## Open items
+
+Everything not yet built or met is listed in `signoff/pending`, with its figure and reason. The largest open items are the line speed and LSB spread across corners (see `doc/failures/`), the numpy model and its trim rows, the engine's cocotb and Icarus testbenches, the engine's OpenROAD flow, and the drawn `tdc_stage`.
