@@ -44,11 +44,11 @@ class Stimulus:
         return cycle * PERIOD_NS + SAMPLE_NS
 
     def convert(self, name, interval_ps=None, stop_early_ns=None, stop_high=False,
-                start=True):
+                start=True, start_ns=START_NS):
         """One window with Start and Stop edges; returns its cycle."""
         cycle = self.cycle
         opening = self.window(cycle)
-        start_time = opening + START_NS
+        start_time = opening + start_ns
         if start:
             self.set(start_time, "start", 1)
             self.set(start_time + PULSE_NS, "start", 0)
@@ -96,7 +96,10 @@ def build():
 
     # range ends and missing Stop
     cases = {}
-    cases["stop_before_start"] = stim.convert("stop_before_start", stop_early_ns=0.2)
+    # Stop 0.2 ns before a Start that comes 0.5 ns after clk, so both edges fall
+    # inside the range allowed for Start
+    cases["stop_before_start"] = stim.convert("stop_before_start", stop_early_ns=0.2,
+                                              start_ns=0.5)
     cases["stop_3ns_late"] = stim.convert("stop_3ns_late", interval_ps=3000)
     cases["no_stop"] = stim.convert("no_stop")
     cases["stop_high_at_opening"] = stim.convert("stop_high_at_opening", stop_high=True)
@@ -108,10 +111,11 @@ def build():
         cases[name] = stim.convert(name, interval_ps=interval)
         rising.append(name)
 
-    # one trim triple: the first window seen in trim is dropped, then main, A, B
+    # one trim triple: the first window seen in trim is dropped, so it gets no
+    # edges, then main, A and B convert the same interval
     trim_rise = stim.cycle * PERIOD_NS - 2.0
     stim.set(trim_rise, "trim_en", 1)
-    stim.convert("trim_dropped", interval_ps=150)
+    stim.idle(1)
     triple = [stim.convert(f"trim_{line}", interval_ps=150) for line in ("main", "a", "b")]
     stim.set(stim.cycle * PERIOD_NS - 2.0, "trim_en", 0)
     stim.idle(36)
