@@ -16,22 +16,17 @@ iref vdd iref_pin 10u
 rref vdd iref_pin 20Meg
 cref iref_pin 0 1p
 
-* tester: pin levels from the stimulus file, 50 ps edges, 50 Ohm drivers
-asource [d_clk d_start d_stop d_rst d_trim d_sel0 d_sel1 d_shift d_din] tester
-.model tester d_source(input_file="$ROOT/tests/cases/convert_stimulus.txt")
-adrive [d_clk d_start d_stop d_rst d_trim d_sel0 d_sel1 d_shift d_din]
-+ [s_clk s_start s_stop s_rst s_trim s_sel0 s_sel1 s_shift s_din] tester_edge
-.model tester_edge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+ t_rise=50p t_fall=50p)
-rclk s_clk clk 50
-rstart s_start start 50
-rstop s_stop stop 50
-rrst s_rst rst_n 50
-rtrim s_trim trim_en 50
-rsel0 s_sel0 line_sel0 50
-rsel1 s_sel1 line_sel1 50
-rshift s_shift tbl_shift 50
-rdin s_din tbl_din 50
+* tester: PWL pin levels from the generated stimulus, 50 ps edges, 50 Ohm drivers
+.include $ROOT/tests/cases/convert_sources.sp
+rclk tester_clk clk 50
+rstart tester_start start 50
+rstop tester_stop stop 50
+rrst tester_rst_n rst_n 50
+rtrim tester_trim_en trim_en 50
+rsel0 tester_line_sel0 line_sel0 50
+rsel1 tester_line_sel1 line_sel1 50
+rshift tester_tbl_shift tbl_shift 50
+rdin tester_tbl_din tbl_din 50
 
 xdut start stop clk iref_pin rst_n trim_en line_sel0 line_sel1 tbl_shift tbl_din
 + tbl_dout code_raw0 code_raw1 code_raw2 code_raw3 code_raw4

@@ -11,8 +11,8 @@ rref vdd iref_pin 20Meg
 cref iref_pin 0 1p
 
 * standard-cell drivers for the window and the main line enable
-* The window is held open to 9.5 ns so that a late hit can still be timed.
-vclk clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 9.5n {vdd} 9.55n 0)
+* The window is held open to 14.5 ns so that a late hit can still be timed.
+vclk clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 14.5n {vdd} 14.55n 0)
 rclk clk_src clk 50
 xclk arm clk vdd 0 sg13g2_buf_4
 ven en_src 0 {vdd}
@@ -43,7 +43,7 @@ save v(vdd) clk arm start stop hit v(xdut.xcore.xstage[30].start_tap) v(xdut.xco
 + v(xdut.s0[31]) v(xdut.f0[31]) v(xdut.xcore.s0[31]) v(xdut.xcore.f0[31])
 
 * find the full scale from the stage-31 transition level at zero interval
-tran 10p 9n 0 1n
+tran 10p 14n 0 1n
 let half = v(vdd)[0] / 2
 meas tran t_start31 when v(xdut.xcore.xstage[30].start_tap)=half rise=1
 meas tran t_stop31 when v(xdut.xcore.xstage[30].stop_tap)=half rise=1
@@ -53,7 +53,7 @@ alterparam full_scale = $&scale
 reset
 
 * convert at full scale, then reset
-tran 10p 15n 0 1n
+tran 10p 22n 0 1n
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] / 10
 meas tran t_clk when v(clk)=half rise=1

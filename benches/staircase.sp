@@ -74,7 +74,7 @@ save v(vdda) code_raw0 code_raw1 code_raw2 code_raw3 code_raw4 valid i(vsupa)
 + v(xdut.xmacro.xcore.xstage[30].start_tap) v(xdut.xmacro.xcore.xstage[30].stop_tap)
 
 * find the range from one zero-interval conversion in the fourth window
-tran 50p 39n 0 2n
+tran 50p 46n 0 2n
 let half = v(vdda)[0] / 2
 meas tran s1 when v(xdut.xmacro.xcore.xstage[0].start_tap)=half rise=1
 meas tran f1 when v(xdut.xmacro.xcore.xstage[0].stop_tap)=half rise=1
@@ -88,6 +88,10 @@ echo "range $&first $&last"
 * spread 16 intervals from half an LSB below the first level to half above the last
 let step = (last - first + lsb) / 15
 let base = first - lsb / 2
+
+* keep the spread as text, because the next analysis starts a new plot
+set base_text = "$&base"
+set step_text = "$&step"
 let interval = base + 0 * step
 alterparam i1 = $&interval
 let interval = base + 1 * step
@@ -128,7 +132,7 @@ let half = v(vdda)[0] / 2
 meas tran supply_current avg i(vsupa) from=30n to=190n
 let power_mw = -supply_current * v(vdda)[0] * 1e3
 echo "power_mw = $&power_mw"
-let interval = base
+let interval = $base_text
 foreach k 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   let at = $k * 10e-9 + 9.5e-9
   let code = 0
@@ -140,9 +144,13 @@ foreach k 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
     end
     let weight = weight * 2
   end
-  meas tran flag find v(valid) at=$&at
+  meas tran level find v(valid) at=$&at
+  let flag = 0
+  if level gt half
+    let flag = 1
+  end
   echo "conv $k $&interval $&code $&flag"
-  let interval = interval + step
+  let interval = interval + $step_text
 end
 .endc
 .end
