@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from scripts.convert_stimulus import table_bits
+
 PINS = ["code_raw0", "code_raw1", "code_raw2", "code_raw3", "code_raw4",
         "code0", "code1", "code2", "code3", "code4", "valid", "tbl_dout"]
 
@@ -47,14 +49,6 @@ class Pins:
 
 def saturate(value):
     return max(0, min(31, value))
-
-
-def table_bits(entries):
-    bits = []
-    for code in range(31, -1, -1):
-        value = entries[code] & 7
-        bits += [(value >> 2) & 1, (value >> 1) & 1, value & 1]
-    return bits
 
 
 def judge(pins, checks):

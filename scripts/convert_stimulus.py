@@ -12,7 +12,6 @@ SAMPLE_NS = 9.5        # outputs are read late in the reset half
 EDGE_NS = 0.05         # tester edge
 PINS = ["clk", "start", "stop", "rst_n", "trim_en", "line_sel0", "line_sel1",
         "tbl_shift", "tbl_din"]
-TABLE_BITS = 96
 
 
 def shifted_table():
@@ -32,7 +31,6 @@ def table_bits(entries):
 class Stimulus:
     def __init__(self):
         self.events = []
-        self.checks = []
         self.cycle = 0
 
     def set(self, time_ns, pin, level):
@@ -88,7 +86,6 @@ def build():
     stim = Stimulus()
     for pin in PINS:
         stim.set(0.0, pin, 0)
-    total_cycles = None
 
     # release reset before the first falling edge: the engine's synchroniser
     # takes two falling edges, and it enables the main line on the third
