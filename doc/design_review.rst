@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, and a second set of cases was
 worked through it later. Each case is kept here with its severity, the fix taken or
 the reason for none, and the testbench or run that covers it. Cases marked pending
-cover a part that is not built yet. The figures come from the runs named in the
-README's results table.
+cover a part that is not built yet. The figures come from the ``signoff run`` of
+``.ci/run`` on commit 97126e4, the run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -30,19 +30,21 @@ README's results table.
      - INL is taken by code density everywhere. On transistors it comes from the
        transition levels of a zero-interval run, which equals code density for a
        uniform sweep.
-     - ``line`` (inl_raw, 8 seeds); the model's missing-code test is pending.
+     - ``line`` (inl_raw, 8 seeds): 2.5 to 3.8 LSB, open; the model's missing-code
+       test is pending.
    * - R3
      - major
      - The engine was left out of the power budget, and d_cosim draws no current.
      - ``kurri_vernier`` gives the macro its own supply (``vdda``), and the power row
        reads that supply alone. The engine's accumulators sit behind one enable so
        that the flow can gate their clock.
-     - ``staircase`` (power); the engine's routed power is pending with the flow.
+     - ``staircase`` (power): 0.571 mW at tt, met; the engine's routed power is
+       pending with the flow.
    * - R4
      - major
      - 10 uA charging 15 to 20 pF of starving gates settles in 1.1 to 1.5 us.
      - Output branches of ``tdc_bias`` run at 4 x iref.
-     - ``startup`` at every corner.
+     - ``startup`` at every corner: 584 to 700 ns, met.
    * - R5
      - minor
      - ``hit`` from the stage-31 tap leads its arbiter, so a late Stop reads 30.
@@ -74,13 +76,15 @@ README's results table.
      - The ``line`` testbench prints tau_f and the window sum at every corner. On the
        first-cut cells ss_cold is the slowest corner, and the window sum exceeds
        5 ns at tt and ss_cold.
-     - ``line`` at every corner; open, see the delay-cell failure note.
+     - ``line`` at every corner: window sum 5.27 ns at tt, 8.96 ns at ss_cold and
+       3.72 ns at ff_hot; open, see the delay-cell failure note.
    * - R10
      - minor
      - The whole-circuit runs exceed the CI time budget.
      - Conversions are timed per bench and the times are given in the README. The
        simulator runs KLU, and the XSPICE trtol reduction is undone.
-     - CI run time, README.
+     - CI run time: 50.6 min on 8 cores, with 44 min for the convert run at tt;
+       open against the 30 min aim.
    * - S1
      - major
      - ``seen`` drops 0.1 to 0.2 ns after ``clk`` falls, so an engine with a clock
@@ -95,8 +99,8 @@ README's results table.
        cycle when Start comes 1.0 ns after ``clk``.
      - ``cycle_ns`` is now twice the larger of the window half (1.0 ns, the
        full-scale conversion and 0.1 ns of engine setup) and the reset.
-     - ``cycle``; open. The row is unmet at tt, and ``convert`` and ``staircase``
-       still present Start 0.3 ns after ``clk``.
+     - ``cycle``: 10.5 ns at tt and 17.9 ns at ss_cold, open. ``convert`` and
+       ``staircase`` still present Start 0.3 ns after ``clk``.
    * - S3
      - major
      - Reading the table with ``tbl_din`` held low erases it while table-valid stays

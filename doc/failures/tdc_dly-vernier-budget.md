@@ -2,11 +2,11 @@
 
 ## Symptom
 
-The `line` testbench (zero interval, no mismatch) gives these figures on the first-cut cells:
+The `line` testbench (zero interval, no mismatch) gives these figures on the first-cut cells in the CI run of commit 97126e4:
 
 | Corner | LSB (ps) | tau_s (ps) | tau_f (ps) | Start-to-hit at zero interval (ns) | Window sum (ns) |
 |---|---|---|---|---|---|
-| tt | 13.0 | 113.7 | 100.7 | 3.76 | 5.27 |
+| tt | 12.9 | 113.8 | 100.9 | 3.77 | 5.27 |
 | ss_cold | 29.9 | 218.6 | 188.7 | 6.93 | 8.96 |
 | ff_hot | 6.6 | 70.2 | 63.6 | 2.41 | 3.72 |
 
@@ -20,4 +20,4 @@ A larger starving current shortens the line but shrinks the LSB further at ff_ho
 
 ## Fix
 
-Not fixed in the first cut. The bias (8-unit diodes at 40 uA, 5 uA per unit) was chosen so that the LSB at tt is 13 ps and ss_cold stays just inside 30 ps. The `convert` and `staircase` testbenches present Start 0.3 ns after clk, where a full-scale conversion fits the window at tt. Candidates for the next attempt are a cell whose unstarved part is smaller (one starved inverter driving a minimum-size restoring stage) and a reference that tracks the unstarved delay across process.
+Not fixed in the first cut. The bias (8-unit diodes at 40 uA, 5 uA per unit) was chosen so that the LSB at tt is 12.9 ps and ss_cold stays just inside 30 ps. The `convert` and `staircase` testbenches present Start 0.3 ns after clk, where a full-scale conversion fits the window at tt. Candidates for the next attempt are a cell whose unstarved part is smaller (one starved inverter driving a minimum-size restoring stage) and a reference that tracks the unstarved delay across process.

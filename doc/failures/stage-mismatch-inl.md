@@ -1,0 +1,20 @@
+# Raw INL with mismatch is well above the budget
+
+## Symptom
+
+The `line` testbench with the kit's mismatch models gives a maximum raw INL of 2.5 to 3.8 LSB over seeds 1 to 5, 7 and 8 at tt, against the specification's 2 LSB (CI run of commit 97126e4). Without mismatch the same testbench gives 0.46 LSB. The budget for the stage mismatch, sigma of (tau_s - tau_f), is 0.05 LSB, which would give a raw INL of about 0.3 LSB.
+
+## Cause
+
+Not separated by simulation yet. The likely contributors, largest first:
+- The tap buffers that `tdc_sel3` gained to unload the taps are minimum inverters (0.3/0.15 um). Their threshold mismatch is some 30 mV, and the starved tap edge they see rises at only about 15 mV/ps, so each buffer moves its tap by about 2 ps, a sixth of an LSB.
+- The arbiter's aperture has a mismatch sigma near 1 ps (see the arbiter note).
+- The switch devices of the delay cells (0.5 to 1 um) are small, and their mismatch adds to that of the starving units.
+
+## Fix
+
+Not fixed in the first cut. The tap buffers need area for matching (or a steeper tap edge), and the arbiter needs the offset work in its own note. The row inl_raw stays on the pending list with these figures.
+
+## Operating point
+
+In the same run, mismatch seed 6 found no DC operating point: gmin stepping and source stepping both failed under KLU, with singular-matrix warnings on PSP internal nodes and on a select node. With the SPARSE solver seed 6 converged and seed 8 failed instead (a `signoff sim` of `line` with eight seeds). The arbiter's tail and internal nodes float while `ck` is low, and its latch and the conditioner latches are bistable, which leaves the operating point poorly conditioned. Precharging the arbiter's internal nodes or giving the testbench a defined starting state are the candidates. The row stays on the pending list meanwhile.
