@@ -42,7 +42,7 @@ class Stimulus:
     def sample_time(self, cycle):
         return cycle * PERIOD_NS + SAMPLE_NS
 
-    def convert(self, name, interval_ps=None, stop_early_ns=None, stop_high=False,
+    def convert(self, interval_ps=None, stop_early_ns=None, stop_high=False,
                 start=True, start_ns=START_NS):
         """One window with Start and Stop edges; returns its cycle."""
         cycle = self.cycle
@@ -68,7 +68,7 @@ class Stimulus:
     def idle(self, cycles):
         self.cycle += cycles
 
-    def shift(self, bits, name):
+    def shift(self, bits):
         """Shift bits in, one per falling edge, reading tbl_dout before each."""
         first = self.cycle
         self.set(first * PERIOD_NS, "tbl_shift", 1)
@@ -96,17 +96,17 @@ def build():
     cases = {}
     # Stop 0.2 ns before a Start that comes 0.5 ns after clk, so both edges fall
     # inside the range allowed for Start
-    cases["stop_before_start"] = stim.convert("stop_before_start", stop_early_ns=0.2,
+    cases["stop_before_start"] = stim.convert(stop_early_ns=0.2,
                                               start_ns=0.5)
-    cases["stop_3ns_late"] = stim.convert("stop_3ns_late", interval_ps=3000)
-    cases["no_stop"] = stim.convert("no_stop")
-    cases["stop_high_at_opening"] = stim.convert("stop_high_at_opening", stop_high=True)
+    cases["stop_3ns_late"] = stim.convert(interval_ps=3000)
+    cases["no_stop"] = stim.convert()
+    cases["stop_high_at_opening"] = stim.convert(stop_high=True)
 
     # four rising intervals
     rising = []
     for interval in (40, 90, 150, 220):
         name = f"interval_{interval}ps"
-        cases[name] = stim.convert(name, interval_ps=interval)
+        cases[name] = stim.convert(interval_ps=interval)
         rising.append(name)
 
     # one trim triple: the first window seen in trim is dropped, so it gets no
@@ -114,17 +114,17 @@ def build():
     trim_rise = stim.cycle * PERIOD_NS - 2.0
     stim.set(trim_rise, "trim_en", 1)
     stim.idle(1)
-    triple = [stim.convert(f"trim_{line}", interval_ps=150) for line in ("main", "a", "b")]
+    triple = [stim.convert(interval_ps=150) for _ in range(3)]
     stim.set(stim.cycle * PERIOD_NS - 2.0, "trim_en", 0)
     stim.idle(36)
-    cases["after_trim"] = stim.convert("after_trim", interval_ps=150)
+    cases["after_trim"] = stim.convert(interval_ps=150)
 
     # load a table while the trimmed one comes out, then convert with it
     table = shifted_table()
     bits = table_bits(table)
-    trim_reads = stim.shift(bits, "load")
+    trim_reads = stim.shift(bits)
     stim.idle(1)
-    cases["after_load"] = stim.convert("after_load", interval_ps=150)
+    cases["after_load"] = stim.convert(interval_ps=150)
 
     stim.idle(1)
     total_cycles = stim.cycle
