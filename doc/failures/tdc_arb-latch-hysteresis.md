@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With the first latch wiring, the aperture found by the `arb` testbench moved by 1.7 ps between a run that started with `q` low and one that started with `q` high. A conversion therefore depended on the code of the previous one.
+With the first latch wiring, the aperture found by the `arb` testbench (`signoff sim signoff/kurri_vernier.toml arb --corner tt`) moved by 1.7 ps between a run that started with `q` low and one that started with `q` high. A conversion therefore depended on the code of the previous one.
 
 ## Cause
 

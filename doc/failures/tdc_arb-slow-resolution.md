@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The `arb` testbench times the arbiter 2 ps either side of its aperture. At tt the worst delay from the rising `ck` to `done` is 331 ps and to `q` is 402 ps, against a goal of well under 300 ps. Far from the aperture the same paths take 193 ps and 297 ps. At ss_cold the near-aperture figures grow to 659 ps and 785 ps.
+The `arb` testbench (`signoff sim signoff/kurri_vernier.toml arb`, one run at each corner) times the arbiter 2 ps either side of its aperture. At tt the worst delay from the rising `ck` to `done` is 331 ps and to `q` is 402 ps, against a goal of well under 300 ps. Far from the aperture the same paths take 193 ps and 297 ps. At ss_cold the near-aperture figures grow to 659 ps and 785 ps.
 
 ## Cause
 

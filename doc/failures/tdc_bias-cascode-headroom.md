@@ -6,7 +6,7 @@ The mirror of `tdc_bias` is a wide-swing cascode. The bottom devices (M1, M3, M5
 
 ## Failure
 
-In the first sizing the cascodes had L = 0.5 um at the density of the bottom devices, and M12 to M14 were 0.5 um / 2 um. An operating point over the corners showed two cascodes leaving saturation:
+In the first sizing the cascodes had L = 0.5 um at the density of the bottom devices, and M12 to M14 were 0.5 um / 2 um. An operating point of the `startup` deck at each corner (`signoff sim signoff/kurri_vernier.toml startup`) showed two cascodes leaving saturation:
 
 | Corner | Device | Voltage across it | Bottom device |
 |---|---|---|---|

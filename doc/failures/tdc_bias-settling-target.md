@@ -6,7 +6,7 @@ After the supply ramp, the vbn line is charged by the 40 uA of the M9 and M10 so
 
 ## Failure
 
-The `startup` bench measures 633 ns at tt, 584 ns at ss_cold and 700 ns at ff_hot, which meets the 1000 ns limit but misses the 500 ns target. The vbn line is the later one at every corner.
+In the CI run of commit 97126e4 the `startup` bench measures 633 ns at tt, 584 ns at ss_cold and 700 ns at ff_hot, which meets the 1000 ns limit but misses the 500 ns target. The vbn line is the later one at every corner.
 
 ## Cause
 
