@@ -13,9 +13,10 @@ cpad iref 0 1p
 * bias block
 xbias iref vbn vbp vdd vss tdc_bias
 
-* load each line with the starving gates of 837 delay cell units
-xload_n vss vbn vss vss sg13_lv_nmos w=418.5u l=4u ng=1 m=1 as=142.29p ad=142.29p ps=837.68u pd=837.68u
-xload_p vdd vbp vdd vdd sg13_lv_pmos w=837u l=2u ng=1 m=1 as=284.58p ad=284.58p ps=1674.68u pd=1674.68u
+* load each line with the starving gates of the 186 delay cells
+* vbn: 93 slow cells of 9.6u and 93 fast cells of 14.4u at L = 0.6u; vbp: 186 reset devices of 4u/0.3u
+xload_n vss vbn vss vss sg13_lv_nmos w=2232u l=0.6u ng=1 m=1 as=758.9p ad=758.9p ps=4464.7u pd=4464.7u
+xload_p vdd vbp vdd vdd sg13_lv_pmos w=744u l=0.3u ng=1 m=1 as=253p ad=253p ps=1488.7u pd=1488.7u
 
 * Diode currents are read from M15 and M16 by name, which holds on the schematic only.
 .option method=gear reltol=1e-4

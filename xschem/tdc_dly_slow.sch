@@ -4,75 +4,73 @@ K {}
 V {}
 S {}
 E {}
-T {Slow vernier delay cell} -200 -400 0 0 0.4 0.4 {}
-T {Rising (measuring) edge is starved twice: pull-down of the first stage from vbn, pull-up of the second from vbp.
-Falling (reset) edge runs through M1 and M6 at full speed.} -200 -360 0 0 0.2 0.2 {}
+T {Slow vernier delay cell} -200 -480 0 0 0.4 0.4 {}
+T {The measuring (rising) edge discharges n1 at the vbn current through M4 until the M5/M6 inverter trips.
+M4 keeps its source at vss, so its channel charge never kicks vbn. The charge that M3 shares from M4's drain
+scales with the units, like the current, so it cancels in the LSB. Slow and fast cells differ only in the units of M4.} -200 -440 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=in}
 C {ipin.sym} -200 -280 0 0 {name=p2 lab=vbn}
 C {ipin.sym} -200 -260 0 0 {name=p3 lab=vbp}
 C {opin.sym} -200 -240 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -200 0 0 {name=p6 lab=vss}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.238p ad=0.238p ps=2.08u pd=2.08u}
-T {reset pull-up, 1.4x nmos for a balanced reset edge} 40 -240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=n1}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {switch, small to keep the tap load light; M3 sets the current} 40 -130 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -150 0 0 {name=l5 lab=n1}
-C {lab_pin.sym} -20 -120 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 20 -90 0 0 {name=l7 lab=x1}
-C {lab_pin.sym} 20 -120 0 0 {name=l8 lab=vss}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M3 l=4u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.53p ad=0.38p ps=5.12u pd=3.52u}
-T {starving, 4 units of 0.5/4 (8 um2 for matching), 5 uA each from the vbn diode} 40 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -70 0 0 {name=l9 lab=x1}
-C {lab_pin.sym} -20 -40 0 0 {name=l10 lab=vbn}
-C {lab_pin.sym} 20 -10 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 20 -40 0 0 {name=l12 lab=vss}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M4 l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.06p ad=0.76p ps=8.12u pd=5.52u}
-T {starving, 4 units of 1/2 (8 um2), W/L 4x the nmos unit for hole mobility} 340 -240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -230 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 280 -200 0 0 {name=l14 lab=vbp}
-C {lab_pin.sym} 320 -170 0 0 {name=l15 lab=y2}
-C {lab_pin.sym} 320 -200 0 0 {name=l16 lab=vdd}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {reset current, about 130 uA from the vbp diode, so reset runs well ahead of the window} 40 -240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -230 0 0 {name=lM1s lab=vdd}
+C {lab_pin.sym} -20 -200 0 0 {name=lM1g lab=vbp}
+C {lab_pin.sym} 20 -170 0 0 {name=lM1d lab=y}
+C {lab_pin.sym} 20 -200 0 0 {name=lM1b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {switch, 2x nmos so M4 and not M5 limits} 340 -130 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -150 0 0 {name=l17 lab=y2}
-C {lab_pin.sym} 280 -120 0 0 {name=l18 lab=n1}
-C {lab_pin.sym} 320 -90 0 0 {name=l19 lab=out}
-C {lab_pin.sym} 320 -120 0 0 {name=l20 lab=vdd}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {reset switch, small to keep the input load light} 40 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -150 0 0 {name=lM2s lab=y}
+C {lab_pin.sym} -20 -120 0 0 {name=lM2g lab=in}
+C {lab_pin.sym} 20 -90 0 0 {name=lM2d lab=n1}
+C {lab_pin.sym} 20 -120 0 0 {name=lM2b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-T {reset pull-down, drives the next cell and a select gate} 340 -50 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -70 0 0 {name=l21 lab=out}
-C {lab_pin.sym} 280 -40 0 0 {name=l22 lab=n1}
-C {lab_pin.sym} 320 -10 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 320 -40 0 0 {name=l24 lab=vss}
-
+as=2.720p ad=2.720p ps=16.68u pd=16.68u}
+T {switch, wide so that its drop leaves M4 near saturation at the trip} 40 -80 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -70 0 0 {name=lM3d lab=n1}
+C {lab_pin.sym} -20 -40 0 0 {name=lM3g lab=in}
+C {lab_pin.sym} 20 -10 0 0 {name=lM3s lab=x}
+C {lab_pin.sym} 20 -40 0 0 {name=lM3b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M4 l=0.6u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.264p ad=1.632p ps=10.96u pd=0.68u}
+T {starving, 2 units of 4.8/0.6 at about 160 uA each; wide for saturation at the trip, short for a small turn-on charge} 40 0 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 10 0 0 {name=lM4d lab=x}
+C {lab_pin.sym} -20 40 0 0 {name=lM4g lab=vbn}
+C {lab_pin.sym} 20 70 0 0 {name=lM4s lab=vss}
+C {lab_pin.sym} 20 40 0 0 {name=lM4b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=M5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.040p ad=2.040p ps=12.68u pd=12.68u}
+T {restoring pull-up, strong for a sharp edge into the next switch; its gate sets most of the n1 capacitance} 340 -160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -150 0 0 {name=lM5s lab=vdd}
+C {lab_pin.sym} 280 -120 0 0 {name=lM5g lab=n1}
+C {lab_pin.sym} 320 -90 0 0 {name=lM5d lab=out}
+C {lab_pin.sym} 320 -120 0 0 {name=lM5b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.340p ad=0.340p ps=2.68u pd=2.68u}
+T {restoring pull-down, weak so the trip sits high and the ramp stays short} 340 -80 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -70 0 0 {name=lM6d lab=out}
+C {lab_pin.sym} 280 -40 0 0 {name=lM6g lab=n1}
+C {lab_pin.sym} 320 -10 0 0 {name=lM6s lab=vss}
+C {lab_pin.sym} 320 -40 0 0 {name=lM6b lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=C1 model=cparasitic C=1.5f spiceprefix=X}
-T {tap wire to the next stage and the select} 620 -140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 -130 0 0 {name=l25 lab=out}
-C {lab_pin.sym} 600 -70 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=C2 model=cparasitic C=0.4f spiceprefix=X}
-T {inner wire} 720 -140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 700 -130 0 0 {name=l27 lab=n1}
-C {lab_pin.sym} 700 -70 0 0 {name=l28 lab=vss}
+T {tap wire to the next cell and the select} 620 -140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 600 -130 0 0 {name=lC1a lab=out}
+C {lab_pin.sym} 600 -70 0 0 {name=lC1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
+T {ramp node wire} 720 -140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 -130 0 0 {name=lC2a lab=n1}
+C {lab_pin.sym} 700 -70 0 0 {name=lC2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 -100 0 0 {name=C3 model=cparasitic C=0.3f spiceprefix=X}
+T {switch to starving device} 820 -140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 -130 0 0 {name=lC3a lab=x}
+C {lab_pin.sym} 800 -70 0 0 {name=lC3b lab=vss}
