@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {Start and Stop conditioner} -400 -400 0 0 0.4 0.4 {}
-T {The flip-flop is clocked by the input with D tied to arm, so only an edge inside the window sets it.
-A level still high when arm rises sets nothing. The seen latch closes on arm before the delayed
-clear (armd) reaches the flip-flop, so seen holds through the low half of clk.} -400 -360 0 0 0.2 0.2 {}
+T {The flip-flop is clocked by the input and cleared while arm and armd are both low. arm releases the clear
+directly, so the flip-flop is armed one gate after arm rises. armd keeps the clear off after arm falls until the
+seen latch has closed, so seen holds through the low half of clk. A level still high when arm rises sets nothing,
+because the master keeper holds a low for as long as the clear lasts.} -400 -360 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 -180 0 0 {name=p2 lab=arm}
 C {ipin.sym} -400 -160 0 0 {name=p3 lab=en0}
@@ -98,18 +99,19 @@ C {lab_pin.sym} 780 100 0 0 {name=l38 lab=armb}
 C {lab_pin.sym} 820 130 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 820 100 0 0 {name=l40 lab=vss}
 
-T {master latch, transparent while ck is low} 0 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {master latch, transparent while ck is low, D tied high} 0 300 0 0 0.2 0.2 {}
+T {M11 M12 wide so that a stays at vdd and is not pushed up by the arm edge} 0 320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 20 370 0 0 {name=l41 lab=armd}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 20 370 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l42 lab=ckb}
 C {lab_pin.sym} 20 430 0 0 {name=l43 lab=a}
 C {lab_pin.sym} 20 400 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {lab_pin.sym} 20 470 0 0 {name=l45 lab=armd}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {lab_pin.sym} 20 470 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l46 lab=ck}
 C {lab_pin.sym} 20 530 0 0 {name=l47 lab=a}
 C {lab_pin.sym} 20 500 0 0 {name=l48 lab=vdd}
@@ -126,22 +128,39 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 320 370 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 280 400 0 0 {name=l54 lab=armd}
-C {lab_pin.sym} 320 430 0 0 {name=l55 lab=ab}
+C {lab_pin.sym} 320 430 0 0 {name=l55 lab=pab}
 C {lab_pin.sym} 320 400 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=M15 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {lab_pin.sym} 220 470 0 0 {name=l57 lab=ab}
 C {lab_pin.sym} 180 500 0 0 {name=l58 lab=a}
 C {lab_pin.sym} 220 530 0 0 {name=l59 lab=mm}
 C {lab_pin.sym} 220 500 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 220 570 0 0 {name=l61 lab=mm}
 C {lab_pin.sym} 180 600 0 0 {name=l62 lab=armd}
 C {lab_pin.sym} 220 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l64 lab=vss}
+
+T {M15 M60 1.5u: this stack alone is the arming path. M16 only holds ab low until armd falls.} 200 660 0 0 0.15 0.15 {}
+T {armd drives the rail-side PMOS so that its late edge couples into pab, not ab} 200 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=M59 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 320 470 0 0 {name=l300 lab=pab}
+C {lab_pin.sym} 280 500 0 0 {name=l301 lab=arm}
+C {lab_pin.sym} 320 530 0 0 {name=l302 lab=ab}
+C {lab_pin.sym} 320 500 0 0 {name=l303 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=M60 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+C {lab_pin.sym} 320 570 0 0 {name=l304 lab=mm}
+C {lab_pin.sym} 280 600 0 0 {name=l305 lab=arm}
+C {lab_pin.sym} 320 630 0 0 {name=l306 lab=vss}
+C {lab_pin.sym} 320 600 0 0 {name=l307 lab=vss}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -219,7 +238,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 520 770 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 480 800 0 0 {name=l102 lab=armd}
-C {lab_pin.sym} 520 830 0 0 {name=l103 lab=sf}
+C {lab_pin.sym} 520 830 0 0 {name=l103 lab=psf}
 C {lab_pin.sym} 520 800 0 0 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -235,6 +254,22 @@ C {lab_pin.sym} 420 970 0 0 {name=l109 lab=ms}
 C {lab_pin.sym} 380 1000 0 0 {name=l110 lab=armd}
 C {lab_pin.sym} 420 1030 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 420 1000 0 0 {name=l112 lab=vss}
+
+T {clear held by armd after arm falls, armd again at the rail side so that sf and s stay at vdd} 540 1060 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 520 870 0 0 {name=l308 lab=psf}
+C {lab_pin.sym} 480 900 0 0 {name=l309 lab=arm}
+C {lab_pin.sym} 520 930 0 0 {name=l310 lab=sf}
+C {lab_pin.sym} 520 900 0 0 {name=l311 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1000 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 520 970 0 0 {name=l312 lab=ms}
+C {lab_pin.sym} 480 1000 0 0 {name=l313 lab=arm}
+C {lab_pin.sym} 520 1030 0 0 {name=l314 lab=vss}
+C {lab_pin.sym} 520 1000 0 0 {name=l315 lab=vss}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 800 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

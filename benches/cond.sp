@@ -1,0 +1,116 @@
+* kurri-vernier conditioner: arming after clk
+.include build/tdc_macro.spice
+.include $ROOT/build/stdcell/sg13g2_stdcell.spice
+.param start_after=0.5n
+
+* supply and bias reference for the line heads
+vsupply vsupply 0 {vdd}
+rsupply vsupply vdd 0.5
+iref vdd iref_pin 10u
+rref vdd iref_pin 20Meg
+cref iref_pin 0 1p
+xbias iref_pin vbn vbp vdd 0 tdc_bias
+
+* clk pin through the arm driver of kurri_vernier, loaded by both conditioners and the arm wire
+vclk clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 5.5n {vdd} 5.55n 0)
+rclk clk_src clk 50
+xclk_arm arm clk vdd 0 sg13g2_buf_4
+xw_arm arm 0 cparasitic C=10f
+
+* main line enabled through the enable drivers
+ven en_src 0 {vdd}
+xen0 en0 en_src vdd 0 sg13g2_buf_8
+xen1 en1 0 vdd 0 sg13g2_buf_8
+xen2 en2 0 vdd 0 sg13g2_buf_8
+
+* Start 1 ns wide, start_after later than clk at mid-swing
+vstart start_src 0 pwl(0 0 {0.5n + start_after} 0 {0.55n + start_after} {vdd}
++ {1.5n + start_after} {vdd} {1.55n + start_after} 0)
+rstart start_src start 50
+
+* conditioner under test and its Stop twin, which only loads arm
+xdut start arm en0 en1 en2 out0 out1 out2 seen vdd 0 tdc_cond
+xtwin 0 arm en0 en1 en2 twin0 twin1 twin2 twin_seen vdd 0 tdc_cond
+
+* line heads as in tdc_core
+xhead0 out0 s1_0 vbn vbp vdd 0 tdc_dly_slow
+xnext0 s1_0 s2_0 vbn vbp vdd 0 tdc_dly_slow
+xhead1 out1 s1_1 vbn vbp vdd 0 tdc_dly_slow
+xhead2 out2 s1_2 vbn vbp vdd 0 tdc_dly_slow
+xtwin_head0 twin0 t1_0 vbn vbp vdd 0 tdc_dly_fast
+xtwin_head1 twin1 t1_1 vbn vbp vdd 0 tdc_dly_fast
+xtwin_head2 twin2 t1_2 vbn vbp vdd 0 tdc_dly_fast
+
+* seen wire in the macro, wire to the engine and its receiver
+xw_seen_macro seen 0 cparasitic C=5f
+xw_seen seen 0 cparasitic C=10f
+xrx_seen seen_b seen vdd 0 sg13g2_buf_1
+xw_twin_seen twin_seen 0 cparasitic C=15f
+
+.control
+set num_threads=1
+save v(vdd) clk start out0 seen
+
+* Start times after clk in ns, the reference first
+let times = vector(7)
+let times[0] = 0.5
+let times[1] = 0.1
+let times[2] = 0.15
+let times[3] = 0.2
+let times[4] = 0.25
+let times[5] = 0.3
+let times[6] = 0.4
+let index = 0
+let reference = 0
+let reference_ok = 0
+
+while index lt 7
+  let after = times[index]
+  let hundredths = floor(after * 100 + 0.5)
+  let after_s = after * 1e-9
+  alterparam start_after = $&after_s
+  reset
+  echo "Start $&after ns after clk"
+  tran 2p 7n 0 2p
+  let half = v(vdd)[0] / 2
+
+  * seen after the sampling edge
+  meas tran seen_level find v(seen) at=6.5n
+  let seen_set = seen_level gt half
+  echo "seen_0p$&hundredths = $&seen_set"
+
+  * out0 delay, timed only when out0 rose in this run
+  meas tran out_peak max v(out0)
+  if out_peak gt half
+    meas tran t_start when v(start)=half rise=1
+    meas tran t_out when v(out0)=half rise=1
+    let delay_ps = (t_out - t_start) * 1e12
+    echo "delay_ps_0p$&hundredths = $&delay_ps"
+    if index eq 0
+      let reference = delay_ps
+      let reference_ok = 1
+    end
+    if reference_ok
+      let extra_ps = delay_ps - reference
+      echo "extra_ps_0p$&hundredths = $&extra_ps"
+    end
+  else
+    echo "out0 did not rise for Start $&after ns after clk"
+  end
+  let index = index + 1
+end
+
+* Start already high 0.4 ns before clk and still high when the window opens
+alterparam start_after = -0.4n
+reset
+echo "Start high across the window opening"
+tran 2p 7n 0 2p
+let half = v(vdd)[0] / 2
+meas tran seen_level find v(seen) at=6.5n
+meas tran out_peak max v(out0)
+let seen_held = seen_level gt half
+let out_held = out_peak gt half
+echo "seen_held = $&seen_held"
+echo "out_held = $&out_held"
+.endc
+.end
