@@ -13,12 +13,12 @@ Ain [clk rst_n one zero high] [dclk drst done dzero dhigh] to_digital
 
 * Engine
 * The node lists run from the top bit of each vector down to bit 0.
-* Inputs: therm[30:23] from dhigh, therm[22:7] low, therm[6:0] high, then seen, hit,
-* tbl_din, tbl_shift, line_sel[1], line_sel[0], trim_en, rst_n and clk.
+* Inputs: therm[30:23] from dhigh, therm[22:7] low, therm[6:0] high, then seen_start,
+* seen, hit, tbl_din, tbl_shift, line_sel[1], line_sel[0], trim_en, rst_n and clk.
 * Outputs: tbl_dout, valid, code[4:0], code_raw[4:0], line_en[2:0].
 Aengine [dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh
 + dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero
-+ done done done done done done done done done
++ done done done done done done done done done done
 + dzero dzero dzero dzero dzero drst dclk]
 + [dtbl_dout dvalid dc4 dc3 dc2 dc1 dc0 dr4 dr3 dr2 dr1 dr0 dl2 dl1 dl0] engine
 .model engine d_cosim(simulation="../cosim/tdc_engine_cosim.so" delay=10p)

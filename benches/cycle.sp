@@ -30,7 +30,7 @@ rstop stop_src stop 50
 xdut start stop arm en0 en1 en2 iref_pin
 + t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ hit seen vdd 0 tdc_macro
++ hit seen seen_start vdd 0 tdc_macro
 
 * receivers as in kurri_vernier
 xrx_hit hit_b hit vdd 0 sg13g2_buf_1

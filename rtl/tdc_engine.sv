@@ -11,6 +11,7 @@ module tdc_engine (
   input  logic [30:0] therm,
   input  logic        hit,
   input  logic        seen,
+  input  logic        seen_start,
   output logic [2:0]  line_en,
   output logic [4:0]  code_raw,
   output logic [4:0]  code,
@@ -66,10 +67,16 @@ module tdc_engine (
   logic       a_valid;
 
   // Sample decode
+  // A window counts only when both conditioners saw their edge. A Start that came
+  // before the conditioner was armed leaves the Start line idle, so the thermometer
+  // would read as Stop before Start.
+  logic       both_seen;
   logic [4:0] sample_code;
 
+  assign both_seen = seen && seen_start;
+
   always_comb
-    if (seen && hit)
+    if (both_seen && hit)
       sample_code = ones_count(therm);
     else
       sample_code = 5'd31;
@@ -101,7 +108,7 @@ module tdc_engine (
   assign offset_clamped = (offset < -6'sd8) ? -4'sd8
                         : (offset > 6'sd7) ? 4'sd7 : offset[3:0];
 
-  assign triple_ready = trim_q && line_en == LineB && main_valid && a_valid && seen;
+  assign triple_ready = trim_q && line_en == LineB && main_valid && a_valid && both_seen;
 
   // Accumulator read port, shared by the sweep and the table write
   logic signed [11:0] offset_sum [32];
@@ -135,9 +142,12 @@ module tdc_engine (
   assign rounded_entry = (read_count == 8'd0) ? 3'd0 : (rank ^ 3'b100);
 
   // Conversion, line select and sequence
+  // line_en resets to the main line, so it is one-hot in every state. The conditioners
+  // set seen whatever the enables, and a window with no line enabled would otherwise
+  // read 31 with valid high.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
-      line_en     <= 3'b000;
+      line_en     <= LineMain;
       code_raw    <= 5'd0;
       code        <= 5'd0;
       valid       <= 1'b0;
@@ -152,7 +162,7 @@ module tdc_engine (
     end else begin
       code_raw <= sample_code;
       code     <= apply_table ? corrected_code : sample_code;
-      valid    <= seen;
+      valid    <= both_seen;
       trim_q   <= trim_en;
 
       if (trim_en && trim_q) begin
@@ -173,11 +183,11 @@ module tdc_engine (
 
       if (trim_q && line_en == LineMain) begin
         main_code  <= sample_code;
-        main_valid <= seen;
+        main_valid <= both_seen;
       end
       if (trim_q && line_en == LineA) begin
         a_code  <= sample_code;
-        a_valid <= seen;
+        a_valid <= both_seen;
       end
 
       if (trim_en) begin

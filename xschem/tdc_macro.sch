@@ -6,7 +6,7 @@ S {}
 E {}
 T {kurri-vernier hard macro} -300 -500 0 0 0.4 0.4 {}
 T {Start and Stop conditioners are the same cell with the same load, so their delays cancel in the interval.
-Only the Stop conditioner's seen leaves the macro. The Start copy drives an equal dummy wire.} -300 -460 0 0 0.2 0.2 {}
+Both seen outputs leave the macro, and valid needs the two.} -300 -460 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=start}
 C {ipin.sym} -300 -380 0 0 {name=p2 lab=stop}
 C {ipin.sym} -300 -360 0 0 {name=p3 lab=arm}
@@ -17,6 +17,7 @@ C {ipin.sym} -300 -280 0 0 {name=p7 lab=iref}
 C {opin.sym} -300 -260 0 0 {name=p8 lab=therm[30:0]}
 C {opin.sym} -300 -240 0 0 {name=p9 lab=hit}
 C {opin.sym} -300 -220 0 0 {name=p10 lab=seen}
+C {opin.sym} -300 -210 0 0 {name=p13 lab=seen_start}
 C {iopin.sym} -300 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p12 lab=vss}
 

@@ -14,6 +14,7 @@ module tb_tdc_engine;
   logic [30:0] therm = '0;
   logic        hit = 1'b0;
   logic        seen = 1'b0;
+  logic        seen_start = 1'b0;
   logic [2:0]  line_en;
   logic [4:0]  code_raw;
   logic [4:0]  code;
@@ -24,10 +25,26 @@ module tb_tdc_engine;
 
   logic [95:0] table_image;
   logic [95:0] table_read;
+  logic [95:0] pattern;
+
+  logic [2:0]  window_line;
+  int          unlit_valid = 0;
+  int          windows = 0;
 
   tdc_engine dut (.*);
 
   always #5 clk = ~clk;
+
+  // Watch every window for a valid code with no line enabled
+  always @(posedge clk)
+    window_line = line_en;
+
+  always @(negedge clk) begin
+    #1;
+    windows++;
+    if (valid === 1'b1 && window_line == 3'b000)
+      unlit_valid++;
+  end
 
   function automatic logic [30:0] ones(input int count);
     return (count <= 0) ? 31'd0 : ({31{1'b1}} >> (31 - count));
@@ -44,13 +61,30 @@ module tb_tdc_engine;
   endtask
 
   // Inputs change on the rising edge and outputs are read just after the falling edge.
-  task automatic convert(input logic [30:0] bits, input logic hit_in, input logic seen_in);
+  task automatic convert_edges(input logic [30:0] bits, input logic hit_in,
+                               input logic start_in, input logic stop_in);
     @(posedge clk);
-    therm = bits;
-    hit   = hit_in;
-    seen  = seen_in;
+    therm      = bits;
+    hit        = hit_in;
+    seen_start = start_in;
+    seen       = stop_in;
     @(negedge clk);
-    #1;
+    #2;
+  endtask
+
+  task automatic convert(input logic [30:0] bits, input logic hit_in, input logic seen_in);
+    convert_edges(bits, hit_in, seen_in, seen_in);
+  endtask
+
+  // Model the macro: both conditioners fire, but only an enabled line converts.
+  task automatic convert_macro(input int count);
+    @(posedge clk);
+    therm      = (line_en == 3'b000) ? '0 : ones(count);
+    hit        = line_en != 3'b000;
+    seen_start = 1'b1;
+    seen       = 1'b1;
+    @(negedge clk);
+    #2;
   endtask
 
   task automatic convert_code(input int count);
@@ -84,12 +118,23 @@ module tb_tdc_engine;
     check("rotation to main", line_en == 3'b001);
   endtask
 
+  task automatic trim_triple_start_lost(input int main_count, input int a_count,
+                                        input int b_count);
+    convert(ones(main_count), 1'b1, 1'b1);
+    check("rotation to A", line_en == 3'b010);
+    convert_edges(ones(a_count), 1'b1, 1'b0, 1'b1);
+    check("rotation to B", line_en == 3'b100);
+    convert(ones(b_count), 1'b1, 1'b1);
+    check("rotation to main", line_en == 3'b001);
+  endtask
+
   task automatic start_trim;
     @(posedge clk);
-    trim_en = 1'b1;
-    therm   = '0;
-    hit     = 1'b0;
-    seen    = 1'b0;
+    trim_en    = 1'b1;
+    therm      = '0;
+    hit        = 1'b0;
+    seen       = 1'b0;
+    seen_start = 1'b0;
     @(negedge clk);
     #1;
     check("trim starts on main", line_en == 3'b001);
@@ -136,8 +181,17 @@ module tb_tdc_engine;
     check("tbl_dout known in reset", tbl_dout === 1'b0);
     check("valid low in reset", valid === 1'b0);
     check("code clear in reset", code === 5'd0 && code_raw === 5'd0);
+    check("main line enabled in reset", line_en === 3'b001);
+
+    // First windows after release
+    $display("first windows after reset release");
     @(posedge clk);
     rst_n = 1'b1;
+    convert_macro(7);
+    check("no valid while the release synchronises", valid === 1'b0);
+    convert_macro(7);
+    check("first window after release converts on main",
+          window_line == 3'b001 && code_raw == 5'd7 && valid === 1'b1);
     idle(3);
     check("tbl_dout known after reset", tbl_dout === 1'b0);
     check("run mode selects main", line_en == 3'b001);
@@ -163,6 +217,10 @@ module tb_tdc_engine;
     check("stop before start", code_raw == 5'd0 && valid);
     convert(ones(4), 1'b1, 1'b0);
     check("no stop", code_raw == 5'd31 && !valid && code == 5'd31);
+    convert_edges('0, 1'b1, 1'b0, 1'b1);
+    check("start not seen", code_raw == 5'd31 && !valid && code == 5'd31);
+    convert_edges(ones(9), 1'b1, 1'b1, 1'b0);
+    check("start seen without stop", code_raw == 5'd31 && !valid);
 
     // Line select override
     $display("line_sel override");
@@ -192,6 +250,7 @@ module tb_tdc_engine;
     trim_triple(15, 15, 3, 1'b1);
     trim_triple(5, 25, 25, 1'b1);
     trim_triple(8, 9, 9, 1'b0);
+    trim_triple_start_lost(25, 28, 28);
     finish_trim;
     convert_code(20);
     check("mean 0.5 rounds up", code == 5'd21);
@@ -201,6 +260,8 @@ module tb_tdc_engine;
     check("clamped offset gives entry 3", code == 5'd8);
     convert_code(8);
     check("triple with a missing stop is dropped", code == 5'd8);
+    convert_code(25);
+    check("triple with a missing start is dropped", code == 5'd25);
     convert_code(10);
     check("new sweep clears old sums", code == 5'd10);
 
@@ -272,6 +333,32 @@ module tb_tdc_engine;
     check("table survives reset", table_read === table_image);
     convert_code(10);
     check("read restores table-valid", code == 5'd12);
+
+    // Non-zero pattern through the shift port
+    $display("non-zero pattern load and readback");
+    pattern = 96'hC3A5_96F0_5A3C_E187_2D4B_7E19;
+    check("pattern has ones and zeros", pattern != '0 && pattern != '1);
+    shift_table_in(pattern);
+    read_table(table_read);
+    check("readback returns the pattern", table_read === pattern);
+    read_table(table_read);
+    check("second readback returns the pattern", table_read === pattern);
+    convert_code(0);
+    check("loaded entry 0 applied", code == 5'(pattern[2:0]));
+
+    // Readback check against a stuck tbl_dout
+    $display("readback with tbl_dout stuck low");
+    force tbl_dout = 1'b0;
+    read_table(table_read);
+    release tbl_dout;
+    check("stuck-low readback fails the compare", table_read !== pattern);
+    shift_table_in(pattern);
+    read_table(table_read);
+    check("reload after the stuck readback", table_read === pattern);
+
+    // Valid only from enabled lines
+    check("windows watched", windows > 1000);
+    check("no valid from a window without a line", unlit_valid == 0);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
