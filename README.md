@@ -9,7 +9,7 @@ kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG
  stop  -> [tdc_cond] -+-> fast line main --+                  |                 |                  | tdc_engine
           |           +-> fast line A    --+-> [tdc_sel3] -ck>|                 |                  | (d_cosim) --> code_raw, code,
           |           +-> fast line B    --+                 +-----------------+                  |               valid, tbl_dout
-          +-- seen ----------------------------------------------------------------------------->+
+          +-- seen, seen_start (one from each tdc_cond) ---------------------------------------->+
  iref -> [tdc_bias] -> vbn, vbp        clk -> arm          en[2:0] <- engine line_en[2:0]
 ```
 
@@ -55,17 +55,20 @@ The project needs these tools on the machine: the IHP SG13G2 PDK under `$PDK_ROO
 | `tbl_shift`, `tbl_din`, `tbl_dout` | in, in, out | 96-bit table shift port on the falling edge of `clk`. A load sets table-valid. |
 | `code_raw[4:0]` | out | Ones count of the thermometer. |
 | `code[4:0]` | out | `code_raw` plus its table entry while table-valid, saturated to 0 to 31. |
-| `valid` | out | A Stop edge was seen in the window. |
+| `valid` | out | Both a Start and a Stop edge were seen in the window (`seen` and `seen_start`). |
 | `vdda`, `vddd`, `vss` | supply | Macro supply, buffer and engine supply, ground. 1.08 to 1.32 V. |
 
 The engine registers on the falling edge of `clk`. A code is therefore on the outputs during the low half that follows its window. The cases are:
 
 | Case | code_raw | valid |
 |---|---|---|
-| Stop seen, `hit` high | ones count | 1 |
-| Stop seen, `hit` low (beyond range) | 31 | 1 |
+| Start and Stop seen, `hit` high | ones count | 1 |
+| Start and Stop seen, `hit` low (beyond range) | 31 | 1 |
 | Stop before Start | 0 | 1 |
 | No Stop in the window | 31 | 0 |
+| No Start in the window, or Start before the conditioner is armed | 31 | 0 |
+
+`line_en` resets to the main line, so the first window after `rst_n` is released converts on main. The conditioners are armed within 0.2 ns of the rising edge of `clk` at every corner (`cond` testbench). A Start that arrives before its conditioner is armed sets nothing, so the window reads 31 with `valid` 0 rather than a wrong code.
 
 ## Trim table and readback
 
@@ -83,6 +86,7 @@ The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1,
 | `convert` | `kurri_vernier`, 152 windows including a 96-bit table load | function_tt, function | 2259 to 2646 |
 | `startup` | `tdc_bias` with the starving gates of 186 cells | startup | 1 |
 | `arb` | `tdc_arb` alone, aperture search | none (design testbench) | about 30 |
+| `cond` | `tdc_cond` behind the `arm` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | about 55 |
 
 Each run is one ngspice thread, timed in the CI run above from its deck and log files. The whole-circuit runs hold about 3,300 transistors, and one conversion window costs about 60 s of CPU.
 
@@ -90,7 +94,7 @@ Every testbench is a plain ngspice deck in `benches/`, run by `signoff` with the
 
 Three simulator settings matter for run time and are set for every testbench. ngspice runs the KLU solver (SPARSE took 80 s for one operating point of the macro against 9 s). XSPICE devices make ngspice cut `trtol` to 1, which doubles the time points, so `xtrtol=7` restores it. `reltol=1e-4` with Gear integration is kept, because the default tolerance stopped the convert testbench with a time step too small. A tester driven through XSPICE `d_source` and `dac_bridge` stopped the convert runs the same way at clock edges, so the tester is made of plain PWL sources.
 
-The engine runs under d_cosim from a Verilator build (`scripts/build_cosim.sh`). The glue code that ngspice installs for Verilator builds its bit masks from an `int`, so every input above bit 31 of the 40-bit input vector is lost. The build script compiles a copy of that glue with 64-bit masks.
+The engine runs under d_cosim from a Verilator build (`scripts/build_cosim.sh`). The glue code that ngspice installs for Verilator builds its bit masks from an `int`, so every input above bit 31 of the 41-bit input vector is lost. The build script compiles a copy of that glue with 64-bit masks.
 
 ## Open items
 
