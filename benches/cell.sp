@@ -24,31 +24,31 @@ xl4 edge launchb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.6
 vdraw draw_src 0 pwl(0 0 2.4n 0 2.45n {vdd})
 rdraw draw_src draw_edge 50
 
-* six stages, main line enabled, replicas idle
-xst1 edge 0 0 edge 0 0 s1 s1a s1b f1 f1a f1b vdd 0 0 vbn vbp q1 d1 vdd 0 tdc_stage
-xst2 s1 s1a s1b f1 f1a f1b s2 s2a s2b f2 f2a f2b vdd 0 0 vbn vbp q2 d2 vdd 0 tdc_stage
-xst3 s2 s2a s2b f2 f2a f2b s3 s3a s3b f3 f3a f3b vdd 0 0 vbn vbp q3 d3 vdd 0 tdc_stage
-xst4 s3 s3a s3b f3 f3a f3b s4 s4a s4b f4 f4a f4b vdd 0 0 vbn vbp q4 d4 vdd 0 tdc_stage
-xst5 s4 s4a s4b f4 f4a f4b s5 s5a s5b f5 f5a f5b vdd 0 0 vbn vbp q5 d5 vdd 0 tdc_stage
-xst6 s5 s5a s5b f5 f5a f5b s6 s6a s6b f6 f6a f6b vdd 0 0 vbn vbp q6 d6 vdd 0 tdc_stage
+* six stages, main line enabled, replicas idle, clear held low
+xst1 edge 0 0 edge 0 0 s1 s1a s1b f1 f1a f1b vdd 0 0 vbn vbp q1 d1 vdd 0 0 tdc_stage
+xst2 s1 s1a s1b f1 f1a f1b s2 s2a s2b f2 f2a f2b vdd 0 0 vbn vbp q2 d2 vdd 0 0 tdc_stage
+xst3 s2 s2a s2b f2 f2a f2b s3 s3a s3b f3 f3a f3b vdd 0 0 vbn vbp q3 d3 vdd 0 0 tdc_stage
+xst4 s3 s3a s3b f3 f3a f3b s4 s4a s4b f4 f4a f4b vdd 0 0 vbn vbp q4 d4 vdd 0 0 tdc_stage
+xst5 s4 s4a s4b f4 f4a f4b s5 s5a s5b f5 f5a f5b vdd 0 0 vbn vbp q5 d5 vdd 0 0 tdc_stage
+xst6 s5 s5a s5b f5 f5a f5b s6 s6a s6b f6 f6a f6b vdd 0 0 vbn vbp q6 d6 vdd 0 0 tdc_stage
 cend_s s6 0 5f
 cend_f f6 0 5f
 
-* mismatch draws: 30 slow and 30 fast cells, each fed by a cell of its own kind through a
+* mismatch draws (clear low, vr at vdd): 30 slow and 30 fast cells, each fed by a cell of its own kind through a
 * local buffer and loaded by a next cell and a select input
 .subckt draw edge s f sin fin vbn vbp vdd vss
 xb1 edgeb edge vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb2 edgeb edge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb3 local edgeb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xb4 local edgeb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsd local sin vbn vbp vdd vss tdc_dly_slow
-xs sin s vbn vbp vdd vss tdc_dly_slow
-xsn s sn vbn vbp vdd vss tdc_dly_slow
+xsd local sin vbn vbp vdd vss vss vdd tdc_dly_slow
+xs sin s vbn vbp vdd vss vss vdd tdc_dly_slow
+xsn s sn vbn vbp vdd vss vss vdd tdc_dly_slow
 xsp ss s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsm ss s vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xfd local fin vbn vbp vdd vss tdc_dly_fast
-xf fin f vbn vbp vdd vss tdc_dly_fast
-xfn f fn vbn vbp vdd vss tdc_dly_fast
+xfd local fin vbn vbp vdd vss vss vdd tdc_dly_fast
+xf fin f vbn vbp vdd vss vss vdd tdc_dly_fast
+xfn f fn vbn vbp vdd vss vss vdd tdc_dly_fast
 xfp fs f vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfm fs f vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsdp sds sin vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

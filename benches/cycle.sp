@@ -11,8 +11,10 @@ rref vdd iref_pin 20Meg
 cref iref_pin 0 1p
 
 * standard-cell drivers for the window and the main line enable
-* The window is held open to 14.5 ns so that a late hit can still be timed.
-vclk clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 14.5n {vdd} 14.55n 0)
+* A first window at zero interval leaves stage 31 reading 0, so that the timed
+* second window shows its decision as a rising q. The second window is held open
+* to 24.5 ns so that a late decision can still be timed.
+vclk clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 5.5n {vdd} 5.55n 0 10.5n 0 10.55n {vdd} 24.5n {vdd} 24.55n 0)
 rclk clk_src clk 50
 xclk arm clk vdd 0 sg13g2_buf_4
 ven en_src 0 {vdd}
@@ -20,11 +22,11 @@ xen0 en0 en_src vdd 0 sg13g2_buf_8
 xen1 en1 0 vdd 0 sg13g2_buf_8
 xen2 en2 0 vdd 0 sg13g2_buf_8
 
-* Start 1.0 ns after clk, Stop one full scale later
-vstart start_src 0 pwl(0 0 1.5n 0 1.55n {vdd} 2.5n {vdd} 2.55n 0)
+* Start 1.0 ns after clk in both windows, Stop with it and then one full scale later
+vstart start_src 0 pwl(0 0 1.5n 0 1.55n {vdd} 2.5n {vdd} 2.55n 0 11.5n 0 11.55n {vdd} 12.5n {vdd} 12.55n 0)
 rstart start_src start 50
-vstop stop_src 0 pwl(0 0 {1.5n + full_scale} 0 {1.55n + full_scale} {vdd}
-+ {2.5n + full_scale} {vdd} {2.55n + full_scale} 0)
+vstop stop_src 0 pwl(0 0 1.5n 0 1.55n {vdd} 2.5n {vdd} 2.55n 0 {11.5n + full_scale} 0 {11.55n + full_scale} {vdd}
++ {12.5n + full_scale} {vdd} {12.55n + full_scale} 0)
 rstop stop_src stop 50
 
 xdut start stop arm en0 en1 en2 iref_pin
@@ -35,35 +37,47 @@ xdut start stop arm en0 en1 en2 iref_pin
 * receivers as in kurri_vernier
 xrx_hit hit_b hit vdd 0 sg13g2_buf_1
 xrx_seen seen_b seen vdd 0 sg13g2_buf_1
+xrx_seen_start seen_start_b seen_start vdd 0 sg13g2_buf_1
 xrx_t30 t30_b t30 vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(vdd) clk arm start stop hit v(xdut.xcore.xstage[30].start_tap) v(xdut.xcore.xstage[30].stop_tap)
-+ v(xdut.s0[31]) v(xdut.f0[31]) v(xdut.xcore.s0[31]) v(xdut.xcore.f0[31])
+save v(vdd) clk arm start stop hit t30 v(xdut.xcore.xstage[30].start_tap) v(xdut.xcore.xstage[30].stop_tap)
++ v(xdut.xcore.s0[31]) v(xdut.xcore.f0[31])
++ v(xdut.xcore.xstage[30].xarb.sb) v(xdut.xcore.xstage[30].xarb.rb)
 
 * find the full scale from the stage-31 transition level at zero interval
-tran 10p 14n 0 1n
+* The conversion runs half an LSB beyond it, so that stage 31 reads 1 with a normal
+* margin and not at its aperture.
+tran 10p 5n 0 1n
 let half = v(vdd)[0] / 2
 meas tran t_start31 when v(xdut.xcore.xstage[30].start_tap)=half rise=1
 meas tran t_stop31 when v(xdut.xcore.xstage[30].stop_tap)=half rise=1
-let scale = t_start31 - t_stop31
+let scale = (t_start31 - t_stop31) * (1 + 1 / 62)
 echo "full scale at zero interval: $&scale"
 alterparam full_scale = $&scale
 reset
 
 * convert at full scale, then reset
-tran 10p 22n 0 1n
+tran 10p 32n 0 1n
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] / 10
-meas tran t_clk when v(clk)=half rise=1
-meas tran t_start when v(start)=half rise=1
-meas tran t_hit when v(hit)=half rise=1
-meas tran t_arm_fall when v(arm)=half fall=1
-meas tran t_slow_low when v(xdut.xcore.s0[31])=low fall=1
-meas tran t_fast_low when v(xdut.xcore.f0[31])=low fall=1
-meas tran t_hit_low when v(hit)=low fall=1
-let conversion_ns = (t_hit - t_start) * 1e9
+let high = v(vdd)[0] * 0.9
+meas tran t_clk when v(clk)=half rise=2
+meas tran t_start when v(start)=half rise=2
+meas tran t_hit when v(hit)=half rise=1 from=10.5n
+meas tran t_q31 when v(t30)=half rise=1 from=10.5n
+meas tran t_arm_fall when v(arm)=half fall=2
+meas tran t_slow_low when v(xdut.xcore.s0[31])=low fall=1 from=24.5n
+meas tran t_fast_low when v(xdut.xcore.f0[31])=low fall=1 from=24.5n
+meas tran t_hit_low when v(hit)=low fall=1 from=24.5n
+let sb = v(xdut.xcore.xstage[30].xarb.sb)
+let rb = v(xdut.xcore.xstage[30].xarb.rb)
+let precharge = (sb + rb - abs(sb - rb)) / 2
+meas tran t_precharged when precharge=high rise=1 from=24.5n
+let conversion_ns = (t_q31 - t_start) * 1e9
+let hit_ns = (t_hit - t_start) * 1e9
+echo "hit_ns = $&hit_ns"
 let start_after_clk_ns = (t_start - t_clk) * 1e9
 let reset_end = t_slow_low
 if t_fast_low gt reset_end
@@ -71,6 +85,9 @@ if t_fast_low gt reset_end
 end
 if t_hit_low gt reset_end
   let reset_end = t_hit_low
+end
+if t_precharged gt reset_end
+  let reset_end = t_precharged
 end
 let reset_ns = (reset_end - t_arm_fall) * 1e9
 

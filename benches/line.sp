@@ -42,11 +42,17 @@ tran 10p 10n 0 1n
 let half = v(vdd)[0] / 2
 
 * report pin, hit and tap arrivals for the line figures
+* A failed meas keeps its old value, so each one is preset to -1 and the post
+* script refuses any arrival that is not positive.
+let t_pin = -1
+let t_hit = -1
 meas tran t_pin when v(start)=half rise=1
 meas tran t_hit when v(hit)=half rise=1
 echo "time pin $&t_pin"
 echo "time hit $&t_hit"
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  let t_start = -1
+  let t_stop = -1
   meas tran t_start when v(xdut.xcore.xstage[$k].start_tap)=half rise=1
   meas tran t_stop when v(xdut.xcore.xstage[$k].stop_tap)=half rise=1
   echo "tap $k $&t_start $&t_stop"

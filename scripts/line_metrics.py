@@ -35,8 +35,17 @@ def read_log(path):
         if name not in times:
             raise ValueError(f"no {name} time in the log")
     order = range(STAGES)
-    return (np.array([start[k] for k in order]),
-            np.array([stop[k] for k in order]), times)
+    start = np.array([start[k] for k in order])
+    stop = np.array([stop[k] for k in order])
+    for name, arrivals in (("Start", start), ("Stop", stop)):
+        if np.any(arrivals <= 0):
+            raise ValueError(f"{name} tap never rose at stages {list(np.flatnonzero(arrivals <= 0))}")
+        if np.any(np.diff(arrivals) <= 0):
+            raise ValueError(f"{name} tap arrivals do not rise with the stage")
+    for name in ("pin", "hit"):
+        if times[name] <= 0:
+            raise ValueError(f"no {name} edge in the run")
+    return start, stop, times
 
 
 def line_figures(start, stop, pin, hit):

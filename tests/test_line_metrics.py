@@ -54,3 +54,25 @@ def test_log_round_trip(tmp_path):
     read_start, read_stop, times = read_log(log)
     assert np.allclose(read_start, start)
     assert times["hit"] == 4.5e-9
+
+
+def test_failed_measure_fails(tmp_path):
+    start, stop = ideal_line()
+    lines = [f"tap {k} {start[k]:.6e} {stop[k]:.6e}" for k in range(STAGES)]
+    lines[20] = f"tap 20 -1 {stop[20]:.6e}"
+    lines += ["time pin 1.0e-9", "time hit 4.5e-9"]
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="never rose"):
+        read_log(log)
+
+
+def test_repeated_arrival_fails(tmp_path):
+    start, stop = ideal_line()
+    stop[12] = stop[11]
+    lines = [f"tap {k} {start[k]:.6e} {stop[k]:.6e}" for k in range(STAGES)]
+    lines += ["time pin 1.0e-9", "time hit 4.5e-9"]
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="do not rise"):
+        read_log(log)

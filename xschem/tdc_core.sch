@@ -21,6 +21,7 @@ C {opin.sym} -300 -180 0 0 {name=p12 lab=therm[30:0]}
 C {opin.sym} -300 -160 0 0 {name=p13 lab=hit}
 C {iopin.sym} -300 -140 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -300 -120 0 0 {name=p15 lab=vss}
+C {ipin.sym} -300 -100 0 0 {name=p16 lab=clear}
 
 C {tdc_stage.sym} 200 0 0 0 {name=xstage[30:0]}
 C {lab_pin.sym} 100 -100 0 0 {name=l1 lab=s0[30:1],start0}
@@ -34,6 +35,7 @@ C {lab_pin.sym} 100 40 0 0 {name=l8 lab=en1}
 C {lab_pin.sym} 100 60 0 0 {name=l9 lab=en2}
 C {lab_pin.sym} 100 80 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 100 100 0 0 {name=l11 lab=vbp}
+C {lab_pin.sym} 100 120 0 0 {name=l60 lab=clear}
 C {lab_pin.sym} 300 -100 0 0 {name=l12 lab=s0[31:1]}
 C {lab_pin.sym} 300 -80 0 0 {name=l13 lab=s1[31:1]}
 C {lab_pin.sym} 300 -60 0 0 {name=l14 lab=s2[31:1]}

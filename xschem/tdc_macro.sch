@@ -66,6 +66,7 @@ C {lab_pin.sym} 400 240 0 0 {name=l35 lab=en1}
 C {lab_pin.sym} 400 260 0 0 {name=l36 lab=en2}
 C {lab_pin.sym} 400 280 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 400 300 0 0 {name=l38 lab=vbp}
+C {lab_pin.sym} 400 320 0 0 {name=l60 lab=clear}
 C {lab_pin.sym} 600 100 0 0 {name=l39 lab=therm[30:0]}
 C {lab_pin.sym} 600 120 0 0 {name=l40 lab=hit}
 C {lab_pin.sym} 600 280 0 0 {name=l41 lab=vdd}
@@ -88,3 +89,24 @@ C {lab_pin.sym} 900 330 0 0 {name=l50 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=C5 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 1000 270 0 0 {name=l51 lab=en2}
 C {lab_pin.sym} 1000 330 0 0 {name=l52 lab=vss}
+
+T {line clear, the inverse of arm} 800 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=M1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=0.68p ps=9.36u pd=4.34u}
+T {drives 31 headers and 186 clear gates, about 0.8 pF} 840 460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 470 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 780 500 0 0 {name=l62 lab=arm}
+C {lab_pin.sym} 820 530 0 0 {name=l63 lab=clear}
+C {lab_pin.sym} 820 500 0 0 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.34p ps=5.36u pd=2.34u}
+C {lab_pin.sym} 820 570 0 0 {name=l65 lab=clear}
+C {lab_pin.sym} 780 600 0 0 {name=l66 lab=arm}
+C {lab_pin.sym} 820 630 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 820 600 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C6 model=cparasitic C=100f spiceprefix=X}
+T {clear rail along 31 stages} 1020 560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 570 0 0 {name=l69 lab=clear}
+C {lab_pin.sym} 1000 630 0 0 {name=l70 lab=vss}
