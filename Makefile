@@ -28,9 +28,13 @@ build/stdcell/sg13g2_stdcell.spice: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdce
 stimulus:
 	python3 scripts/convert_stimulus.py
 
-# Whole circuit converting at the typical corner
+# Whole circuit converting at the typical corner, then its table of cases
+# signoff prints only the figures, so the judge's log is shown after it.
+CONVERT_TT := build/signoff/kurri_vernier.sim.convert/spec/convert/tt
+
 convert-tt: all
-	signoff sim signoff/kurri_vernier.toml convert --corner tt
+	signoff sim signoff/kurri_vernier.toml convert --corner tt; status=$$?; \
+	test ! -f $(CONVERT_TT)/post.log || cat $(CONVERT_TT)/post.log; exit $$status
 
 test: all
 	python3 -m pytest -q tests

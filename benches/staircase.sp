@@ -69,12 +69,20 @@ cl_valid valid 0 50f
 
 .control
 set num_threads=1
+
+* integration for long runs
+* Trapezoidal steps at trtol 20 take less than half the time points of Gear at
+* trtol 7, and every transition level stays within 6 ps of a run at trtol 2.
+* A reset drops the option, so it is given again before the second run.
+option method=trap trtol=20 xtrtol=20
+
 save v(vdda) code_raw0 code_raw1 code_raw2 code_raw3 code_raw4 valid i(vsupa)
 + v(xdut.xmacro.xcore.xstage[0].start_tap) v(xdut.xmacro.xcore.xstage[0].stop_tap)
 + v(xdut.xmacro.xcore.xstage[30].start_tap) v(xdut.xmacro.xcore.xstage[30].stop_tap)
 
 * find the range from one zero-interval conversion in the fourth window
-tran 50p 46n 0 2n
+* The run stops soon after the window closes, because the taps must rise inside it.
+tran 50p 38n 0 2n
 let half = v(vdda)[0] / 2
 meas tran s1 when v(xdut.xmacro.xcore.xstage[0].start_tap)=half rise=1
 meas tran f1 when v(xdut.xmacro.xcore.xstage[0].stop_tap)=half rise=1
@@ -125,9 +133,10 @@ alterparam i15 = $&interval
 let interval = base + 15 * step
 alterparam i16 = $&interval
 reset
+option method=trap trtol=20 xtrtol=20
 
-* convert the 16 intervals
-tran 50p 200n 0 2n
+* convert the 16 intervals, up to the last sample
+tran 50p 190n 0 2n
 let half = v(vdda)[0] / 2
 meas tran supply_current avg i(vsupa) from=30n to=190n
 let power_mw = -supply_current * v(vdda)[0] * 1e3

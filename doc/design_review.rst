@@ -61,8 +61,9 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
      - A 96-bit shift port reads the table out and loads it. ``rst_n`` clears only
        table-valid, and ``tbl_dout`` is forced low while the table is neither valid
        nor shifting, so it is known after reset.
-     - ``convert`` (trimmed table read out, new table loaded and applied); engine
-       testbench (reset keeps the table). The Icarus reset row is pending.
+     - ``convert`` (a trimmed entry applied, and read out on ``tbl_dout``); engine
+       testbench (96-bit load, recirculating readback, reset keeps the table). The
+       Icarus reset row is pending.
    * - R8
      - minor
      - A Stop that has not reached stage 31 looks like a missing Stop.
@@ -84,7 +85,7 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
      - Conversions are timed per bench and the times are given in the README. The
        simulator runs KLU, and the XSPICE trtol reduction is undone.
      - CI run time: 50.6 min on 8 cores, with 44 min for the convert run at tt;
-       open against the 30 min aim.
+       open against the 30 min aim, see R19.
    * - S1
      - major
      - ``seen`` drops 0.1 to 0.2 ns after ``clk`` falls, so an engine with a clock
@@ -99,8 +100,9 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
        cycle when Start comes 1.0 ns after ``clk``.
      - ``cycle_ns`` is now twice the larger of the window half (1.0 ns, the
        full-scale conversion and 0.1 ns of engine setup) and the reset.
-     - ``cycle``: 10.5 ns at tt and 17.9 ns at ss_cold, open. ``convert`` and
-       ``staircase`` still present Start 0.3 ns after ``clk``.
+     - ``cycle``: 10.5 ns at tt and 17.9 ns at ss_cold, open. ``convert`` presents
+       Start 0.5 ns after ``clk``, and 0.3 ns in case start_0p3ns. ``staircase``
+       presents it 0.3 ns after ``clk``.
    * - S3
      - major
      - Reading the table with ``tbl_din`` held low erases it while table-valid stays
@@ -108,5 +110,32 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
      - A readback must return ``tbl_dout`` to ``tbl_din`` for exactly 96 clocks,
        which leaves the table intact. The README states the rule.
      - Engine testbench (recirculating readback followed by a corrected
-       conversion). ``convert`` reads the trimmed table out while it loads a new one;
-       the recirculating readback is not repeated on transistors, to hold CPU time.
+       conversion). ``convert`` shifts out only the three bits of entry 31. The
+       96-bit load and the recirculating readback are not repeated on transistors,
+       to hold CPU time.
+   * - R13
+     - major
+     - The ``convert`` trim triple gives main, A and B the same interval, so the
+       trimmed table is all zeros, and its readout passes with ``tbl_dout`` stuck
+       low.
+     - The triple converts a Stop 3 ns late on main (code 31), and 150 ps and 90 ps
+       on A and B, so the expected entry for code 31 is -4. A main interval inside
+       the range gave a code one below that of the same interval after trim, so the
+       entry was not applied. The 96-bit load and the recirculating readback move to
+       the engine's Icarus testbench.
+     - ``convert``: after_trim (31 corrected to 27), readback_1 to readback_3 (entry
+       31 shifted out as 1, 0, 0) and dout_while_writing. The judge's tests fail a
+       table stuck at zero and ``tbl_dout`` stuck low or high.
+   * - R19
+     - major
+     - CI took 50.6 min. ``convert`` took 38 to 44 min a corner, mostly 96 idle
+       shift clocks, and ``staircase`` about 30 min for 17 conversions.
+     - ``convert`` converts its run-mode cases while the engine writes the table and
+       leaves the 96-bit load to the engine's testbench, so it runs 43 windows
+       instead of 152. Both testbenches integrate with trapezoidal steps at trtol
+       20, which takes less than half the time points of Gear at trtol 7 and keeps
+       every transition level within 6 ps of a run at trtol 2. ``staircase`` ends
+       each run at its last sample.
+     - CPU time at tt (``signoff sim``): ``convert`` CONVERT_AFTER s (3082 s
+       before), ``staircase`` STAIR_AFTER s (STAIR_BEFORE s before). The other
+       corners have not been rerun.

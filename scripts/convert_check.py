@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Judge the convert bench's output pins against its list of checks."""
+"""Convert testbench judge"""
 import json
 import os
 import sys
@@ -10,6 +10,9 @@ from scripts.convert_stimulus import table_bits
 
 PINS = ["code_raw0", "code_raw1", "code_raw2", "code_raw3", "code_raw4",
         "code0", "code1", "code2", "code3", "code4", "valid", "tbl_dout"]
+FULL_CODE = 31
+HEADING = (f"{'case':<22}{'start':>8}{'interval':>11}{'code_raw':>10}{'code':>6}"
+           f"{'valid':>7}{'dout':>6}  expected")
 
 
 def read_pins(path):
@@ -44,67 +47,128 @@ class Pins:
     def sample(self, time_ns):
         return {"code_raw": self.bus("code_raw", time_ns),
                 "code": self.bus("code", time_ns),
-                "valid": self.bit("valid", time_ns)}
+                "valid": self.bit("valid", time_ns),
+                "dout": self.bit("tbl_dout", time_ns)}
 
 
 def saturate(value):
-    return max(0, min(31, value))
+    return max(0, min(FULL_CODE, value))
+
+
+def trim_entry(main, line_a, line_b):
+    """Table entry of one triple: median minus main, clamped as the engine does."""
+    offset = int(np.median([main, line_a, line_b])) - main
+    offset = max(-8, min(7, offset))
+    return max(-4, min(3, offset))
+
+
+def describe(case, got):
+    """One row of the case table: what was applied and what came out."""
+    if case["start_ns"] is None:
+        start = interval = ""
+    else:
+        start = f"{case['start_ns']} ns"
+        if case["stop_high"]:
+            interval = "stop high"
+        elif case["interval_ps"] is None:
+            interval = "no stop"
+        else:
+            interval = f"{case['interval_ps']} ps"
+    values = [""] * 4 if got is None else [got["code_raw"], got["code"], got["valid"],
+                                           got["dout"]]
+    return (f"{case['name']:<22}{start:>8}{interval:>11}{values[0]:>10}{values[1]:>6}"
+            f"{values[2]:>7}{values[3]:>6}")
+
+
+class Judge:
+    def __init__(self, pins, checks, report=None):
+        self.cases = checks["cases"]
+        self.got = {case["name"]: pins.sample(case["sample_ns"]) for case in self.cases}
+        self.report = report
+        self.results = []
+        self.triple = {case["line"]: self.got[case["name"]]["code_raw"]
+                       for case in self.cases if case["expect"] == "trim"}
+        main = self.triple["main"]
+        self.entry = trim_entry(main, self.triple["a"], self.triple["b"])
+        self.table = [0] * 32
+        self.table[main] = self.entry
+
+    def record(self, case, expected, good):
+        failure = None if good else "FAILED"
+        self.results.append((case, expected, failure))
+        if self.report:
+            self.report(case, self.got.get(case["name"]), expected, failure)
+
+    def uncorrected(self, got):
+        return got["code"] == got["code_raw"]
+
+    def near(self, got, reference):
+        return abs(got["code_raw"] - self.got[reference]["code_raw"]) <= 1
+
+    def fixed(self, case, got):
+        expected = f"code_raw {case['code_raw']}, code {case['code_raw']}, valid {case['valid']}"
+        good = (got["code_raw"] == case["code_raw"] and got["valid"] == case["valid"]
+                and self.uncorrected(got))
+        self.record(case, expected, good)
+
+    def rising(self, case, got):
+        good = got["valid"] == 1 and 1 <= got["code_raw"] <= 30 and self.uncorrected(got)
+        self.record(case, "code_raw 1 to 30, code the same, valid 1", good)
+
+    def match(self, case, got):
+        reference = self.got[case["reference"]]["code_raw"]
+        good = got["valid"] == 1 and self.near(got, case["reference"]) and self.uncorrected(got)
+        self.record(case, f"code_raw {reference} +-1 (as {case['reference']}), valid 1", good)
+
+    def first_window(self, case, got):
+        reference = self.got[case["reference"]]["code_raw"]
+        converted = (got["valid"] == 1 and self.near(got, case["reference"])
+                     and self.uncorrected(got))
+        self.record(case, f"valid 0, or code_raw {reference} +-1 with valid 1",
+                    got["valid"] == 0 or converted)
+
+    def trim(self, case, got):
+        self.record(case, "valid 1, code the same as code_raw",
+                    got["valid"] == 1 and self.uncorrected(got))
+
+    def dout_low(self, case, got):
+        self.record(case, "tbl_dout 0 until the table is valid", got["dout"] == 0)
+
+    def readback(self, case, got):
+        wanted = table_bits(self.table)[case["position"]]
+        self.record(case, f"tbl_dout {wanted}, bit {case['position'] + 1} of the table "
+                    f"(entry {self.entry:+d} at code {self.triple['main']})",
+                    got["dout"] == wanted)
+
+    def trimmed(self, case, got):
+        main = self.triple["main"]
+        wanted = saturate(main + self.entry)
+        expected = f"code_raw {main}, code {wanted} (entry {self.entry:+d}), valid 1"
+        good = (self.entry != 0 and got["code_raw"] == main and got["code"] == wanted
+                and got["valid"] == 1)
+        self.record(case, expected, good)
+
+    def rising_order(self):
+        names = [case["name"] for case in self.cases if case["expect"] == "rising"]
+        codes = [self.got[name]["code_raw"] for name in names]
+        good = all(later > earlier for earlier, later in zip(codes, codes[1:]))
+        summary = {"name": "rising_order", "start_ns": None}
+        self.record(summary, "code_raw rises: " + " ".join(map(str, codes)), good)
+
+    def run(self):
+        for case in self.cases:
+            getattr(self, case["expect"])(case, self.got[case["name"]])
+        self.rising_order()
+        return self.results
 
 
 def judge(pins, checks):
-    """Return a list of (case, failure text or None)."""
-    results = []
-    samples = {name: pins.sample(at) for name, at in checks["samples_ns"].items()}
+    """Return (case, expected text, failure or None) in the order of the run."""
+    return Judge(pins, checks).run()
 
-    def expect(case, **wanted):
-        got = samples[case]
-        wrong = {key: got[key] for key, value in wanted.items() if got[key] != value}
-        text = None if not wrong else f"got {got}, expected {wanted}"
-        results.append((case, text))
 
-    # range ends and missing Stop
-    expect("stop_before_start", code_raw=0, valid=1)
-    expect("stop_3ns_late", code_raw=31, valid=1)
-    expect("no_stop", code_raw=31, valid=0)
-    expect("stop_high_at_opening", code_raw=31, valid=0)
-
-    # rising intervals: in range, valid, uncorrected, strictly rising
-    codes = []
-    for case in checks["rising"]:
-        got = samples[case]
-        codes.append(got["code_raw"])
-        good = got["valid"] == 1 and 1 <= got["code_raw"] <= 30 and got["code"] == got["code_raw"]
-        results.append((case, None if good else f"got {got}"))
-    rising = all(later > earlier for earlier, later in zip(codes, codes[1:]))
-    results.append(("rising_order", None if rising else f"codes {codes} do not rise"))
-
-    # trim triple: entry of the main code is median minus main
-    triple = [pins.sample(at) for at in checks["triple_ns"]]
-    main = triple[0]["code_raw"]
-    difference = int(np.median([line["code_raw"] for line in triple])) - main
-    entry = max(-4, min(3, max(-8, min(7, difference))))
-    trimmed = [0] * 32
-    trimmed[main] = entry
-    all_valid = all(line["valid"] == 1 for line in triple)
-    results.append(("trim_triple", None if all_valid else f"triple {triple} not all valid"))
-    after = samples["after_trim"]
-    wanted = saturate(after["code_raw"] + trimmed[after["code_raw"]])
-    results.append(("after_trim", None if after["code"] == wanted and after["valid"] == 1
-                    else f"got {after}, expected code {wanted}"))
-
-    # table load: the trimmed table is read out while a new one goes in
-    table = checks["table"]
-    reads = checks["load_reads_ns"]
-    bits = table_bits(trimmed)
-    read = [pins.bit("tbl_dout", at) for at in reads]
-    wrong = [index for index, (got, want) in enumerate(zip(read, bits)) if got != want]
-    results.append(("trim_readout", None if not wrong and len(read) == len(bits)
-                    else f"{len(wrong)} of {len(bits)} bits differ, first at bit {wrong[:1]}"))
-    got = samples["after_load"]
-    wanted = saturate(got["code_raw"] + table[got["code_raw"]])
-    results.append(("after_load", None if got["code"] == wanted and got["valid"] == 1
-                    else f"got {got}, expected code {wanted}"))
-    return results
+def show(case, got, expected, failure):
+    print(f"{describe(case, got)}  {expected}{'' if failure is None else '  ' + failure}")
 
 
 def main():
@@ -115,10 +179,9 @@ def main():
     with open(check_file) as handle:
         checks = json.load(handle)
     pins = Pins(*read_pins(pin_file))
-    results = judge(pins, checks)
-    for case, failure in results:
-        print(f"case {case}: {'ok' if failure is None else 'FAILED, ' + failure}")
-    print(f"failures = {sum(failure is not None for _, failure in results)}")
+    print(HEADING)
+    results = Judge(pins, checks, report=show).run()
+    print(f"failures = {sum(failure is not None for _, _, failure in results)}")
 
 
 if __name__ == "__main__":

@@ -1,22 +1,25 @@
 #!/usr/bin/env python3
-"""Write the convert bench's pin stimulus and its list of checks."""
+"""Convert testbench stimulus and checks"""
 import json
 import sys
 
 PERIOD_NS = 10.0
-RISE_NS = 2.0          # clk rises here in every cycle
-FALL_NS = 7.0          # and falls here, where the engine registers
-START_NS = 0.3         # Start after the rising edge of clk
-PULSE_NS = 1.0         # Start and Stop pulse width
-SAMPLE_NS = 9.5        # outputs are read late in the reset half
-EDGE_NS = 0.05         # tester edge
+RISE_NS = 2.0
+FALL_NS = 7.0
+START_NS = 0.5
+EARLY_START_NS = 0.3
+PULSE_NS = 1.0
+SAMPLE_NS = 9.5
+EDGE_NS = 0.05
+TABLE_WRITE_EDGES = 33
 PINS = ["clk", "start", "stop", "rst_n", "trim_en", "line_sel0", "line_sel1",
         "tbl_shift", "tbl_din"]
 
-
-def shifted_table():
-    """Entries of the table that is shifted in, -3..3 so that codes move both ways."""
-    return [(code % 7) - 3 for code in range(32)]
+# Trim triple intervals
+# Main lies beyond the range, because an interval inside it can sit on a transition
+# level and convert one code apart from one window to the next. Code 31 then gets
+# the entry -4 for any LSB, and that entry's top bit is the first bit out.
+TRIPLE_PS = {"main": 3000, "a": 150, "b": 90}
 
 
 def table_bits(entries):
@@ -31,55 +34,49 @@ def table_bits(entries):
 class Stimulus:
     def __init__(self):
         self.events = []
+        self.cases = []
         self.cycle = 0
 
     def set(self, time_ns, pin, level):
         self.events.append((round(time_ns, 4), PINS.index(pin), level))
 
-    def window(self, cycle):
+    def opening(self, cycle):
         return cycle * PERIOD_NS + RISE_NS
 
-    def sample_time(self, cycle):
-        return cycle * PERIOD_NS + SAMPLE_NS
+    def pulse(self, pin, time_ns):
+        self.set(time_ns, pin, 1)
+        self.set(time_ns + PULSE_NS, pin, 0)
 
-    def convert(self, interval_ps=None, stop_early_ns=None, stop_high=False,
-                start=True, start_ns=START_NS):
-        """One window with Start and Stop edges; returns its cycle."""
-        cycle = self.cycle
-        opening = self.window(cycle)
-        start_time = opening + start_ns
-        if start:
-            self.set(start_time, "start", 1)
-            self.set(start_time + PULSE_NS, "start", 0)
+    def convert(self, name, expect, interval_ps=None, stop_high=False,
+                start_ns=START_NS, **details):
+        """One window with its Start and Stop edges, sampled late in the reset half."""
+        start_time = self.opening(self.cycle) + start_ns
+        self.pulse("start", start_time)
         if stop_high:
-            self.set(opening - 1.5, "stop", 1)
-            self.set(opening + 2.0, "stop", 0)
+            self.set(self.opening(self.cycle) - 1.5, "stop", 1)
+            self.set(self.opening(self.cycle) + 2.0, "stop", 0)
         elif interval_ps is not None:
-            stop_time = start_time + interval_ps * 1e-3
-            self.set(stop_time, "stop", 1)
-            self.set(stop_time + PULSE_NS, "stop", 0)
-        elif stop_early_ns is not None:
-            stop_time = start_time - stop_early_ns
-            self.set(stop_time, "stop", 1)
-            self.set(stop_time + PULSE_NS, "stop", 0)
+            self.pulse("stop", start_time + interval_ps * 1e-3)
+        self.cases.append({"name": name, "expect": expect, "cycle": self.cycle,
+                           "sample_ns": self.cycle * PERIOD_NS + SAMPLE_NS,
+                           "start_ns": start_ns, "interval_ps": interval_ps,
+                           "stop_high": stop_high, **details})
         self.cycle += 1
-        return cycle
 
     def idle(self, cycles):
         self.cycle += cycles
 
-    def shift(self, bits):
-        """Shift bits in, one per falling edge, reading tbl_dout before each."""
-        first = self.cycle
-        self.set(first * PERIOD_NS, "tbl_shift", 1)
-        reads = []
-        for bit in bits:
-            self.set(self.cycle * PERIOD_NS, "tbl_din", bit)
-            reads.append(self.cycle * PERIOD_NS + 1.5)
-            self.cycle += 1
-        self.set(self.cycle * PERIOD_NS, "tbl_shift", 0)
-        self.set(self.cycle * PERIOD_NS, "tbl_din", 0)
-        return reads
+    def read_dout(self, name, expect, **details):
+        """Sample tbl_dout late in the reset half of an idle window."""
+        self.cases.append({"name": name, "expect": expect, "cycle": self.cycle,
+                           "sample_ns": self.cycle * PERIOD_NS + SAMPLE_NS,
+                           "start_ns": None, "interval_ps": None, "stop_high": False,
+                           **details})
+        self.cycle += 1
+
+    def set_between_windows(self, pin, level):
+        """Change a level pin after the falling edge that closes the last window."""
+        self.set(self.cycle * PERIOD_NS - 2.0, pin, level)
 
 
 def build():
@@ -87,62 +84,48 @@ def build():
     for pin in PINS:
         stim.set(0.0, pin, 0)
 
-    # release reset before the first falling edge: the engine's synchroniser
-    # takes two falling edges, and it enables the main line on the third
+    # release reset before the first falling edge, so that the engine samples
+    # its first window on the third falling edge
     stim.set(5.0, "rst_n", 1)
-    stim.idle(4)
+    stim.idle(2)
+    stim.convert("first_window", "first_window", interval_ps=90,
+                 reference="interval_90ps")
 
-    # range ends and missing Stop
-    cases = {}
-    # Stop 0.2 ns before a Start that comes 0.5 ns after clk, so both edges fall
-    # inside the range allowed for Start
-    cases["stop_before_start"] = stim.convert(stop_early_ns=0.2,
-                                              start_ns=0.5)
-    cases["stop_3ns_late"] = stim.convert(interval_ps=3000)
-    cases["no_stop"] = stim.convert()
-    cases["stop_high_at_opening"] = stim.convert(stop_high=True)
+    # start the trim, whose first window is dropped but still converts in run mode
+    stim.set_between_windows("trim_en", 1)
+    stim.convert("stop_before_start", "fixed", interval_ps=-200, code_raw=0, valid=1)
+    for line, interval in TRIPLE_PS.items():
+        stim.convert(f"trim_{line}", "trim", interval_ps=interval, line=line)
+    stim.set_between_windows("trim_en", 0)
 
-    # four rising intervals
-    rising = []
+    # convert in run mode while the engine writes its table
+    table_valid_cycle = stim.cycle + TABLE_WRITE_EDGES - 1
+    stim.convert("stop_3ns_late", "fixed", interval_ps=3000, code_raw=31, valid=1)
+    stim.convert("no_stop", "fixed", code_raw=31, valid=0)
+    stim.convert("stop_high_at_opening", "fixed", stop_high=True, code_raw=31, valid=0)
     for interval in (40, 90, 150, 220):
-        name = f"interval_{interval}ps"
-        cases[name] = stim.convert(interval_ps=interval)
-        rising.append(name)
+        stim.convert(f"interval_{interval}ps", "rising", interval_ps=interval)
+    stim.convert("start_0p3ns", "match", interval_ps=90, start_ns=EARLY_START_NS,
+                 reference="interval_90ps")
+    stim.idle(table_valid_cycle - 1 - stim.cycle)
+    stim.read_dout("dout_while_writing", "dout_low")
 
-    # one trim triple: the first window seen in trim is dropped, so it gets no
-    # edges, then main, A and B convert the same interval
-    trim_rise = stim.cycle * PERIOD_NS - 2.0
-    stim.set(trim_rise, "trim_en", 1)
-    stim.idle(1)
-    triple = [stim.convert(interval_ps=150) for _ in range(3)]
-    stim.set(stim.cycle * PERIOD_NS - 2.0, "trim_en", 0)
-    stim.idle(36)
-    cases["after_trim"] = stim.convert(interval_ps=150)
-
-    # load a table while the trimmed one comes out, then convert with it
-    table = shifted_table()
-    bits = table_bits(table)
-    trim_reads = stim.shift(bits)
-    stim.idle(1)
-    cases["after_load"] = stim.convert(interval_ps=150)
-
-    stim.idle(1)
+    # apply the trimmed entry, then shift entry 31 out
+    stim.read_dout("readback_1", "readback", position=0)
+    stim.convert("after_trim", "trimmed", interval_ps=TRIPLE_PS["main"])
+    stim.set_between_windows("tbl_shift", 1)
+    stim.read_dout("readback_2", "readback", position=1)
+    stim.read_dout("readback_3", "readback", position=2)
+    stim.set_between_windows("tbl_shift", 0)
     total_cycles = stim.cycle
 
-    # clock edges
+    # add the clock edges
     for cycle in range(total_cycles):
         stim.set(cycle * PERIOD_NS + RISE_NS, "clk", 1)
         stim.set(cycle * PERIOD_NS + FALL_NS, "clk", 0)
 
-    checks = {
-        "period_ns": PERIOD_NS,
-        "stop_ns": total_cycles * PERIOD_NS,
-        "samples_ns": {name: stim.sample_time(cycle) for name, cycle in cases.items()},
-        "triple_ns": [stim.sample_time(cycle) for cycle in triple],
-        "rising": rising,
-        "table": table,
-        "load_reads_ns": trim_reads,
-    }
+    checks = {"period_ns": PERIOD_NS, "stop_ns": total_cycles * PERIOD_NS,
+              "cases": stim.cases}
     return stim.events, checks
 
 
@@ -176,7 +159,8 @@ def main():
     with open(expect, "w") as out:
         json.dump({"generated_by": "scripts/convert_stimulus.py", **checks}, out, indent=1)
         out.write("\n")
-    print(f"wrote {source} and {expect}, {checks['stop_ns']:.0f} ns")
+    print(f"wrote {source} and {expect}: {len(checks['cases'])} cases, "
+          f"{checks['stop_ns']:.0f} ns")
 
 
 if __name__ == "__main__":

@@ -1,50 +1,46 @@
-"""Known answers for the convert bench's judge."""
+"""Known answers for the convert testbench judge"""
 import json
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from scripts.convert_check import PINS, Pins, judge, read_pins, table_bits
+from scripts.convert_check import PINS, Pins, judge, read_pins, trim_entry
+from scripts.convert_stimulus import build, write_source
 
 CHECKS = json.loads(Path("tests/cases/convert_checks.json").read_text())
 VDD = 1.2
 
 
-def good_levels():
-    """Pin values a correct circuit shows at each sample time."""
-    levels = {}
-    codes = {"stop_before_start": (0, 0, 1), "stop_3ns_late": (31, 31, 1),
-             "no_stop": (31, 31, 0), "stop_high_at_opening": (31, 31, 0)}
-    for index, case in enumerate(CHECKS["rising"]):
-        codes[case] = (3 + 6 * index, 3 + 6 * index, 1)
-    main = 12
-    codes["after_trim"] = (main, main + 1, 1)
-    table = CHECKS["table"]
-    codes["after_load"] = (main, max(0, min(31, main + table[main])), 1)
-    for case, (raw, code, valid) in codes.items():
-        levels[CHECKS["samples_ns"][case]] = {"raw": raw, "code": code, "valid": valid}
-    for at, raw in zip(CHECKS["triple_ns"], (main, main + 1, main + 2)):
-        levels[at] = {"raw": raw, "code": raw, "valid": 1}
-    trimmed = [0] * 32
-    trimmed[main] = 1
-    for at, bit in zip(CHECKS["load_reads_ns"], table_bits(trimmed)):
-        levels[at] = {"dout": bit}
-    return levels
+def good_codes():
+    """Code_raw, code, valid and tbl_dout that a correct circuit shows for each case."""
+    codes = {"first_window": (31, 31, 0, 0), "stop_before_start": (0, 0, 1, 0),
+             "stop_3ns_late": (31, 31, 1, 0), "no_stop": (31, 31, 0, 0),
+             "stop_high_at_opening": (31, 31, 0, 0),
+             "trim_main": (31, 31, 1, 0), "trim_a": (14, 14, 1, 0), "trim_b": (10, 10, 1, 0),
+             "dout_while_writing": (31, 31, 0, 0), "readback_1": (31, 31, 0, 1),
+             "after_trim": (31, 27, 1, 1), "readback_2": (31, 31, 0, 0),
+             "readback_3": (31, 31, 0, 0)}
+    for index, interval in enumerate((40, 90, 150, 220)):
+        raw = 3 + 4 * index
+        codes[f"interval_{interval}ps"] = (raw, raw, 1, 0)
+    codes["start_0p3ns"] = (8, 8, 1, 0)
+    return codes
 
 
-def waveform(levels):
+def waveform(codes):
     """Piecewise-constant pins around each sample time, zero elsewhere."""
     times = [0.0]
     rows = [[0.0] * len(PINS)]
-    for at in sorted(levels):
-        values = levels[at]
+    for case in CHECKS["cases"]:
+        raw, code, valid, dout = codes[case["name"]]
         row = [0.0] * len(PINS)
         for index in range(5):
-            row[index] = VDD * ((values.get("raw", 0) >> index) & 1)
-            row[5 + index] = VDD * ((values.get("code", 0) >> index) & 1)
-        row[10] = VDD * values.get("valid", 0)
-        row[11] = VDD * values.get("dout", 0)
+            row[index] = VDD * ((raw >> index) & 1)
+            row[5 + index] = VDD * ((code >> index) & 1)
+        row[10] = VDD * valid
+        row[11] = VDD * dout
+        at = case["sample_ns"]
         for offset, entry in ((-0.4, row), (0.4, row), (0.45, [0.0] * len(PINS))):
             times.append((at + offset) * 1e-9)
             rows.append(entry)
@@ -55,32 +51,113 @@ def waveform(levels):
                                            for i, name in enumerate(PINS)}
 
 
-def failures(levels):
-    return [case for case, text in judge(Pins(*waveform(levels)), CHECKS) if text]
+def failures(codes):
+    return [case["name"] for case, _, failure in judge(Pins(*waveform(codes)), CHECKS)
+            if failure]
+
+
+def test_generated_cases_are_committed(tmp_path):
+    events, checks = build()
+    assert checks["cases"] == CHECKS["cases"]
+    assert checks["stop_ns"] == CHECKS["stop_ns"]
+    write_source(events, tmp_path / "sources.sp")
+    assert (tmp_path / "sources.sp").read_text() == \
+        Path("tests/cases/convert_sources.sp").read_text()
 
 
 def test_correct_circuit_passes():
-    assert failures(good_levels()) == []
+    assert failures(good_codes()) == []
 
 
-def test_wrong_correction_and_swapped_valid_fail():
-    levels = good_levels()
-    levels[CHECKS["samples_ns"]["after_trim"]]["code"] = 12
-    levels[CHECKS["samples_ns"]["no_stop"]]["valid"] = 1
-    assert failures(levels) == ["no_stop", "after_trim"]
+def test_deck_runs_to_the_last_sample():
+    deck = Path("benches/convert.sp").read_text()
+    assert f"tran 50p {CHECKS['stop_ns']:.0f}n " in deck
+    assert max(case["sample_ns"] for case in CHECKS["cases"]) < CHECKS["stop_ns"]
 
 
-def test_falling_codes_and_lost_table_fail():
-    levels = good_levels()
-    first, second = CHECKS["rising"][:2]
-    levels[CHECKS["samples_ns"][first]]["raw"] = 20
-    levels[CHECKS["samples_ns"][first]]["code"] = 20
-    levels[CHECKS["load_reads_ns"][5]]["dout"] ^= 1
-    assert failures(levels) == ["rising_order", "trim_readout"]
+def test_trim_entry_is_median_minus_main():
+    assert trim_entry(12, 10, 7) == -2
+    assert trim_entry(7, 10, 12) == 3
+    assert trim_entry(20, 3, 2) == -4
+    assert trim_entry(5, 5, 9) == 0
+
+
+def test_table_stuck_at_zero_fails():
+    codes = good_codes()
+    codes["after_trim"] = (31, 31, 1, 1)
+    assert failures(codes) == ["after_trim"]
+
+
+def test_entry_off_by_one_fails():
+    codes = good_codes()
+    codes["after_trim"] = (31, 28, 1, 1)
+    assert failures(codes) == ["after_trim"]
+
+
+def test_dout_stuck_low_fails():
+    codes = {case: value[:3] + (0,) for case, value in good_codes().items()}
+    assert failures(codes) == ["readback_1"]
+
+
+def test_dout_stuck_high_fails():
+    codes = {case: value[:3] + (1,) for case, value in good_codes().items()}
+    assert failures(codes) == ["dout_while_writing", "readback_2", "readback_3"]
+
+
+def test_readback_that_does_not_shift_fails():
+    codes = good_codes()
+    codes["readback_2"] = codes["readback_3"] = (31, 31, 0, 1)
+    assert failures(codes) == ["readback_2", "readback_3"]
+
+
+def test_equal_triple_leaves_entry_untested():
+    codes = good_codes()
+    codes["trim_a"] = codes["trim_b"] = (31, 31, 1, 0)
+    codes["after_trim"] = (31, 31, 1, 1)
+    assert failures(codes) == ["readback_1", "after_trim"]
+
+
+def test_after_trim_on_another_code_fails():
+    codes = good_codes()
+    codes["after_trim"] = (30, 26, 1, 1)
+    assert failures(codes) == ["after_trim"]
+
+
+def test_first_window_with_no_line_fails():
+    codes = good_codes()
+    codes["first_window"] = (31, 31, 1, 0)
+    assert failures(codes) == ["first_window"]
+
+
+def test_first_window_converting_passes():
+    codes = good_codes()
+    raw = codes["interval_90ps"][0]
+    codes["first_window"] = (raw + 1, raw + 1, 1, 0)
+    assert failures(codes) == []
+
+
+def test_lost_early_start_and_swapped_valid_fail():
+    codes = good_codes()
+    codes["start_0p3ns"] = (31, 31, 1, 0)
+    codes["no_stop"] = (31, 31, 1, 0)
+    assert failures(codes) == ["no_stop", "start_0p3ns"]
+
+
+def test_falling_codes_fail():
+    codes = good_codes()
+    codes["interval_40ps"] = (20, 20, 1, 0)
+    assert failures(codes) == ["rising_order"]
+
+
+def test_wrong_range_ends_fail():
+    codes = good_codes()
+    codes["stop_before_start"] = (1, 1, 1, 0)
+    codes["stop_3ns_late"] = (30, 30, 1, 0)
+    assert failures(codes) == ["stop_before_start", "stop_3ns_late"]
 
 
 def test_pin_file_round_trip_and_garbled_input(tmp_path):
-    time, vdd, pins = waveform(good_levels())
+    time, vdd, pins = waveform(good_codes())
     columns = [time, vdd]
     for name in PINS:
         columns += [time, pins[name]]
@@ -95,7 +172,9 @@ def test_pin_file_round_trip_and_garbled_input(tmp_path):
         read_pins(tmp_path / "absent.txt")
 
 
-def test_sample_outside_run_fails():
-    time, vdd, pins = waveform(good_levels())
+def test_run_cut_short_fails():
+    time, vdd, pins = waveform(good_codes())
+    keep = time < 100e-9
     with pytest.raises(ValueError):
-        Pins(time[:3], vdd[:3], {k: v[:3] for k, v in pins.items()}).bit("valid", 500.0)
+        judge(Pins(time[keep], vdd[keep], {name: pin[keep] for name, pin in pins.items()}),
+              CHECKS)
