@@ -136,6 +136,6 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
        20, which takes less than half the time points of Gear at trtol 7 and keeps
        every transition level within 6 ps of a run at trtol 2. ``staircase`` ends
        each run at its last sample.
-     - CPU time at tt (``signoff sim``): ``convert`` CONVERT_AFTER s (3082 s
-       before), ``staircase`` STAIR_AFTER s (STAIR_BEFORE s before). The other
-       corners have not been rerun.
+     - CPU time at tt (``signoff sim``): ``convert`` 823 s (3082 s before),
+       ``staircase`` 841 s (2090 s before). The slow and fast corners have not been
+       rerun.

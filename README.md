@@ -31,6 +31,8 @@ All figures come from the schematic with junction areas and estimated wire loads
 
 The `line` testbench also gives the line speeds. At tt tau_s is 113.8 ps and tau_f 100.9 ps, Start to `hit` at zero interval takes 3.77 ns, and the window sum (Start 1.0 ns after `clk`, a full-scale conversion and 0.1 ns of setup) is 5.27 ns against the 5 ns half cycle. At ss_cold tau_f is 188.7 ps and the window sum 8.96 ns, at ff_hot 63.6 ps and 3.72 ns. The staircase values at tt and ff_hot were read from that run's logs with `python3 -m scripts.staircase_metrics`, because the row as a whole was not measured. The model, engine-bench and flow rows are not built yet.
 
+The `staircase` and `convert` testbenches have since been shortened (see Testbenches) and rerun at tt alone with `signoff sim signoff/kurri_vernier.toml BENCH --corner tt`. `staircase` gives an error of 0.835 LSB, a slope of 12.83 ps and 0.569 mW. Its old run gave a slope of 13.73 ps, where the range found from the taps in the same run is 13.0 ps a code. `convert` converts its 18 cases with one failure, first_window, which reads code 31 with `valid` 1 in a window where the engine enables no line (see the failure note on the engine's first window).
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of this kind, from the project root:
@@ -79,12 +81,12 @@ The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1,
 |---|---|---|---|
 | `line` | `tdc_macro`, Start and Stop together | lsb, inl_raw | 64 to 91, mismatch seeds 78 to 236 |
 | `cycle` | `tdc_macro` behind standard-cell drivers | cycle | 171 to 222 |
-| `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 1768 (ff_hot), 1914 (tt) |
-| `convert` | `kurri_vernier`, 152 windows including a 96-bit table load | function_tt, function | 2259 to 2646 |
+| `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 841 at tt |
+| `convert` | `kurri_vernier`, 43 windows with 18 cases around one trim | function_tt, function | 823 at tt |
 | `startup` | `tdc_bias` with the starving gates of 186 cells | startup | 1 |
 | `arb` | `tdc_arb` alone, aperture search | none (design testbench) | about 30 |
 
-Each run is one ngspice thread, timed in the CI run above from its deck and log files. The whole-circuit runs hold about 3,300 transistors, and one conversion window costs about 60 s of CPU.
+Each run is one ngspice thread. The `line`, `cycle`, `startup` and `arb` times come from the CI run above, timed from each run's deck and log files. The `staircase` and `convert` times are the CPU time of one `signoff sim` run at tt each, taken with `/usr/bin/time` on the shared 8-core machine. Measured the same way, the versions in that CI run took 2090 s and 3082 s. Their slow and fast corners have not been rerun. Every corner of a whole-circuit testbench must stay within 20 minutes of one thread.
 
 Every testbench is a plain ngspice deck in `benches/`, run by `signoff` with the kit's models at each corner. The line, staircase and convert figures are computed by the post scripts in `scripts/`, which have their own tests in `tests/`.
 
