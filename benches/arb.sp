@@ -1,150 +1,313 @@
-tdc_arb aperture and timing bench
+tdc_arb aperture, timing and mismatch bench
 
 .include $ROOT/build/tdc_arb.spice
 
 * tap drivers
-.subckt tap_driver in out vdd vss
-xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.subckt tap_driver in out vdd vss scale=1
+xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m={scale} as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m={scale} as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m={scale} as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m={scale} as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends
+
+* arbiter behind its own wire, loaded by the next stage
+.subckt arb_site d_tap ck_tap q done vdd vss
+rd d_tap d 100
+xcd d vss cparasitic C=1f
+rck ck_tap ck 100
+xcck ck vss cparasitic C=1f
+xarb d ck q done vdd vss tdc_arb
+cq q vss 23f
+cdone done vss 23f
 .ends
 
 * offset is in ps, positive when d leads ck
-.param offset=0 prep=0 ramp=60p
-.param tprep=0.5n tedge=3n tfall=5.5n
+.param offset=0 prep=0 single=1 ramp=60p
+.param tprep=0.4n tedge=2n tfall=3.8n
+
+* All 21 arbiters hang on one pair of tap drivers. The sweep gives one decision per
+* cycle with d leading ck by gstep more each cycle, and gstart keeps it out of the
+* single-decision runs.
+.param gcount=33 gstep=0.25 gcenter=0 gperiod=2n ghigh=1.2n gstart=1u
+.param gspan={gstep*(gcount-1)/2}
 
 * supplies
 vsupply vdd 0 {vdd}
 varb vdd_arb 0 {vdd}
 
-* Stop tap with one conditioning cycle ahead of the measured edge
-vck ck_source 0 pwl(0 0 {tprep} 0 {tprep+ramp} {vdd} {tprep+1n} {vdd} {tprep+1n+ramp} 0
-+ {tedge} 0 {tedge+ramp} {vdd} {tfall} {vdd} {tfall+ramp} 0)
-rck ck_source ck_in 1k
-xck ck_in ck vdd 0 tap_driver
+* Stop tap: one conditioning cycle ahead of the measured edge, or the sweep clock
+vck ck_sum 0 pwl(0 0 {tprep} 0 {tprep+ramp} {single*vdd} {tprep+0.7n} {single*vdd} {tprep+0.7n+ramp} 0
++ {tedge} 0 {tedge+ramp} {single*vdd} {tfall} {single*vdd} {tfall+ramp} 0)
+vckg ck_source ck_sum pulse(0 {vdd} {gstart} {ramp} {ramp} {ghigh} {gperiod})
+rck ck_source ck_in {1k/21}
+xck ck_in ck_tap vdd 0 tap_driver scale=21
 
-* Start tap, high in the conditioning cycle when prep is 1
-vd d_source 0 pwl(0 0 {tprep-0.3n} 0 {tprep-0.3n+ramp} {prep*vdd} {tprep+1.1n} {prep*vdd} {tprep+1.1n+ramp} 0
-+ {tedge-offset*1p} 0 {tedge-offset*1p+ramp} {vdd} {tfall+0.2n} {vdd} {tfall+0.2n+ramp} 0)
-rd d_source d_in 1k
-xd d_in d vdd 0 tap_driver
+* Start tap: high in the conditioning cycle when prep is 1, or the sweep data
+vd d_sum 0 pwl(0 0 {tprep-0.3n} 0 {tprep-0.3n+ramp} {single*prep*vdd} {tprep+0.8n} {single*prep*vdd} {tprep+0.8n+ramp} 0
++ {tedge-offset*1p} 0 {tedge-offset*1p+ramp} {single*vdd} {tfall+0.2n} {single*vdd} {tfall+0.2n+ramp} 0)
+vdg d_source d_sum pulse(0 {vdd} {gstart-(gcenter-gspan)*1p} {ramp} {ramp} {ghigh+0.2n} {gperiod-gstep*1p})
+rd d_source d_in {1k/21}
+xd d_in d_tap vdd 0 tap_driver scale=21
 
-* block with its wire and gate loads
-xarb d ck q done vdd_arb 0 tdc_arb
-cq q 0 23f
-cdone done 0 23f
+* reference arbiter, timed alone
+xref d_tap ck_tap q done vdd_arb 0 arb_site
 
-.option method=gear reltol=1e-4
-.save v(vdd) v(d) v(ck) v(q) v(done) v(xarb.db) i(varb)
+* rest of the group, each arbiter on its own wire
+x1 d_tap ck_tap q1 done1 vdd 0 arb_site
+x2 d_tap ck_tap q2 done2 vdd 0 arb_site
+x3 d_tap ck_tap q3 done3 vdd 0 arb_site
+x4 d_tap ck_tap q4 done4 vdd 0 arb_site
+x5 d_tap ck_tap q5 done5 vdd 0 arb_site
+x6 d_tap ck_tap q6 done6 vdd 0 arb_site
+x7 d_tap ck_tap q7 done7 vdd 0 arb_site
+x8 d_tap ck_tap q8 done8 vdd 0 arb_site
+x9 d_tap ck_tap q9 done9 vdd 0 arb_site
+x10 d_tap ck_tap q10 done10 vdd 0 arb_site
+x11 d_tap ck_tap q11 done11 vdd 0 arb_site
+x12 d_tap ck_tap q12 done12 vdd 0 arb_site
+x13 d_tap ck_tap q13 done13 vdd 0 arb_site
+x14 d_tap ck_tap q14 done14 vdd 0 arb_site
+x15 d_tap ck_tap q15 done15 vdd 0 arb_site
+x16 d_tap ck_tap q16 done16 vdd 0 arb_site
+x17 d_tap ck_tap q17 done17 vdd 0 arb_site
+x18 d_tap ck_tap q18 done18 vdd 0 arb_site
+x19 d_tap ck_tap q19 done19 vdd 0 arb_site
+x20 d_tap ck_tap q20 done20 vdd 0 arb_site
+
+* Tight truncation control in place of a small maximum step: it holds the aperture
+* within 0.05 ps of a 0.5 ps step run at a fifth of the time.
+.option method=gear reltol=1e-4 trtol=1
+
+.save v(vdd) v(xref.d) v(xref.ck) v(q) v(done) v(xref.xarb.sb) v(xref.xarb.rb) i(varb)
+.save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
+.save v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20)
+.save v(done1) v(done2) v(done3) v(done4) v(done5) v(done6) v(done7) v(done8) v(done9) v(done10)
+.save v(done11) v(done12) v(done13) v(done14) v(done15) v(done16) v(done17) v(done18) v(done19) v(done20)
+.save v(xref.xarb.xs) v(xref.xarb.xr) v(xref.xarb.tail) v(x1.xarb.s) v(x20.xarb.s)
+.save v(x1.xarb.sb) v(x1.xarb.rb) v(x1.xarb.xs) v(x1.xarb.xr) v(x1.xarb.tail)
+.save v(x20.xarb.sb) v(x20.xarb.rb) v(x20.xarb.xs) v(x20.xarb.xr) v(x20.xarb.tail)
 
 .control
 set num_threads=1
-set low = -80
-set high = 40
+set group = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 )
 
-* bisect the aperture over a fixed 14 steps
-* Runs end at 8.1 ns, because an end at exactly 8 ns stopped on 'timestep too small' at the last point.
-let step = 0
-while step < 14
-  let middle = ($low + $high) / 2
-  set trial = "$&middle"
-  alterparam offset = $trial
-  reset
-  tran 1p 8.1n 0 2p
-  let half = v(vdd)[0] / 2
-  meas tran qend find v(q) at=5.4n
-  if qend gt half
-    set high = "$trial"
+* check the starting state with ck and d low
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let settled = 0
+if v(q) lt 0.1 * $supply & v(done) lt 0.1 * $supply
+  let settled = settled + 1
+end
+foreach i $group
+  if v(q$i) lt 0.1 * $supply & v(done$i) lt 0.1 * $supply
+    let settled = settled + 1
+  end
+end
+let inner = $supply
+foreach node xref.xarb.sb xref.xarb.rb xref.xarb.xs xref.xarb.xr xref.xarb.tail x1.xarb.sb x1.xarb.rb x1.xarb.xs x1.xarb.xr x1.xarb.tail x20.xarb.sb x20.xarb.rb x20.xarb.xs x20.xarb.xr x20.xarb.tail
+  if v($node) lt inner
+    let inner = v($node)
+  end
+end
+echo op_settled = $&settled
+echo op_instances = 21
+echo op_inner_min_v = $&inner
+
+* The leakage-held detector outputs of two arbiters differ only under mismatch, and
+* without it the sweep would only repeat one arbiter 21 times.
+let mismatch = abs(v(x1.xarb.s) - v(x20.xarb.s)) gt 0.01 * abs(v(x1.xarb.s))
+set mismatch = "$&mismatch"
+
+* bisect the reference aperture from each previous decision
+foreach start 0 1
+  alterparam prep = $start
+  if $start eq 0
+    set low = -100
+    set high = 20
+    set steps = 12
   else
-    set low = "$trial"
+    let low = $ap0 - 2
+    let high = $ap0 + 2
+    set low = "$&low"
+    set high = "$&high"
+    set steps = 6
   end
-  echo step $&step offset $trial q $&qend
-  let step = step + 1
+  set count = 0
+  while $count lt $steps
+    let middle = ($low + $high) / 2
+    set trial = "$&middle"
+    alterparam offset = $trial
+    reset
+    tran 20p 4.6n
+    let qend = -10
+    meas tran qend find v(q) at=3.7n
+    if qend lt -5
+      echo bisection measure failed
+      quit 1
+    end
+    if qend gt $supply / 2
+      set high = "$trial"
+    else
+      set low = "$trial"
+    end
+    let count = $count + 1
+    set count = "$&count"
+  end
+  let aperture = ($low + $high) / 2
+  set ap$start = "$&aperture"
+  echo previous decision $start, aperture at the sources $&aperture ps
 end
+let hysteresis = $ap1 - $ap0
+echo hysteresis_ps = $&hysteresis
 
-* time each side 2 ps from the aperture, starting q from the other state
+* time each decision from the opposite previous decision, near and far
 set hold = 1
-set worst_q = 0
-set worst_done = 0
-foreach side 1 -1
-  let trial = ($low + $high) / 2 + 2 * $side
-  set trial = "$&trial"
-  let start = $side lt 0
-  set start = "$&start"
-  alterparam offset = $trial
-  alterparam prep = $start
-  reset
-  tran 1p 8.1n 0 2p
-  let half = v(vdd)[0] / 2
-  meas tran t_ck when v(ck)=$&half rise=1 td=2.5n
-  meas tran t_d when v(d)=$&half rise=1 td=2.5n
-  meas tran t_q when v(q)=$&half cross=1 td=2.5n
-  meas tran t_done when v(done)=$&half rise=1 td=2.5n
-  meas tran q_late find v(q) at=5.4n
-  meas tran q_reset find v(q) at=7.9n
-  meas tran v_cross find v(d) when v(d)=v(xarb.db) cross=1 td=2.5n
-  let want = ($side gt 0) * v(vdd)[0]
-  if abs(q_late - want) gt half | abs(q_reset - want) gt half
-    set hold = 0
+foreach distance 2 50
+  set worst_done = 0
+  set level = 0
+  foreach side 1 -1
+    let trial = $ap0 + $distance * $side
+    set trial = "$&trial"
+    let start = $side lt 0
+    set start = "$&start"
+    alterparam offset = $trial
+    alterparam prep = $start
+    reset
+    tran 20p 4.6n
+    let half = $supply / 2
+    let t_ck = -1
+    let t_d = -1
+    let t_done = -1
+    let t_ck_fall = -1
+    meas tran t_ck when v(xref.ck)=$&half rise=1 td=1.6n
+    meas tran t_d when v(xref.d)=$&half rise=1 td=1.4n
+    meas tran t_done when v(done)=$&half rise=1 td=1.6n
+    meas tran t_ck_fall when v(xref.ck)=$&half fall=1 td=3.4n
+    meas tran q_before find v(q) at=3.7n
+    meas tran q_after find v(q) at=4.5n
+    meas tran done_after find v(done) at=4.5n
+    if t_ck lt 0 | t_d lt 0 | t_done lt 0 | t_ck_fall lt 0
+      echo timing measure failed
+      quit 1
+    end
+    if $side gt 0
+      let t_q = -1
+      let t_q_fall = -1
+      meas tran t_q when v(q)=$&half rise=1 td=1.6n
+      meas tran t_q_fall when v(q)=$&half fall=1 td=3.4n
+      meas tran winner find v(xref.xarb.sb) when v(done)=$&half rise=1 td=1.6n
+      if t_q lt 0 | t_q_fall lt 0
+        echo q measure failed
+        quit 1
+      end
+      let delay_q = (t_q - t_ck) * 1e12
+      let lag = (t_done - t_q) * 1e12
+      let q_reset = (t_q_fall - t_ck_fall) * 1e12
+      set delay_q = "$&delay_q"
+      set lag = "$&lag"
+      set q_reset = "$&q_reset"
+      if q_before lt 0.9 * $supply
+        set hold = 0
+      end
+      let charge = 0
+      meas tran charge integ i(varb) from=1.9n to=4.5n
+      let energy_fj = -charge * $supply * 1e15
+      set energy = "$&energy_fj"
+    else
+      meas tran q_peak max v(q) from=1.9n to=3.7n
+      meas tran winner find v(xref.xarb.rb) when v(done)=$&half rise=1 td=1.6n
+      if q_peak gt 0.1 * $supply
+        set hold = 0
+      end
+    end
+    if q_after gt 0.1 * $supply | done_after gt 0.1 * $supply
+      set hold = 0
+    end
+    let delay_done = (t_done - t_ck) * 1e12
+    if delay_done gt $worst_done
+      set worst_done = "$&delay_done"
+    end
+    if winner gt $level
+      set level = "$&winner"
+    end
+    let offset_pins = (t_ck - t_d) * 1e12
+    set pins$side = "$&offset_pins"
+    echo offset $trial ps, ck to done $&delay_done ps, output at done $&winner V
   end
-  let delay_q = (t_q - t_ck) * 1e12
-  let delay_done = (t_done - t_ck) * 1e12
-  if delay_q gt $worst_q
-    set worst_q = "$&delay_q"
+  if $distance lt 10
+    let aperture = ($pins1 + $pins-1) / 2
+    echo offset_ps = $&aperture
+    echo ck_q_ps = $delay_q
+    echo ck_done_ps = $worst_done
+    echo done_after_q_ps = $lag
+    echo output_at_done_v = $level
+  else
+    echo ck_q_far_ps = $delay_q
+    echo ck_done_far_ps = $worst_done
+    echo done_after_q_far_ps = $lag
+    echo ck_fall_q_ps = $q_reset
+    echo energy_fj = $energy
   end
-  if delay_done gt $worst_done
-    set worst_done = "$&delay_done"
-  end
-  let offset_pins = (t_ck - t_d) * 1e12
-  echo side $side offset at pins $&offset_pins ps, ck to q $&delay_q ps, ck to done $&delay_done ps
-  set offset_pins_$side = "$&offset_pins"
-  set v_cross = "$&v_cross"
 end
-
-* far from the aperture, with d rising 500 ps after ck in the second run
-set far_q = 0
-set far_done = 0
-foreach trial 40 -500
-  let start = $trial lt 0
-  set start = "$&start"
-  alterparam offset = $trial
-  alterparam prep = $start
-  reset
-  tran 1p 8.1n 0 2p
-  let half = v(vdd)[0] / 2
-  meas tran t_ck when v(ck)=$&half rise=1 td=2.5n
-  meas tran t_q when v(q)=$&half cross=1 td=2.5n
-  meas tran t_done when v(done)=$&half rise=1 td=2.5n
-  meas tran t_reset when v(done)=$&half fall=1 td=5.5n
-  meas tran q_high max v(q) from=4n to=7.9n
-  meas tran q_low min v(q) from=4n to=7.9n
-  meas tran charge integ i(varb) from=2.9n to=7.9n
-  if ($trial gt 0) & (q_low lt half) | ($trial lt 0) & (q_high gt half)
-    set hold = 0
-  end
-  let delay_q = (t_q - t_ck) * 1e12
-  let delay_done = (t_done - t_ck) * 1e12
-  if delay_q gt $far_q
-    set far_q = "$&delay_q"
-  end
-  if delay_done gt $far_done
-    set far_done = "$&delay_done"
-  end
-  echo offset $trial ps, ck to q $&delay_q ps, ck to done $&delay_done ps, q from $&q_low to $&q_high
-  let energy_fj = -charge * v(vdd)[0] * 1e15
-  set energy = "$&energy_fj"
-end
-
-let aperture = ($offset_pins_1 + $offset_pins_-1) / 2
-echo offset_ps = $&aperture
-echo ck_to_q_ps = $worst_q
-echo ck_to_done_ps = $worst_done
-echo ck_to_q_far_ps = $far_q
-echo ck_to_done_far_ps = $far_done
 echo hold_ok = $hold
-echo cross_v = $v_cross
-echo energy_fj = $energy
+
+* sweep the group once across the reference aperture
+if $mismatch eq 0
+  echo no mismatch in this run, so the group sweep is left out
+else
+  alterparam gcenter = $ap0
+  alterparam gstart = 1n
+  alterparam single = 0
+  reset
+  let group_end = 1n + 33 * 2n + 0.2n
+  tran 20p $&group_end
+  linearize
+  let first = $ap0 - 0.25 * 16
+  let apertures = vector(21)
+  let found = 0
+  let index = 0
+  foreach i 0 $group
+    if $i eq 0
+      let trace = v(q)
+    else
+      let trace = v(q$i)
+    end
+    let ones = 0
+    let changes = 0
+    let previous = 0
+    let cycle = 0
+    while cycle lt 33
+      let sample = floor((1n + cycle * 2n + 1.2n) / 20p + 0.5)
+      let decision = trace[$&sample] gt $supply / 2
+      if cycle eq 0
+        let first_decision = decision
+      end
+      if decision ne previous
+        let changes = changes + 1
+      end
+      let ones = ones + decision
+      let previous = decision
+      let cycle = cycle + 1
+    end
+    if first_decision eq 0 & previous eq 1
+      let apertures[$&index] = first + (33 - ones - 0.5) * 0.25
+      let found = found + 1
+    else
+      echo arbiter $i has no step inside the sweep
+    end
+    if changes gt 1
+      echo arbiter $i changes its decision $&changes times in the sweep
+    end
+    let index = index + 1
+  end
+  echo aperture_count = $&found
+  if found eq 21
+    let center = mean(apertures)
+    let spread = sqrt(mean((apertures - center) ^ 2) * 21 / 20)
+    echo aperture_sigma_ps = $&spread
+  end
+end
 .endc
 
 .end
