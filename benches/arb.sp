@@ -28,7 +28,7 @@ cdone done vss 23f
 * All 21 arbiters hang on one pair of tap drivers. The sweep gives one decision per
 * cycle with d leading ck by gstep more each cycle, and gstart keeps it out of the
 * single-decision runs.
-.param gcount=33 gstep=0.25 gcenter=0 gperiod=2n ghigh=1.2n gstart=1u
+.param gcount=33 gstep=0.5 gcenter=0 gperiod=2n ghigh=1.2n gstart=1u
 .param gspan={gstep*(gcount-1)/2}
 
 * supplies
@@ -49,7 +49,7 @@ vdg d_source d_sum pulse(0 {vdd} {gstart-(gcenter-gspan)*1p} {ramp} {ramp} {ghig
 rd d_source d_in {1k/21}
 xd d_in d_tap vdd 0 tap_driver scale=21
 
-* reference arbiter, timed alone
+* reference arbiter, bisected and timed, on its own supply for the energy
 xref d_tap ck_tap q done vdd_arb 0 arb_site
 
 * rest of the group, each arbiter on its own wire
@@ -139,7 +139,7 @@ foreach start 0 1
     set trial = "$&middle"
     alterparam offset = $trial
     reset
-    tran 20p 4.6n
+    tran 20p 5n
     let qend = -10
     meas tran qend find v(q) at=3.7n
     if qend lt -5
@@ -174,7 +174,7 @@ foreach distance 2 50
     alterparam offset = $trial
     alterparam prep = $start
     reset
-    tran 20p 4.6n
+    tran 20p 5n
     let half = $supply / 2
     let t_ck = -1
     let t_d = -1
@@ -185,8 +185,8 @@ foreach distance 2 50
     meas tran t_done when v(done)=$&half rise=1 td=1.6n
     meas tran t_ck_fall when v(xref.ck)=$&half fall=1 td=3.4n
     meas tran q_before find v(q) at=3.7n
-    meas tran q_after find v(q) at=4.5n
-    meas tran done_after find v(done) at=4.5n
+    meas tran q_after find v(q) at=4.9n
+    meas tran done_after find v(done) at=4.9n
     if t_ck lt 0 | t_d lt 0 | t_done lt 0 | t_ck_fall lt 0
       echo timing measure failed
       quit 1
@@ -208,20 +208,23 @@ foreach distance 2 50
       set lag = "$&lag"
       set q_reset = "$&q_reset"
       if q_before lt 0.9 * $supply
+        echo q fell before ck
         set hold = 0
       end
       let charge = 0
-      meas tran charge integ i(varb) from=1.9n to=4.5n
+      meas tran charge integ i(varb) from=1.9n to=4.9n
       let energy_fj = -charge * $supply * 1e15
       set energy = "$&energy_fj"
     else
       meas tran q_peak max v(q) from=1.9n to=3.7n
       meas tran winner find v(xref.xarb.rb) when v(done)=$&half rise=1 td=1.6n
       if q_peak gt 0.1 * $supply
+        echo q rose on a reset decision
         set hold = 0
       end
     end
     if q_after gt 0.1 * $supply | done_after gt 0.1 * $supply
+      echo q or done still high 1.1 ns after ck falls
       set hold = 0
     end
     let delay_done = (t_done - t_ck) * 1e12
@@ -263,7 +266,7 @@ else
   let group_end = 1n + 33 * 2n + 0.2n
   tran 20p $&group_end
   linearize
-  let first = $ap0 - 0.25 * 16
+  let first = $ap0 - 0.5 * 16
   let apertures = vector(21)
   let found = 0
   let index = 0
@@ -291,7 +294,7 @@ else
       let cycle = cycle + 1
     end
     if first_decision eq 0 & previous eq 1
-      let apertures[$&index] = first + (33 - ones - 0.5) * 0.25
+      let apertures[$&index] = first + (33 - ones - 0.5) * 0.5
       let found = found + 1
     else
       echo arbiter $i has no step inside the sweep

@@ -82,7 +82,7 @@ The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1,
 | `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 1768 (ff_hot), 1914 (tt) |
 | `convert` | `kurri_vernier`, 152 windows including a 96-bit table load | function_tt, function | 2259 to 2646 |
 | `startup` | `tdc_bias` with the starving gates of 186 cells | startup | 1 |
-| `arb` | `tdc_arb` alone, aperture search | none (design testbench) | about 30 |
+| `arb` | 21 `tdc_arb` on shared tap drivers: operating point, aperture bisection, timing near and far from the aperture, and with `--samples 2` a mismatch sweep of all 21 | none (design testbench) | about 270 without mismatch, about 420 for each sample |
 
 Each run is one ngspice thread, timed in the CI run above from its deck and log files. The whole-circuit runs hold about 3,300 transistors, and one conversion window costs about 60 s of CPU.
 

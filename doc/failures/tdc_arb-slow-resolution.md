@@ -16,3 +16,17 @@ Not fixed yet. These options remain open:
 - Raise the common level at which the StrongARM outputs meet, for example by precharging `xs` and `xr` only part of the way, so that the NMOS pair regenerates with more gate drive.
 - Take `q` from a driver that the set and reset outputs control directly, as in the improved latch of Nikolic et al., which removes one gate from the set path.
 - Relax the resolution budget for inputs within a few ps of the aperture, if the engine samples `therm` late enough in the window.
+
+## Later change
+
+The set-reset latch is gone, and `q` now comes two stages after a low-threshold detector on `sb` (see the note on `done`), so `q` no longer trails `done`. The regeneration itself is unchanged and still sets the delay near the aperture. The `arb` testbench prints `ck` to `q` for a set decision and `ck` to `done` for the worse of the two decisions, 2 ps (`ck_q_ps`, `ck_done_ps`) and 50 ps (`ck_q_far_ps`, `ck_done_far_ps`) from the aperture. A reset decision leaves `q` low, and the testbench checks that it never rises above a tenth of `vdd`.
+
+| Figure (ps), seeds 1 and 2 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `ck` to `q`, 2 ps from the aperture | 389, 402 | 752, 786 | 254, 262 |
+| `ck` to `done`, 2 ps from the aperture | 428, 452 | 838, 899 | 282, 297 |
+| `ck` to `q`, 50 ps from the aperture | 290, 300 | 496, 516 | 196, 201 |
+| `ck` to `done`, 50 ps from the aperture | 317, 327 | 570, 592 | 206, 212 |
+| `done` after `q`, set decision 2 ps from the aperture | 9, 13 | 16, 20 | 7, 10 |
+
+The first circuit gave 395 ps from `ck` to `q` 2 ps from the aperture and 298 ps 50 ps from it, in the same testbench at tt with nominal models. The new circuit gives 402 and 301 ps there.
