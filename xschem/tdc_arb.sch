@@ -285,7 +285,7 @@ Four times M14 so d bar falls soon
 after d rises} -560 -252 0 0 0.16 0.16 {}
 T {Detector pull-up. Four times
 weaker than M17, so s rises only
-once sb is below about 0.4 V} 1940 -752 0 0 0.16 0.16 {}
+once sb is below about 0.5 V} 1940 -752 0 0 0.16 0.16 {}
 T {Detector pull-down. Holds s low
 while sb and rb sag together
 near the aperture} 1940 -252 0 0 0.16 0.16 {}

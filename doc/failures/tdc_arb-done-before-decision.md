@@ -10,7 +10,7 @@ Near the aperture both outputs sag together to about 0.6 V and stay there until 
 
 ## Fix
 
-Each output now drives a low-threshold detector, an inverter with a 1.2 um NMOS under a 0.3 um PMOS (M15 and M17 on `sb`, M19 and M21 on `rb`). Its output (`s` or `r`) rises only once its input is below about 0.4 V, which the common sag does not reach at any corner. `q` is `s` through a predriver and a driver. `done` is a NOR of `s` and `r` through a driver of the same size, so on a set decision `done` and `q` come the same two stages after `s`, and the extra drain load of the NOR keeps `done` behind `q`. On a reset decision `q` stays low and `done` follows `r`. The detectors are the only load that `sb` and `rb` see outside the StrongARM, and they are identical.
+Each output now drives a low-threshold detector, an inverter with a 1.2 um NMOS under a 0.3 um PMOS (M15 and M17 on `sb`, M19 and M21 on `rb`). Its output (`s` or `r`) crosses half of `vdd` only once its input is below 0.49 to 0.52 V over the corners (a DC sweep of the detector alone), below the common sag. By the time `done` crosses half of `vdd`, the falling output is within 0.06 V of ground at every corner (`output_at_done_v`). `q` is `s` through a predriver and a driver. `done` is a NOR of `s` and `r` through a driver of the same size, so on a set decision `done` and `q` come the same two stages after `s`, and the extra drain load of the NOR keeps `done` behind `q`. On a reset decision `q` stays low and `done` follows `r`. The detectors are the only load that `sb` and `rb` see outside the StrongARM, and they are identical.
 
 | Figure (`arb`, tt, nominal models) | First circuit | Now |
 |---|---|---|
