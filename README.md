@@ -87,7 +87,7 @@ The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1,
 | `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 841 at tt |
 | `convert` | `kurri_vernier`, 43 windows with 18 cases around one trim | function_tt, function | 823 at tt |
 | `startup` | `tdc_bias` with the starving gates of 186 cells | startup | 1 |
-| `arb` | `tdc_arb` alone, aperture search | none (design testbench) | about 30 |
+| `arb` | 21 `tdc_arb` on shared tap drivers: operating point, aperture bisection, timing near and far from the aperture, and with `--samples 2` a mismatch sweep of all 21 | none (design testbench) | about 270 without mismatch, about 420 for each sample |
 | `cond` | `tdc_cond` behind the `arm` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | about 55 |
 
 Each run is one ngspice thread. The `line`, `cycle`, `startup` and `arb` times come from the CI run above, timed from each run's deck and log files. The `staircase` and `convert` times are the CPU time of one `signoff sim` run at tt each, taken with `/usr/bin/time` on the shared 8-core machine. Measured the same way, the versions in that CI run took 2090 s and 3082 s. Their slow and fast corners have not been rerun. Every corner of a whole-circuit testbench must stay within 20 minutes of one thread.
@@ -120,7 +120,6 @@ Three simulator settings matter for run time and are set for every testbench. ng
 The whole-circuit testbenches spend their time on time points. Each costs about 0.13 s of CPU for the 3,300 transistors, whatever happens in it, and the steps are set by the truncation error, not by the maximum step. At tt with Gear and `trtol` 7, a conversion window takes about 740 time points (about 300 of them in the reset half, while the lines clear) and an idle window about 90, nearly all within 0.5 ns of a clock edge. `staircase` and `convert` therefore switch to trapezoidal integration at `trtol` 20 before each run, which takes about 290 and 60. Against a run at `trtol` 2 the transition levels of a zero-interval conversion then differ by 2.8 ps rms and 5.6 ps at most, where the default settings differ by 2.4 ps rms and 4.0 ps at most, and the LSB by less than 1%. `reltol=1e-3` was rejected, because it lets the bias drift and slows the slow line by 7%. A level within a few picoseconds of an interval can still move that interval's code by one between settings, so no check depends on it.
 
 The engine runs under d_cosim from a Verilator build (`scripts/build_cosim.sh`). The glue code that ngspice installs for Verilator builds its bit masks from an `int`, so every input above bit 31 of the 41-bit input vector is lost. The build script compiles a copy of that glue with 64-bit masks.
->>>>>>> conv
 
 ## Open items
 
