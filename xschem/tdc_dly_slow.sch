@@ -26,10 +26,10 @@ C {lab_pin.sym} 20 -230 0 0 {name=lM1s lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=lM1g lab=vbp}
 C {lab_pin.sym} 20 -170 0 0 {name=lM1d lab=y}
 C {lab_pin.sym} 20 -200 0 0 {name=lM1b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {reset switch} 40 -160 0 0 0.15 0.15 {}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {reset switch, small to keep the input load light} 40 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -150 0 0 {name=lM2s lab=y}
 C {lab_pin.sym} -20 -120 0 0 {name=lM2g lab=in}
 C {lab_pin.sym} 20 -90 0 0 {name=lM2d lab=n1}

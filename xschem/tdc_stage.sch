@@ -120,10 +120,10 @@ C {lab_pin.sym} 1200 50 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1200 250 0 0 {name=l60 lab=vss}
 
 T {gated rail for the restoring inverters} 800 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.36p ps=10.72u pd=8.68u}
-T {header, 16u for the 1 mA peak of one restoring edge at a time} 840 -40 0 0 0.15 0.15 {}
+as=2.72p ad=2.04p ps=13.72u pd=10.68u}
+T {header, 24u so that the 1 mA peak of one restoring edge drops vr by less than 50 mV} 840 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l120 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l121 lab=clear}
 C {lab_pin.sym} 820 30 0 0 {name=l122 lab=vr}
