@@ -49,7 +49,7 @@ save v(vdd) clk arm start stop hit t30 v(xdut.xcore.xstage[30].start_tap) v(xdut
 * find the full scale from the stage-31 transition level at zero interval
 * The conversion runs half an LSB beyond it, so that stage 31 reads 1 with a normal
 * margin and not at its aperture.
-tran 10p 5n 0 1n
+tran 10p 7n 0 1n
 let half = v(vdd)[0] / 2
 meas tran t_start31 when v(xdut.xcore.xstage[30].start_tap)=half rise=1
 meas tran t_stop31 when v(xdut.xcore.xstage[30].stop_tap)=half rise=1
@@ -71,10 +71,17 @@ meas tran t_arm_fall when v(arm)=half fall=2
 meas tran t_slow_low when v(xdut.xcore.s0[31])=low fall=1 from=24.5n
 meas tran t_fast_low when v(xdut.xcore.f0[31])=low fall=1 from=24.5n
 meas tran t_hit_low when v(hit)=low fall=1 from=24.5n
-let sb = v(xdut.xcore.xstage[30].xarb.sb)
-let rb = v(xdut.xcore.xstage[30].xarb.rb)
-let precharge = (sb + rb - abs(sb - rb)) / 2
-meas tran t_precharged when precharge=high rise=1 from=24.5n
+* The side that did not fall in the decision is already high, so only the
+* other one is timed.
+meas tran sb_at_close find v(xdut.xcore.xstage[30].xarb.sb) at=24.5n
+meas tran rb_at_close find v(xdut.xcore.xstage[30].xarb.rb) at=24.5n
+let t_precharged = 0
+if sb_at_close lt high
+  meas tran t_precharged when v(xdut.xcore.xstage[30].xarb.sb)=high rise=1 from=24.5n
+end
+if rb_at_close lt high
+  meas tran t_precharged when v(xdut.xcore.xstage[30].xarb.rb)=high rise=1 from=24.5n
+end
 let conversion_ns = (t_q31 - t_start) * 1e9
 let hit_ns = (t_hit - t_start) * 1e9
 echo "hit_ns = $&hit_ns"

@@ -33,7 +33,7 @@ C {ipin.sym} -300 20 0 0 {name=p22 lab=clear}
 T {slow cells, Start lines} 0 -100 0 0 0.2 0.2 {}
 C {tdc_dly_slow.sym} 0 0 0 0 {name=xs0}
 C {lab_pin.sym} -80 40 0 0 {name=l100 lab=clear}
-C {lab_pin.sym} 80 0 0 0 {name=l101 lab=vr}
+C {lab_pin.sym} 80 0 0 0 {name=l101 lab=vrs}
 C {lab_pin.sym} -80 -40 0 0 {name=l1 lab=s_in0}
 C {lab_pin.sym} 80 -40 0 0 {name=l2 lab=s_out0}
 C {lab_pin.sym} -80 0 0 0 {name=l3 lab=vbn}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 80 20 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 80 40 0 0 {name=l6 lab=vss}
 C {tdc_dly_slow.sym} 0 200 0 0 {name=xs1}
 C {lab_pin.sym} -80 240 0 0 {name=l102 lab=clear}
-C {lab_pin.sym} 80 200 0 0 {name=l103 lab=vr}
+C {lab_pin.sym} 80 200 0 0 {name=l103 lab=vrs}
 C {lab_pin.sym} -80 160 0 0 {name=l7 lab=s_in1}
 C {lab_pin.sym} 80 160 0 0 {name=l8 lab=s_out1}
 C {lab_pin.sym} -80 200 0 0 {name=l9 lab=vbn}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 80 220 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 80 240 0 0 {name=l12 lab=vss}
 C {tdc_dly_slow.sym} 0 400 0 0 {name=xs2}
 C {lab_pin.sym} -80 440 0 0 {name=l104 lab=clear}
-C {lab_pin.sym} 80 400 0 0 {name=l105 lab=vr}
+C {lab_pin.sym} 80 400 0 0 {name=l105 lab=vrs}
 C {lab_pin.sym} -80 360 0 0 {name=l13 lab=s_in2}
 C {lab_pin.sym} 80 360 0 0 {name=l14 lab=s_out2}
 C {lab_pin.sym} -80 400 0 0 {name=l15 lab=vbn}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 80 440 0 0 {name=l18 lab=vss}
 T {fast cells, Stop lines} 400 -100 0 0 0.2 0.2 {}
 C {tdc_dly_fast.sym} 400 0 0 0 {name=xf0}
 C {lab_pin.sym} 320 40 0 0 {name=l106 lab=clear}
-C {lab_pin.sym} 480 0 0 0 {name=l107 lab=vr}
+C {lab_pin.sym} 480 0 0 0 {name=l107 lab=vrf}
 C {lab_pin.sym} 320 -40 0 0 {name=l19 lab=f_in0}
 C {lab_pin.sym} 480 -40 0 0 {name=l20 lab=f_out0}
 C {lab_pin.sym} 320 0 0 0 {name=l21 lab=vbn}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 480 20 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 480 40 0 0 {name=l24 lab=vss}
 C {tdc_dly_fast.sym} 400 200 0 0 {name=xf1}
 C {lab_pin.sym} 320 240 0 0 {name=l108 lab=clear}
-C {lab_pin.sym} 480 200 0 0 {name=l109 lab=vr}
+C {lab_pin.sym} 480 200 0 0 {name=l109 lab=vrf}
 C {lab_pin.sym} 320 160 0 0 {name=l25 lab=f_in1}
 C {lab_pin.sym} 480 160 0 0 {name=l26 lab=f_out1}
 C {lab_pin.sym} 320 200 0 0 {name=l27 lab=vbn}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 480 220 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 480 240 0 0 {name=l30 lab=vss}
 C {tdc_dly_fast.sym} 400 400 0 0 {name=xf2}
 C {lab_pin.sym} 320 440 0 0 {name=l110 lab=clear}
-C {lab_pin.sym} 480 400 0 0 {name=l111 lab=vr}
+C {lab_pin.sym} 480 400 0 0 {name=l111 lab=vrf}
 C {lab_pin.sym} 320 360 0 0 {name=l31 lab=f_in2}
 C {lab_pin.sym} 480 360 0 0 {name=l32 lab=f_out2}
 C {lab_pin.sym} 320 400 0 0 {name=l33 lab=vbn}
@@ -119,16 +119,29 @@ C {lab_pin.sym} 1320 150 0 0 {name=l58 lab=done}
 C {lab_pin.sym} 1200 50 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1200 250 0 0 {name=l60 lab=vss}
 
-T {gated rail for the restoring inverters} 800 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+T {gated rails for the restoring inverters, one for the slow and one for the fast cells, so that
+a Start edge never draws on the rail of the Stop edge in the same stage} 800 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.04p ps=13.72u pd=10.68u}
-T {header, 24u so that the 1 mA peak of one restoring edge drops vr by less than 50 mV} 840 -40 0 0 0.15 0.15 {}
+as=1.7p ad=1.36p ps=10.72u pd=8.68u}
+T {slow header, 16u for the 1 mA peak of one restoring edge} 840 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l120 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l121 lab=clear}
-C {lab_pin.sym} 820 30 0 0 {name=l122 lab=vr}
+C {lab_pin.sym} 820 30 0 0 {name=l122 lab=vrs}
 C {lab_pin.sym} 820 0 0 0 {name=l123 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C20 model=cparasitic C=5f spiceprefix=X}
-T {vr wire over six cells} 1020 -40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1000 -30 0 0 {name=l124 lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=M2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.7p ad=1.36p ps=10.72u pd=8.68u}
+T {fast header, same size} 840 160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 170 0 0 {name=l126 lab=vdd}
+C {lab_pin.sym} 780 200 0 0 {name=l127 lab=clear}
+C {lab_pin.sym} 820 230 0 0 {name=l128 lab=vrf}
+C {lab_pin.sym} 820 200 0 0 {name=l129 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C20 model=cparasitic C=3f spiceprefix=X}
+T {vrs wire over three cells} 1020 -40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 -30 0 0 {name=l124 lab=vrs}
 C {lab_pin.sym} 1000 30 0 0 {name=l125 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C21 model=cparasitic C=3f spiceprefix=X}
+T {vrf wire over three cells} 1120 -40 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1100 -30 0 0 {name=l130 lab=vrf}
+C {lab_pin.sym} 1100 30 0 0 {name=l131 lab=vss}

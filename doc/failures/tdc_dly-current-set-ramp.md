@@ -1,0 +1,36 @@
+# Delay cell redesigned as a current-set ramp
+
+## Symptom
+
+The first-cut cells (a starved inverter driving a second starved inverter) had a delay set by the device thresholds rather than by the starving current. Their LSB moved by only -0.35 per unit of relative iref, spread from 6.6 to 29.9 ps over the corners, and tau_f reached 189 ps at ss_cold (CI run of commit 97126e4, see the vernier budget note).
+
+## Cause
+
+Each starved ramp drove a stage that was itself starved, and the starving NMOS sat in triode with 0.1 to 0.18 V across it during the edge.
+
+## Attempts
+
+All three attempts keep one starved stage, whose ramp node n1 is discharged through a switch and a starving NMOS M4, followed by a restoring inverter. The first two were run on chains of 31 slow and 31 fast cells biased by a diode fed from an ideal current, in decks that are not committed.
+
+1. Switch at the rail, M4's drain on n1, units of 2/2 um and 2/1 um. M4 turns on from off at every edge, because its source floats up to vbn minus a threshold while the switch is open. Its channel charge then pushes n1 up by about 0.4 V through the drain (n1 overshoots to 1.63 V) and draws some 45 fC per stage from vbn. With 2/2 um units tau_s was about 520 ps. With 2/1 um units and 10 pF on vbn, tau_s was still 215 ps, and the droop along the line raised the LSB from 10.5 ps (first five stages) to 17.8 ps (last five), a systematic INL of 1.6 LSB. The channel charge grows as L squared over the overdrive, so a long starving device cannot be switched this way.
+2. Switch between n1 and M4, units of 2/2 um. M4 now stays in inversion with its source at vss and never kicks vbn, but n1 shares its charge with M4's triode channel as the switch closes. For the fast cell the shared charge took n1 below the restoring trip, so its delay no longer followed the current: the LSB moved by -2.0 per unit of relative iref.
+3. Switch between n1 and M4, units of 4.8/0.6 um, a wide switch (8 um) and a strong restoring pull-up (6 um PMOS over a 1 um NMOS). The shared charge scales with the units like the current, so it cancels in the LSB, and the short unit keeps it below the ramp charge. This is the committed cell. The bias diode is 1.2/0.6 um at 40 uA, so a unit carries about 160 uA.
+
+## Figures of the committed cell
+
+From `signoff sim signoff/kurri_vernier.toml cell --corner C` and `line --corner C --samples 0` before the parallel reset was added (the reset added about 5 ps to tau_f, see the reset note):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| LSB, `line` (ps) | 16.7 | 16.1 | 16.4 |
+| tau_f, `line` (ps) | 57.2 | 79.5 | 44.4 |
+| LSB sensitivity to iref, `cell` | -1.05 | -1.05 | -0.94 |
+| M4 saturation margin at n1 = vdd/2, slow / fast cell (mV) | +68 / -55 | -54 / -125 | +189 / +30 |
+
+With the kit's mismatch models (`cell --corner tt --samples 2`, seeds 1 and 2, 30 separate slow and fast cells each) the stage sigma of (tau_s - tau_f) was 1.25 to 1.36 ps, 0.059 to 0.065 LSB, in a variant with a 21 ps LSB.
+
+## Open points
+
+- The starving device of the fast cell is not saturated at the end of the ramp at tt and ss_cold, because the switch in series with it drops 0.3 to 0.45 V while the previous tap is still rising. The LSB still follows the current (sensitivity within -0.8 to -1.2 at every corner). A wider switch loads the previous tap and slows the line.
+- tau_f is above the 70 ps budget at ss_cold, so the window does not fit the half cycle there (see the cycle note).
+- The slow cell's starving device has 5.8 um2 of gate, below the 8 um2 budget; the fast cell's has 8.6 um2. The stage sigma is above the 0.05 LSB budget.
