@@ -139,3 +139,68 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
      - CPU time at tt (``signoff sim``): ``convert`` 823 s (3082 s before),
        ``staircase`` 841 s (2090 s before). The slow and fast corners have not been
        rerun.
+   * - R11
+     - critical
+     - The first-cut delay is set by thresholds, not by the starving current: the LSB
+       moved by -0.35 per unit of relative iref and spread from 6.6 to 29.9 ps over
+       the corners.
+     - New cell: one starved stage whose ramp node is discharged at the mirrored
+       current through a short starving device, into a strong restoring inverter.
+       The switch sits between the ramp node and the starving device, because a
+       switch at the rail made the starving device kick vbn and the ramp node with
+       its channel charge (see the delay-cell note). The fast cell's starving device
+       is not saturated at the end of the ramp at tt and ss_cold.
+     - ``cell`` (tau, LSB, iref sensitivity, saturation margin, stage sigma from 30
+       draws with ``--samples``); ``line`` at every corner: LSB 15.6 ps at tt.
+   * - R12
+     - critical
+     - ``tdc_cond`` arms late, so a Start 0.3 ns after ``clk`` at ss_cold is lost
+       while ``valid`` is 1.
+     - The clear is released by ``arm`` directly and D is tied high. ``seen_start``
+       leaves the macro and ``valid`` needs both ``seen``.
+     - ``cond`` at every corner: at 0.2 ns and later ``seen`` is set and the extra
+       delay is under 0.3 ps; engine testbench (Start not seen gives ``valid`` 0).
+   * - R14
+     - major
+     - The first window after ``rst_n`` release reports 31 with ``valid`` 1 from no
+       enabled line.
+     - ``line_en`` resets to the main line, so the first window converts on main.
+     - Engine testbench (first window, and no ``valid`` without a line in any
+       window); ``convert`` case first_window.
+   * - R15
+     - major
+     - ``inl_raw`` leaves out the arbiter's aperture mismatch, which trim cannot
+       remove.
+     - The figure is taken at the arbiter inputs and says so in the README. The
+       arbiter's aperture sigma is measured by its own testbench for the model.
+     - ``arb`` with ``--samples 2``: aperture sigma 0.93 to 1.19 ps at tt. The model
+       and the make target for levels at ``q`` are pending.
+   * - R16
+     - minor
+     - ``done`` trips while both StrongARM outputs sag together near the aperture,
+       so ``hit`` leads the last decision.
+     - Each output drives a low-threshold detector, and ``done`` is a NOR of the
+       detectors. ``cycle`` is timed to the stage-31 ``q``.
+     - ``arb``: ``done`` 8 ps after ``q`` 2 ps from the aperture at tt;
+       ``cycle``.
+   * - R17
+     - major
+     - Mismatch seed 6 of ``line`` finds no operating point.
+     - The arbiter's set-reset latch is removed and its internal nodes precharge
+       while ``ck`` is low. Every run shunts each node with 1 TOhm
+       (``rshunt``), because seeds 4 and 8 of the new line still stopped at the
+       operating point without it.
+     - ``line`` with 8 seeds at tt.
+   * - R18
+     - minor
+     - A failed tap ``meas`` in the ``line`` loop repeats the previous value.
+     - Each measure is preset to -1, and the post script refuses an arrival that is
+       not positive or does not rise with the stage.
+     - ``tests/test_line_metrics.py`` (a failed measure and a repeated arrival fail).
+   * - R20
+     - minor
+     - The circuit fault must fail ``lsb``, which already failed at ff_hot without
+       it.
+     - The fault now builds the fast cell with the slow cell's two units, and
+       ``lsb`` is met at every corner without it.
+     - The faults stage of ``signoff run``.

@@ -36,6 +36,8 @@ C {lab_pin.sym} 100 60 0 0 {name=l9 lab=en2}
 C {lab_pin.sym} 100 80 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 100 100 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} 100 120 0 0 {name=l60 lab=clear}
+C {lab_pin.sym} 300 120 0 0 {name=l61 lab=vrs}
+C {lab_pin.sym} 300 140 0 0 {name=l62 lab=vrf}
 C {lab_pin.sym} 300 -100 0 0 {name=l12 lab=s0[31:1]}
 C {lab_pin.sym} 300 -80 0 0 {name=l13 lab=s1[31:1]}
 C {lab_pin.sym} 300 -60 0 0 {name=l14 lab=s2[31:1]}
@@ -78,3 +80,47 @@ C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C9 model=cparasitic C=5f spicepref
 T {hit wire to the macro edge} 820 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 170 0 0 {name=l38 lab=hit}
 C {lab_pin.sym} 800 230 0 0 {name=l39 lab=vss}
+
+T {gated rails for the restoring inverters, one for every slow cell and one for every fast cell.
+Only one cell of a line switches at a time, so one header serves the whole line, and a Start edge
+never draws on the rail of a Stop edge} 0 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.04p ps=13.72u pd=10.68u}
+T {slow header, 24u for the 1 mA peak of one restoring edge} 40 360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 370 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l71 lab=clear}
+C {lab_pin.sym} 20 430 0 0 {name=l72 lab=vrs}
+C {lab_pin.sym} 20 400 0 0 {name=l73 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.04p ps=13.72u pd=10.68u}
+T {fast header, same size} 40 560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 570 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l75 lab=clear}
+C {lab_pin.sym} 20 630 0 0 {name=l76 lab=vrf}
+C {lab_pin.sym} 20 600 0 0 {name=l77 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+T {keepers, weak: they hold the rails at vdd while the headers are off, so the
+rails never float at the operating point} 340 360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 370 0 0 {name=l78 lab=vdd}
+C {lab_pin.sym} 280 400 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 320 430 0 0 {name=l80 lab=vrs}
+C {lab_pin.sym} 320 400 0 0 {name=l81 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=M4 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 320 570 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 280 600 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 320 630 0 0 {name=l84 lab=vrf}
+C {lab_pin.sym} 320 600 0 0 {name=l85 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 600 500 0 0 {name=C10 model=cparasitic C=30f spiceprefix=X}
+T {vrs rail along 31 stages} 620 460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 600 470 0 0 {name=l86 lab=vrs}
+C {lab_pin.sym} 600 530 0 0 {name=l87 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 500 0 0 {name=C11 model=cparasitic C=30f spiceprefix=X}
+T {vrf rail along 31 stages} 720 460 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 470 0 0 {name=l88 lab=vrf}
+C {lab_pin.sym} 700 530 0 0 {name=l89 lab=vss}

@@ -29,6 +29,8 @@ C {opin.sym} -300 -40 0 0 {name=p19 lab=done}
 C {iopin.sym} -300 -20 0 0 {name=p20 lab=vdd}
 C {iopin.sym} -300 0 0 0 {name=p21 lab=vss}
 C {ipin.sym} -300 20 0 0 {name=p22 lab=clear}
+C {iopin.sym} -300 40 0 0 {name=p23 lab=vrs}
+C {iopin.sym} -300 60 0 0 {name=p24 lab=vrf}
 
 T {slow cells, Start lines} 0 -100 0 0 0.2 0.2 {}
 C {tdc_dly_slow.sym} 0 0 0 0 {name=xs0}
@@ -118,30 +120,3 @@ C {lab_pin.sym} 1320 110 0 0 {name=l57 lab=q}
 C {lab_pin.sym} 1320 150 0 0 {name=l58 lab=done}
 C {lab_pin.sym} 1200 50 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1200 250 0 0 {name=l60 lab=vss}
-
-T {gated rails for the restoring inverters, one for the slow and one for the fast cells, so that
-a Start edge never draws on the rail of the Stop edge in the same stage} 800 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.36p ps=10.72u pd=8.68u}
-T {slow header, 16u for the 1 mA peak of one restoring edge} 840 -40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 -30 0 0 {name=l120 lab=vdd}
-C {lab_pin.sym} 780 0 0 0 {name=l121 lab=clear}
-C {lab_pin.sym} 820 30 0 0 {name=l122 lab=vrs}
-C {lab_pin.sym} 820 0 0 0 {name=l123 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=M2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.36p ps=10.72u pd=8.68u}
-T {fast header, same size} 840 160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 170 0 0 {name=l126 lab=vdd}
-C {lab_pin.sym} 780 200 0 0 {name=l127 lab=clear}
-C {lab_pin.sym} 820 230 0 0 {name=l128 lab=vrf}
-C {lab_pin.sym} 820 200 0 0 {name=l129 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C20 model=cparasitic C=3f spiceprefix=X}
-T {vrs wire over three cells} 1020 -40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1000 -30 0 0 {name=l124 lab=vrs}
-C {lab_pin.sym} 1000 30 0 0 {name=l125 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C21 model=cparasitic C=3f spiceprefix=X}
-T {vrf wire over three cells} 1120 -40 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 -30 0 0 {name=l130 lab=vrf}
-C {lab_pin.sym} 1100 30 0 0 {name=l131 lab=vss}

@@ -33,6 +33,8 @@ B 5 97.5 37.5 102.5 42.5 {name=done dir=out}
 B 5 97.5 77.5 102.5 82.5 {name=vdd dir=inout}
 B 5 97.5 97.5 102.5 102.5 {name=vss dir=inout}
 B 5 -102.5 117.5 -97.5 122.5 {name=clear dir=in}
+B 5 97.5 117.5 102.5 122.5 {name=vrs dir=inout}
+B 5 97.5 137.5 102.5 142.5 {name=vrf dir=inout}
 L 4 -100 -100 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
@@ -68,6 +70,8 @@ T {en2} -75 54 0 0 0.15 0.15 {}
 T {vbn} -75 74 0 0 0.15 0.15 {}
 T {vbp} -75 94 0 0 0.15 0.15 {}
 T {clear} -75 114 0 0 0.15 0.15 {}
+T {vrs} 75 114 0 1 0.15 0.15 {}
+T {vrf} 75 134 0 1 0.15 0.15 {}
 T {s_out0} 75 -106 0 1 0.15 0.15 {}
 T {s_out1} 75 -86 0 1 0.15 0.15 {}
 T {s_out2} 75 -66 0 1 0.15 0.15 {}

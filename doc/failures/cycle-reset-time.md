@@ -1,13 +1,25 @@
-# Reset takes most of the low half
+# Reset crawled through the line
 
 ## Symptom
 
-In the CI run of commit 97126e4 the `cycle` testbench at tt times a full-scale conversion (Start 1.0 ns after clk) at 4.16 ns from Start to `hit`, and the reset at 3.53 ns from `arm` falling until both line ends are below 10% of vdd and `hit` is low. The cycle figure, twice the larger of the window half (1.1 ns plus the conversion) and the reset, is 10.52 ns against the 10 ns row. The plain sum of conversion and reset is 7.69 ns. At ss_cold the figures are 7.85 ns, 5.81 ns and 17.89 ns, at ff_hot 2.61 ns, 2.42 ns and 7.43 ns.
+In the CI run of commit 97126e4 the `cycle` testbench at tt took 3.53 ns to reset the first-cut line, most of the low half, and the cycle figure was 10.52 ns against the 10 ns row.
+
+The current-set cell made this worse. Its reset edge runs from the falling input through the reset switch, the vbp-starved pull-up and the weak restoring pull-down, and a cell then took 200 to 350 ps to reset at tt (a chain of three stages with a 40 uA diode bias, not committed). A 31-stage line would have needed 6 to 11 ns, and in the first `cycle` run on the new cell at tt the lines had not reset when the next window opened.
 
 ## Cause
 
-The window half is set by the line delay described in the delay-cell note. The reset edge runs unstarved, but the reset devices were kept small (0.7/0.5 um) to keep the tap load light, so each cell resets in about 100 ps and the 31-stage line in about 3 ns at tt.
+The reset passed from cell to cell. Each cell could start only once its input had fallen, and while the input was still high the starving device of the fast cell (about 480 uA) held n1 low against the reset pull-up.
 
 ## Fix
 
-Not fixed in the first cut. The row stands on the pending list with its figure.
+The lines reset in parallel. `tdc_macro` drives a `clear` net, the inverse of `arm`, to every stage. In each stage it turns off two 16 um headers, one feeding the restoring inverters of the slow cells and one those of the fast cells, and turns on a 0.6 um pull-down on every tap. All taps therefore fall at once, every switch of the next cell opens, and the reset pull-ups recharge the ramp nodes together. A version in which the pull-down alone fought the restoring pull-up drew about 1 mW during the fight and was dropped. A single header shared by the slow and fast cells of a stage raised the INL at zero interval without mismatch from 0.26 to 0.76 LSB at tt, because a Start edge drew on the rail of the Stop edge, so each has its own. Weak keepers hold both rails at vdd while the headers are off, because a floating rail stopped the operating point of the `cycle` testbench.
+
+The `cycle` testbench now times the conversion to the stage-31 `q` rather than to `hit`, and runs a zero-interval window first so that `q` rises in the timed window. The conversion interval is the stage-31 transition level plus half an LSB, and the reset ends when both line ends are below 10% of vdd, `hit` is low and the stage-31 arbiter is precharged.
+
+| `cycle` (`signoff sim ... cycle --corner C --samples 0`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Conversion, Start to stage-31 `q` (ns) | 3.21 | | 2.48 |
+| Reset (ns) | 1.92 | | 1.17 |
+| cycle_ns (ns) | 8.62 | | 7.15 |
+
+The ff_hot figures were taken with one header for both cells of a stage.
