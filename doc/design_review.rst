@@ -187,8 +187,8 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
      - major
      - Mismatch seed 6 of ``line`` finds no operating point.
      - The arbiter's set-reset latch is removed and its internal nodes precharge
-       while ``ck`` is low. Every run shunts each node with 1 TOhm
-       (``rshunt``), because seeds 4 and 8 of the new line still stopped at the
+       while ``ck`` is low. Every run shunts each node with 10 GOhm
+       (``rshunt``), because seeds 4 and 8 of the new line and the ss_cold ``cycle`` run still stopped at the
        operating point without it.
      - ``line`` with 8 seeds at tt.
    * - R18
