@@ -60,22 +60,26 @@ def line_figures(start, stop, pin, hit):
         raise ValueError("need 31 finite transition levels")
     stage = np.arange(1, STAGES + 1)
     slope, offset = np.polyfit(stage, levels, 1)
-    if slope <= 0:
-        raise ValueError("transition levels do not rise with the stage")
-    inl = (levels - (offset + slope * stage)) / slope
     tau_s = np.polyfit(stage, start, 1)[0]
     tau_f = np.polyfit(stage, stop, 1)[0]
     conversion = hit - pin
-    window = WINDOW_START_NS + (conversion + STAGES * slope) * 1e9 + ENGINE_SETUP_NS
-    return {
+    figures = {
         "lsb_ps": slope * 1e12,
-        "inl_lsb": float(np.max(np.abs(inl))),
-        "offset_lsb": (offset + slope) / slope,
         "tau_s_ps": tau_s * 1e12,
         "tau_f_ps": tau_f * 1e12,
         "zero_to_hit_ns": conversion * 1e9,
-        "window_ns": window,
     }
+
+    # INL and offset are in LSB, so a line whose levels do not rise reports its
+    # slope and no INL, and the row that needs the INL is left unmeasured.
+    if slope <= 0:
+        print("transition levels do not rise with the stage, so no INL", file=sys.stderr)
+        return figures
+    inl = (levels - (offset + slope * stage)) / slope
+    figures["inl_lsb"] = float(np.max(np.abs(inl)))
+    figures["offset_lsb"] = (offset + slope) / slope
+    figures["window_ns"] = WINDOW_START_NS + (conversion + STAGES * slope) * 1e9 + ENGINE_SETUP_NS
+    return figures
 
 
 def main():

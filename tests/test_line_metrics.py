@@ -27,10 +27,18 @@ def test_one_late_stage_shows_as_inl():
     assert 0.2 < figures["inl_lsb"] < 0.5
 
 
-def test_swapped_lines_fail():
+def test_swapped_lines_give_a_negative_lsb_and_no_inl():
     start, stop = ideal_line()
-    with pytest.raises(ValueError):
-        line_figures(stop, start, 1e-9, 4.5e-9)
+    figures = line_figures(stop, start, 1e-9, 4.5e-9)
+    assert figures["lsb_ps"] == pytest.approx(-16.0, rel=1e-6)
+    assert "inl_lsb" not in figures
+
+
+def test_equal_lines_give_no_lsb_and_no_inl():
+    start, _ = ideal_line()
+    figures = line_figures(start, start.copy(), 1e-9, 4.5e-9)
+    assert abs(figures["lsb_ps"]) < 1e-6
+    assert "inl_lsb" not in figures
 
 
 def test_missing_and_garbled_logs_fail(tmp_path):

@@ -15,6 +15,8 @@ kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG
 
 The macro (`tdc_macro`) holds two conditioners, the bias and the 31-stage core. The top level (`kurri_vernier`) joins it to the engine through sg13g2 standard-cell buffers from the kit's transistor netlists, so no ideal element sits between the logic and the analog blocks.
 
+Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current: the LSB moves by -0.9 to -1.05 per unit of relative `iref` and stays within 14.6 to 16.2 ps over the corners. The slow cell has two starving units of 4.8/0.6 um and the fast cell three, at about 160 uA each. The lines reset in parallel: while `clk` is low the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes about 1.7 to 1.9 ns instead of running cell by cell.
+
 ## Results
 
 All figures come from the schematic with junction areas and estimated wire loads, in the `signoff run` of `.ci/run` on commit 97126e4 (a fresh clone on an 8-core machine, 50.6 min). Rows marked open stand in `signoff/pending`.
@@ -89,6 +91,8 @@ The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1,
 | `startup` | `tdc_bias` with the starving gates of 186 cells | startup | 1 |
 | `arb` | 21 `tdc_arb` on shared tap drivers: operating point, aperture bisection, timing near and far from the aperture, and with `--samples 2` a mismatch sweep of all 21 | none (design testbench) | about 270 without mismatch, about 420 for each sample |
 | `cond` | `tdc_cond` behind the `arm` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | about 55 |
+| `cell` | six `tdc_stage` and 30 separate slow and fast cells, with `tdc_bias` at 10, 9 and 11 uA | none (design testbench): tau, LSB, iref sensitivity, saturation margin, and with `--samples 2` the stage sigma | about 60 |
+| `stage` (configuration `signoff/tdc_stage.toml`) | eight `tdc_stage` biased from mirror diodes fed through 20 MOhm | lsb of `tdc_stage` | about 10 |
 
 Each run is one ngspice thread. The `line`, `cycle`, `startup` and `arb` times come from the CI run above, timed from each run's deck and log files. The `staircase` and `convert` times are the CPU time of one `signoff sim` run at tt each, taken with `/usr/bin/time` on the shared 8-core machine. Measured the same way, the versions in that CI run took 2090 s and 3082 s. Their slow and fast corners have not been rerun. Every corner of a whole-circuit testbench must stay within 20 minutes of one thread.
 
@@ -123,4 +127,4 @@ The engine runs under d_cosim from a Verilator build (`scripts/build_cosim.sh`).
 
 ## Open items
 
-Everything not yet built or met is listed in `signoff/pending`, with its figure and reason. The largest open items are the line speed and LSB spread across corners (see `doc/failures/`), the numpy model and its trim rows, the engine's cocotb and Icarus testbenches, the engine's OpenROAD flow, and the drawn `tdc_stage`.
+Everything not yet built or met is listed in `signoff/pending`, with its figure and reason. The largest open items are the cycle and the function rows at ss_cold, the macro power, the raw INL with mismatch (see `doc/failures/`), the numpy model and its trim rows, the engine's cocotb testbench and Icarus reset test, the engine's OpenROAD flow, and the drawn `tdc_stage`.

@@ -18,3 +18,7 @@ Not fixed in the first cut. The tap buffers need area for matching (or a steeper
 ## Operating point
 
 In the same run, mismatch seed 6 found no DC operating point: gmin stepping and source stepping both failed under KLU, with singular-matrix warnings on PSP internal nodes and on a select node. With the SPARSE solver seed 6 converged and seed 8 failed instead (a `signoff sim` of `line` with eight seeds). The arbiter's tail and internal nodes float while `ck` is low, and its latch and the conditioner latches are bistable, which leaves the operating point poorly conditioned. Precharging the arbiter's internal nodes or giving the testbench a defined starting state are the candidates. The row stays on the pending list meanwhile.
+
+## Current-set cells
+
+On the current-set cells with one gated rail per line (`signoff sim signoff/kurri_vernier.toml line --corner tt`, seeds 1 to 8, commit fd5ce2a) every seed reaches its operating point, and the maximum raw INL is 1.22 to 2.08 LSB, with seed 6 above 2 LSB. The INL without mismatch is 0.35 LSB. The `cell` testbench puts the stage sigma of the delay cells alone near 0.06 LSB, which accounts for about 0.4 LSB of INL, so the larger part still comes from the taps' path to the arbiter inputs. The minimum tap inverters of `tdc_sel3` remain the first candidate. The row stays on the pending list.
