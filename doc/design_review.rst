@@ -137,8 +137,9 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
        every transition level within 6 ps of a run at trtol 2. ``staircase`` ends
        each run at its last sample.
      - CPU time at tt (``signoff sim``): ``convert`` 823 s (3082 s before),
-       ``staircase`` 841 s (2090 s before). The slow and fast corners have not been
-       rerun.
+       ``staircase`` 841 s (2090 s before). The CI run of commit fd5ce2a took
+       27.8 min to the verdict of the models configuration, every whole-circuit run
+       within 17 min.
    * - R11
      - critical
      - The first-cut delay is set by thresholds, not by the starving current: the LSB
@@ -151,7 +152,8 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
        its channel charge (see the delay-cell note). The fast cell's starving device
        is not saturated at the end of the ramp at tt and ss_cold.
      - ``cell`` (tau, LSB, iref sensitivity, saturation margin, stage sigma from 30
-       draws with ``--samples``); ``line`` at every corner: LSB 15.6 ps at tt.
+       draws with ``--samples``); ``line`` at every corner: LSB 15.5, 14.6 and 15.7 ps at tt, ss_cold and ff_hot
+       (CI run of commit fd5ce2a).
    * - R12
      - critical
      - ``tdc_cond`` arms late, so a Start 0.3 ns after ``clk`` at ss_cold is lost
@@ -187,10 +189,14 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
      - major
      - Mismatch seed 6 of ``line`` finds no operating point.
      - The arbiter's set-reset latch is removed and its internal nodes precharge
-       while ``ck`` is low. Every run shunts each node with 10 GOhm
-       (``rshunt``), because seeds 4 and 8 of the new line and the ss_cold ``cycle`` run still stopped at the
-       operating point without it.
-     - ``line`` with 8 seeds at tt.
+       while ``ck`` is low. Every run shunts each node with 1 TOhm (``rshunt``),
+       because seeds 4 and 8 of the new line stopped at the operating point
+       without it. A 10 GOhm shunt also rescued the ss_cold ``cycle`` run, but it
+       made ``convert`` fail 14 cases at ff_hot in the CI run of commit fd5ce2a,
+       so it was not kept.
+     - ``line`` with 8 seeds at tt: all 8 converge in the CI run of commit
+       fd5ce2a (10 GOhm); with 1 TOhm one seed of eight still failed in a
+       ``signoff sim`` run, so the row stays open.
    * - R18
      - minor
      - A failed tap ``meas`` in the ``line`` loop repeats the previous value.

@@ -15,25 +15,23 @@ kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG
 
 The macro (`tdc_macro`) holds two conditioners, the bias and the 31-stage core. The top level (`kurri_vernier`) joins it to the engine through sg13g2 standard-cell buffers from the kit's transistor netlists, so no ideal element sits between the logic and the analog blocks.
 
-Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current: the LSB moves by -0.9 to -1.05 per unit of relative `iref` and stays within 14.6 to 16.2 ps over the corners. The slow cell has two starving units of 4.8/0.6 um and the fast cell three, at about 160 uA each. The lines reset in parallel: while `clk` is low the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes about 1.7 to 1.9 ns instead of running cell by cell.
+Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current. The LSB moved by -0.90 per unit of relative `iref` in the `cell` testbench at tt (a `signoff sim` run before the gated rails moved to one per line), and stays within 14.6 to 15.7 ps over the corners in the CI run below. The slow cell has two starving units of 4.8/0.6 um and the fast cell three, at about 160 uA each. The lines reset in parallel: while `clk` is low the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes 0.7 to 1.7 ns over the corners instead of running cell by cell.
 
 ## Results
 
-All figures come from the schematic with junction areas and estimated wire loads, in the `signoff run` of `.ci/run` on commit 97126e4 (a fresh clone on an 8-core machine, 50.6 min). Rows marked open stand in `signoff/pending`.
+All figures come from the schematic with junction areas and estimated wire loads. The table gives the `signoff run` of `.ci/run` on commit fd5ce2a, in a fresh clone on an 8-core machine with an empty HOME. That run ended SIGNOFF FAIL, for two reasons that later commits address. Its node shunt for the operating point was 10 GOhm, and with it `convert` at ff_hot failed 14 cases and `staircase` at tt read 5 conversions as invalid, where a `staircase` run at tt with 1 TOhm had passed and `convert` at ff_hot had passed without a shunt, so the shunt is back at 1 TOhm. And the circuit fault made every transition level equal, so the `line` post script refused the run instead of reporting an LSB near zero. It now reports the slope and leaves the INL out. Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB (`line`) | 9 to 30 ps | 12.9 | 29.9 | 6.6 | open at ff_hot |
-| Raw INL with mismatch (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 2.5 to 3.8 (seed 6 found no operating point) | | | open |
-| Cycle, twice the larger of window half and reset (`cycle`) | at most 10 ns | 10.5 | 17.9 | 7.4 | open |
-| Staircase error (`staircase`) | at most 2 LSB | 1.14 | not measured | 0.0 | open at ss_cold |
-| Macro power at 100 MS/s (`staircase`) | at most 1 mW | 0.571 | | | met |
-| Whole-circuit failures (`convert`) | 0 | 0 | 6 | 1 | met at tt (function_tt), open elsewhere |
-| Bias settling (`startup`) | at most 1000 ns | 633 | 584 | 700 | met |
+| LSB (`line`) | 9 to 30 ps | 15.5 | 14.6 | 15.7 | met |
+| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 1.22 to 2.08 | | | open (seed 6) |
+| Cycle, twice the larger of window half and reset (`cycle`) | at most 10 ns | 8.59 | 11.17 | 7.22 | open at ss_cold |
+| Staircase error (`staircase`) | at most 2 LSB | see above | no code inside the range | see above | open at ss_cold |
+| Macro power at 100 MS/s (`staircase`) | at most 1 mW | 1.22 | | | open |
+| Whole-circuit failures (`convert`) | 0 | 0 | stopped on a time step too small | see above | function_tt met, function open |
+| Bias settling (`startup`) | at most 1000 ns | 391 | 377 | 418 | met |
 
-The `line` testbench also gives the line speeds. At tt tau_s is 113.8 ps and tau_f 100.9 ps, Start to `hit` at zero interval takes 3.77 ns, and the window sum (Start 1.0 ns after `clk`, a full-scale conversion and 0.1 ns of setup) is 5.27 ns against the 5 ns half cycle. At ss_cold tau_f is 188.7 ps and the window sum 8.96 ns, at ff_hot 63.6 ps and 3.72 ns. The staircase values at tt and ff_hot were read from that run's logs with `python3 -m scripts.staircase_metrics`, because the row as a whole was not measured. The model, engine-bench and flow rows are not built yet.
-
-The `staircase` and `convert` testbenches have since been shortened (see Testbenches) and rerun at tt alone with `signoff sim signoff/kurri_vernier.toml BENCH --corner tt`. `staircase` gives an error of 0.835 LSB, a slope of 12.83 ps and 0.569 mW. Its old run gave a slope of 13.73 ps, where the range found from the taps in the same run is 13.0 ps a code. `convert` converts its 18 cases with one failure, first_window, which reads code 31 with `valid` 1 in a window where the engine enables no line (see the failure note on the engine's first window).
+The `line` testbench in that run gives tau_f of 64.2, 90.9 and 49.2 ps and a window sum (Start 1.0 ns after `clk`, a full-scale conversion and 0.1 ns of setup) of 4.31, 5.61 and 3.62 ns at tt, ss_cold and ff_hot, and an INL without mismatch of 0.35, 0.60 and 0.15 LSB. `cycle` times the conversion to the stage-31 `q` at 3.19, 4.48 and 2.51 ns and the reset at 1.00, 1.65 and 0.68 ns. Before the CI run, `signoff sim` runs with the 1 TOhm shunt gave `staircase` at tt an error of 0.74 LSB, a slope of 15.9 ps and 1.22 mW. The model, engine-bench and flow rows are not built yet.
 
 ## Set-up
 
@@ -84,17 +82,17 @@ The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1,
 
 | Testbench | Circuit | Rows | Run time of one corner (s) |
 |---|---|---|---|
-| `line` | `tdc_macro`, Start and Stop together | lsb, inl_raw | 64 to 91, mismatch seeds 78 to 236 |
-| `cycle` | `tdc_macro` behind standard-cell drivers | cycle | 171 to 222 |
-| `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 841 at tt |
-| `convert` | `kurri_vernier`, 43 windows with 18 cases around one trim | function_tt, function | 823 at tt |
+| `line` | `tdc_macro`, Start and Stop together | lsb, inl_raw | 111 to 198, mismatch seeds 125 to 182 |
+| `cycle` | `tdc_macro` behind standard-cell drivers, a zero-interval window and a full-scale window | cycle | 285 to 395 |
+| `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 901 to 997 |
+| `convert` | `kurri_vernier`, 43 windows with 18 cases around one trim | function_tt, function | 861 and 877 (ss_cold stopped after 34) |
 | `startup` | `tdc_bias` with the starving gates of 186 cells | startup | 1 |
 | `arb` | 21 `tdc_arb` on shared tap drivers: operating point, aperture bisection, timing near and far from the aperture, and with `--samples 2` a mismatch sweep of all 21 | none (design testbench) | about 270 without mismatch, about 420 for each sample |
 | `cond` | `tdc_cond` behind the `arm` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | about 55 |
 | `cell` | six `tdc_stage` and 30 separate slow and fast cells, with `tdc_bias` at 10, 9 and 11 uA | none (design testbench): tau, LSB, iref sensitivity, saturation margin, and with `--samples 2` the stage sigma | about 60 |
 | `stage` (configuration `signoff/tdc_stage.toml`) | eight `tdc_stage` biased from mirror diodes fed through 20 MOhm | lsb of `tdc_stage` | about 10 |
 
-Each run is one ngspice thread. The `line`, `cycle`, `startup` and `arb` times come from the CI run above, timed from each run's deck and log files. The `staircase` and `convert` times are the CPU time of one `signoff sim` run at tt each, taken with `/usr/bin/time` on the shared 8-core machine. Measured the same way, the versions in that CI run took 2090 s and 3082 s. Their slow and fast corners have not been rerun. Every corner of a whole-circuit testbench must stay within 20 minutes of one thread.
+Each run is one ngspice thread. The times are the wall time of each run in the CI run of commit fd5ce2a, taken from its deck and log files, on an 8-core machine that ran up to eight of them at once, so they include some waiting. That CI run took 27.8 min up to the verdict of `signoff/kurri_vernier.toml`. The `cell`, `arb` and `cond` design testbenches have no row, so `signoff run` does not run them; their figures come from `signoff sim` runs named in the notes in `doc/failures/`.
 
 Every testbench is a plain ngspice deck in `benches/`, run by `signoff` with the kit's models at each corner. The line, staircase and convert figures are computed by the post scripts in `scripts/`, which have their own tests in `tests/`.
 

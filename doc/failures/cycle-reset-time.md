@@ -16,10 +16,10 @@ The lines reset in parallel. `tdc_macro` drives a `clear` net, the inverse of `a
 
 The `cycle` testbench now times the conversion to the stage-31 `q` rather than to `hit`, and runs a zero-interval window first so that `q` rises in the timed window. The conversion interval is the stage-31 transition level plus half an LSB, and the reset ends when both line ends are below 10% of vdd, `hit` is low and the stage-31 arbiter is precharged.
 
-| `cycle` (`signoff sim ... cycle --corner C --samples 0`) | tt | ss_cold | ff_hot |
+| `cycle` in the CI run of commit fd5ce2a | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Conversion, Start to stage-31 `q` (ns) | 3.21 | | 2.48 |
-| Reset (ns) | 1.92 | | 1.17 |
-| cycle_ns (ns) | 8.62 | | 7.15 |
+| Conversion, Start to stage-31 `q` (ns) | 3.19 | 4.48 | 2.51 |
+| Reset (ns) | 1.00 | 1.65 | 0.68 |
+| cycle_ns (ns) | 8.59 | 11.17 | 7.22 |
 
-The ff_hot figures were taken with one header for both cells of a stage.
+The reset now fits the low half at every corner. At ss_cold the conversion does not, because the fast line is slow there (see the delay-cell note), and the row stays open.

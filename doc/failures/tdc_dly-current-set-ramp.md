@@ -29,8 +29,10 @@ From `signoff sim signoff/kurri_vernier.toml cell --corner C` and `line --corner
 
 With the kit's mismatch models (`cell --corner tt --samples 2`, seeds 1 and 2, 30 separate slow and fast cells each) the stage sigma of (tau_s - tau_f) was 1.25 to 1.36 ps, 0.059 to 0.065 LSB, in a variant with a 21 ps LSB.
 
+In the CI run of commit fd5ce2a, with one gated rail per line and the parallel reset, `line` gave an LSB of 15.5, 14.6 and 15.7 ps and tau_f of 64.2, 90.9 and 49.2 ps at tt, ss_cold and ff_hot.
+
 ## Open points
 
 - The starving device of the fast cell is not saturated at the end of the ramp at tt and ss_cold, because the switch in series with it drops 0.3 to 0.45 V while the previous tap is still rising. The LSB still follows the current (sensitivity within -0.8 to -1.2 at every corner). A wider switch loads the previous tap and slows the line.
-- tau_f is above the 70 ps budget at ss_cold, so the window does not fit the half cycle there (see the cycle note).
+- tau_f is above the 70 ps budget at ss_cold (90.9 ps), so the window does not fit the half cycle there (see the cycle note).
 - The slow cell's starving device has 5.8 um2 of gate, below the 8 um2 budget; the fast cell's has 8.6 um2. The stage sigma is above the 0.05 LSB budget.
