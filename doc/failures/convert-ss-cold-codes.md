@@ -8,6 +8,10 @@
 
 Not found. A `line` run at ss_cold with the whole-circuit benches' trapezoidal integration at trtol 20 gave the same LSB as Gear (15.75 against 15.79 ps on the same netlist), so the integration is not the cause. At ss_cold the full-scale conversion takes 4.6 ns from Start to the stage-31 decision, and the arbiters' outputs now return low about 0.5 ns after their clock falls, so the timing of the engine's sample against the end of the window and the start of reset is the first thing to check.
 
+## Later runs
+
+With the node shunt back at 1 TOhm, the clean-copy run of `signoff run --only faults` on commit dfa7899 gave `staircase` at ss_cold an error of 0.64 LSB and a slope of 14.7 ps, so that testbench converts there. `convert` at ss_cold stopped on a time step too small 4.17 ns into its run, under the trapezoidal integration at trtol 20 that the whole-circuit testbenches use, and the CI run of commit fd5ce2a stopped the same way at 3.95 ns.
+
 ## Fix
 
 Not fixed. The row function stands on the pending list with this case.
