@@ -31,7 +31,7 @@ All figures come from the schematic with junction areas and estimated wire loads
 | Whole-circuit failures (`convert`) | 0 | 0 | stopped on a time step too small | see above | function_tt met, function open |
 | Bias settling (`startup`) | at most 1000 ns | 391 | 377 | 418 | met |
 
-The `line` testbench in that run gives tau_f of 64.2, 90.9 and 49.2 ps and a window sum (Start 1.0 ns after `clk`, a full-scale conversion and 0.1 ns of setup) of 4.31, 5.61 and 3.62 ns at tt, ss_cold and ff_hot, and an INL without mismatch of 0.35, 0.60 and 0.15 LSB. `cycle` times the conversion to the stage-31 `q` at 3.19, 4.48 and 2.51 ns and the reset at 1.00, 1.65 and 0.68 ns. The staircase figures come from the clean-copy run of `signoff run signoff/kurri_vernier.toml --only faults` on commit dfa7899, with the 1 TOhm shunt, where the slopes are 15.9, 14.7 and 16.3 ps and the power at tt is again 1.22 mW. In the CI run of commit fd5ce2a, with the 10 GOhm shunt, no code at ss_cold fell inside the range. The model, engine-bench and flow rows are not built yet.
+The `line` testbench in that run gives tau_f of 64.2, 90.9 and 49.2 ps and a window sum (Start 1.0 ns after `clk`, a full-scale conversion and 0.1 ns of setup) of 4.31, 5.61 and 3.62 ns at tt, ss_cold and ff_hot, and an INL without mismatch of 0.35, 0.60 and 0.15 LSB. `cycle` times the conversion to the stage-31 `q` at 3.19, 4.48 and 2.51 ns and the reset at 1.00, 1.65 and 0.68 ns. The staircase figures come from the clean-copy run of `signoff run signoff/kurri_vernier.toml --only faults` on commit e7d6018, with the 1 TOhm shunt, where the slopes are 15.9, 14.7 and 16.3 ps and the power at tt is again 1.22 mW. In the CI run of commit fd5ce2a, with the 10 GOhm shunt, no code at ss_cold fell inside the range. The model, engine-bench and flow rows are not built yet.
 
 ## Set-up
 
