@@ -26,12 +26,12 @@ All figures come from the schematic with junction areas and estimated wire loads
 | LSB (`line`) | 9 to 30 ps | 15.5 | 14.6 | 15.7 | met |
 | Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 1.22 to 2.08 | | | open (seed 6) |
 | Cycle, twice the larger of window half and reset (`cycle`) | at most 10 ns | 8.59 | 11.17 | 7.22 | open at ss_cold |
-| Staircase error (`staircase`) | at most 2 LSB | 0.74 | 0.64 | 0.00 | met (see below) |
+| Staircase error (`staircase`) | at most 2 LSB | 0.74 | 0.64, or no code inside the range | 0.00 | open at ss_cold |
 | Macro power at 100 MS/s (`staircase`) | at most 1 mW | 1.22 | | | open |
 | Whole-circuit failures (`convert`) | 0 | 0 | stopped on a time step too small | see above | function_tt met, function open |
 | Bias settling (`startup`) | at most 1000 ns | 391 | 377 | 418 | met |
 
-The `line` testbench in that run gives tau_f of 64.2, 90.9 and 49.2 ps and a window sum (Start 1.0 ns after `clk`, a full-scale conversion and 0.1 ns of setup) of 4.31, 5.61 and 3.62 ns at tt, ss_cold and ff_hot, and an INL without mismatch of 0.35, 0.60 and 0.15 LSB. `cycle` times the conversion to the stage-31 `q` at 3.19, 4.48 and 2.51 ns and the reset at 1.00, 1.65 and 0.68 ns. The staircase figures come from the clean-copy run of `signoff run signoff/kurri_vernier.toml --only faults` on commit e7d6018, with the 1 TOhm shunt, where the slopes are 15.9, 14.7 and 16.3 ps and the power at tt is again 1.22 mW. In the CI run of commit fd5ce2a, with the 10 GOhm shunt, no code at ss_cold fell inside the range. The model, engine-bench and flow rows are not built yet.
+The `line` testbench in that run gives tau_f of 64.2, 90.9 and 49.2 ps and a window sum (Start 1.0 ns after `clk`, a full-scale conversion and 0.1 ns of setup) of 4.31, 5.61 and 3.62 ns at tt, ss_cold and ff_hot, and an INL without mismatch of 0.35, 0.60 and 0.15 LSB. `cycle` times the conversion to the stage-31 `q` at 3.19, 4.48 and 2.51 ns and the reset at 1.00, 1.65 and 0.68 ns. The staircase figures come from the clean-copy run of `signoff run signoff/kurri_vernier.toml --only faults` on commit e7d6018, with the 1 TOhm shunt, where the slopes are 15.9, 14.7 and 16.3 ps and the power at tt is again 1.22 mW. In the CI runs of commit fd5ce2a (10 GOhm shunt) and commit cfee1fe (1 TOhm, 22.4 min, ended SIGNOFF FAIL only because this row was not yet listed as open) no code at ss_cold fell inside the range, so that corner is not settled. In the run of cfee1fe the circuit fault was caught (faults passed). The model, engine-bench and flow rows are not built yet.
 
 ## Set-up
 

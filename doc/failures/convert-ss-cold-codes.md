@@ -10,7 +10,7 @@ Not found. A `line` run at ss_cold with the whole-circuit benches' trapezoidal i
 
 ## Later runs
 
-With the node shunt back at 1 TOhm, the clean-copy run of `signoff run --only faults` on commit e7d6018 gave `staircase` at ss_cold an error of 0.64 LSB and a slope of 14.7 ps, so that testbench converts there. `convert` at ss_cold stopped on a time step too small 4.17 ns into its run, under the trapezoidal integration at trtol 20 that the whole-circuit testbenches use, and the CI run of commit fd5ce2a stopped the same way at 3.95 ns.
+With the node shunt back at 1 TOhm, the clean-copy run of `signoff run --only faults` on commit e7d6018 gave `staircase` at ss_cold an error of 0.64 LSB and a slope of 14.7 ps, but the CI run of commit cfee1fe, on the same circuit and settings, again found fewer than three codes inside the range at ss_cold. The ss_cold conversion sits at the edge of the window and is not settled. `convert` at ss_cold stopped on a time step too small 4.17 ns into its run, under the trapezoidal integration at trtol 20 that the whole-circuit testbenches use, and the CI run of commit fd5ce2a stopped the same way at 3.95 ns.
 
 ## Fix
 
