@@ -91,18 +91,6 @@ as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -300 0 0 {name=M26 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
-C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=C1 model=cparasitic C=1.0f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 200 250 0 0 {name=C2 model=cparasitic C=1.0f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 400 250 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 600 250 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 800 250 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1000 250 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1200 250 0 0 {name=C7 model=cparasitic C=0.7f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1400 250 0 0 {name=C8 model=cparasitic C=0.7f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1600 250 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1800 250 0 0 {name=C12 model=cparasitic C=0.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2000 250 0 0 {name=C9 model=cparasitic C=1.5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2200 250 0 0 {name=C10 model=cparasitic C=1.5f spiceprefix=X}
 C {ipin.sym} -1100 -800 0 0 {name=p1 lab=d}
 C {ipin.sym} -1100 -740 0 0 {name=p2 lab=ck}
 C {opin.sym} -1100 -680 0 0 {name=p3 lab=q}
@@ -225,30 +213,6 @@ C {lab_pin.sym} 4620 -330 0 1 {name=l113 sig_type=std_logic lab=done}
 C {lab_pin.sym} 4620 -270 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4580 -300 0 0 {name=l115 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 4620 -300 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 0 220 0 0 {name=l117 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 0 280 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 200 220 0 0 {name=l119 sig_type=std_logic lab=rb}
-C {lab_pin.sym} 200 280 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 220 0 0 {name=l121 sig_type=std_logic lab=xs}
-C {lab_pin.sym} 400 280 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 220 0 0 {name=l123 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 600 280 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 220 0 0 {name=l125 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 800 280 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 220 0 0 {name=l127 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1000 280 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1200 220 0 0 {name=l129 sig_type=std_logic lab=s}
-C {lab_pin.sym} 1200 280 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 220 0 0 {name=l131 sig_type=std_logic lab=r}
-C {lab_pin.sym} 1400 280 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1600 220 0 0 {name=l133 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1600 280 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1800 220 0 0 {name=l135 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 1800 280 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2000 220 0 0 {name=l137 sig_type=std_logic lab=q}
-C {lab_pin.sym} 2000 280 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2200 220 0 0 {name=l139 sig_type=std_logic lab=done}
-C {lab_pin.sym} 2200 280 0 0 {name=l140 sig_type=std_logic lab=vss}
 T {Precharge of sb. Small, as the
 reset half is long} -60 -752 0 0 0.16 0.16 {}
 T {Cross-coupled pull-up. Sized below

@@ -74,15 +74,3 @@ C {lab_pin.sym} 320 10 0 0 {name=lM8d lab=out}
 C {lab_pin.sym} 280 40 0 0 {name=lM8g lab=clear}
 C {lab_pin.sym} 320 70 0 0 {name=lM8s lab=vss}
 C {lab_pin.sym} 320 40 0 0 {name=lM8b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=C1 model=cparasitic C=1.5f spiceprefix=X}
-T {tap wire to the next cell and the select} 620 -140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 600 -130 0 0 {name=lC1a lab=out}
-C {lab_pin.sym} 600 -70 0 0 {name=lC1b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=C2 model=cparasitic C=0.5f spiceprefix=X}
-T {ramp node wire} 720 -140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 700 -130 0 0 {name=lC2a lab=n1}
-C {lab_pin.sym} 700 -70 0 0 {name=lC2b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 -100 0 0 {name=C3 model=cparasitic C=0.3f spiceprefix=X}
-T {switch to starving device} 820 -140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 800 -130 0 0 {name=lC3a lab=x}
-C {lab_pin.sym} 800 -70 0 0 {name=lC3b lab=vss}

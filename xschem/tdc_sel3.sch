@@ -170,11 +170,3 @@ C {lab_pin.sym} 780 220 0 0 {name=l62 lab=mux}
 C {lab_pin.sym} 820 250 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 820 220 0 0 {name=l64 lab=vss}
 
-C {sg13g2_pr/cap_cpara.sym} 1000 160 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-T {select node, three gate diffusions and a short wire} 1020 120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1000 130 0 0 {name=l65 lab=mux}
-C {lab_pin.sym} 1000 190 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 160 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-T {wire to the arbiter} 1120 120 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1100 130 0 0 {name=l67 lab=out}
-C {lab_pin.sym} 1100 190 0 0 {name=l68 lab=vss}
