@@ -1,13 +1,14 @@
 # kurri-vernier build
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist cosim stdcell stimulus test convert-tt clean
+.PHONY: all netlist cosim stdcell layout layout-png stimulus test convert-tt clean
 
-all: netlist cosim stdcell
+all: netlist cosim stdcell layout
 
 netlist: $(NETLISTS)
 
@@ -23,6 +24,17 @@ stdcell: build/stdcell/sg13g2_stdcell.spice
 build/stdcell/sg13g2_stdcell.spice: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 	mkdir -p build/stdcell
 	cp $< $@
+
+# Drawn vernier stage, one PCell at a time
+layout: build/gds/tdc_stage.gds
+
+build/gds/tdc_stage.gds: layout/tdc_stage.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/tdc_stage.py $@
+
+# Picture of the stage (committed)
+layout-png: build/gds/tdc_stage.gds
+	$(PYTHON_EXE) layout/tdc_stage_png.py $< doc/tdc_stage.png
 
 # Regenerate the convert stimulus and its checks (committed)
 stimulus:

@@ -23,7 +23,7 @@ KIT = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 GDS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/tdc_stage.gds")
 
 # Layers
-POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
+POLY, CONT, NWELL, PSD = (5, 0), (6, 0), (31, 0), (14, 0)
 M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
 PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2)}
 TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
@@ -87,23 +87,24 @@ def poly_contact(cell, x, y):
     box(cell, M1, x - 0.18, y - 0.13, x + 0.18, y + 0.13)
 
 
-def via(cell, level, x, y):
-    """Via from Metal(level) to Metal(level+1) with square landing pads."""
+def via(cell, level, x, y, strip=True):
+    """Via from Metal(level) to Metal(level+1); on a contact strip Metal1 is widened."""
     lower, cut, upper = [(M1, V1, M2), (M2, V2, M3), (M3, V3, M4)][level - 1]
     square(cell, cut, x, y, 0.095)
     square(cell, upper, x, y, 0.145)
     if lower == M1:
-        box(cell, M1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        if strip:
+            box(cell, M1, x - 0.105, y - 0.225, x + 0.105, y + 0.225)
     else:
         square(cell, lower, x, y, 0.145)
 
 
-def stack(cell, x, y, top):
+def stack(cell, x, y, top, strip=True):
     """Stacked vias; the middle pads are widened to the minimum metal area."""
     for level in range(1, top):
-        via(cell, level, x, y)
+        via(cell, level, x, y, strip)
     for level in range(2, top):
-        square(cell, (M1, M2, M3, M4)[level - 1], x, y, 0.19)
+        box(cell, (M1, M2, M3, M4)[level - 1], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
 
 
 def label(cell, layer, name, x1, y1, x2, y2):
@@ -157,14 +158,14 @@ def delay_column(kind, line):
     # Join starving gates to vbn
     box(cell, POLY, starve.gate(0) - 0.3, starve.top + 0.18, starve.gate(starve.ng - 1) + 0.3, 6.48)
     poly_contact(cell, starve.gate(0), 6.33)
-    stack(cell, starve.gate(0), 6.33, 3)
+    stack(cell, starve.gate(0), 6.33, 3, False)
     vwire(cell, M3, starve.gate(0), TRACK["vbn"], 6.33)
     via(cell, 3, starve.gate(0), TRACK["vbn"])
 
     # Join switch gates to in
     box(cell, POLY, switch.gate(0) - 0.065, switch.top + 0.18, switch.gate(switch.ng - 1) + 0.065, 9.78)
     poly_contact(cell, switch.gate(0), 9.63)
-    via(cell, 1, switch.gate(0), 9.63)
+    via(cell, 1, switch.gate(0), 9.63, False)
 
     # Switch drains onto n1
     n1_x = 4.05
@@ -188,8 +189,8 @@ def delay_column(kind, line):
         box(cell, POLY, device.gate(0) - 0.065, device.top, device.gate(0) + 0.065, 2.9)
         box(cell, POLY, min(x, device.gate(0)) - 0.15, 2.6, max(x, device.gate(0)) + 0.15, 2.9)
         poly_contact(cell, x, 2.75)
-    stack(cell, restore_n.strip(0), 2.75, 3)
-    stack(cell, clear_n.strip(1), 2.75, 3)
+    stack(cell, restore_n.strip(0), 2.75, 3, False)
+    stack(cell, clear_n.strip(1), 2.75, 3, False)
     vwire(cell, M3, clear_n.strip(1), TRACK["clear"], 2.75)
     via(cell, 3, clear_n.strip(1), TRACK["clear"])
 
@@ -197,7 +198,7 @@ def delay_column(kind, line):
     reset = Device(cell, "pmos", SIZES["reset_starve"], 0.3, 10.6)
     ramp = Device(cell, "pmos", SIZES["ramp_pmos"], 2.36, 10.6)
     restore_p = Device(cell, "pmos", SIZES["restore_pmos"], 3.57, 10.6)
-    box(cell, (14, 0), reset.x - 0.18, 10.42, restore_p.right + 0.18, reset.top + 0.18)
+    box(cell, PSD, reset.x - 0.18, reset.y - 0.3, restore_p.right + 0.18, reset.top + 0.3)
 
     # Tie reset starving sources to vdd
     for k in (0, 2):
@@ -206,16 +207,16 @@ def delay_column(kind, line):
     # Contact pmos gates below the row
     box(cell, POLY, reset.gate(0) - 0.15, 10.12, reset.gate(1) + 0.15, 10.42)
     poly_contact(cell, reset.gate(0), 10.27)
-    stack(cell, reset.gate(0), 10.27, 3)
+    stack(cell, reset.gate(0), 10.27, 3, False)
     vwire(cell, M3, reset.gate(0), 10.27, TRACK["vbp"])
     via(cell, 3, reset.gate(0), TRACK["vbp"])
     poly_contact(cell, ramp.gate(0), 10.27)
     box(cell, POLY, ramp.gate(0) - 0.065, 10.27, ramp.gate(0) + 0.065, ramp.y)
-    via(cell, 1, ramp.gate(0), 10.27)
+    via(cell, 1, ramp.gate(0), 10.27, False)
     box(cell, POLY, restore_p.gate(0) - 0.065, 10.12, restore_p.gate(1) + 0.065, 10.42)
     box(cell, POLY, n1_x - 0.15, 10.12, restore_p.gate(1) + 0.065, 10.42)
     poly_contact(cell, n1_x, 10.27)
-    stack(cell, n1_x, 10.27, 3)
+    stack(cell, n1_x, 10.27, 3, False)
 
     # Wire in to both switch gates and the line track
     hwire(cell, M2, switch.gate(0), ramp.gate(0), 9.63)
@@ -236,7 +237,7 @@ def delay_column(kind, line):
     vwire(cell, M3, n1_x, 2.75, 11.1)
 
     # Wire out from the nmos drains to the restoring pmos drain and the line track
-    stack(cell, OUT_X, 3.0, 3)
+    stack(cell, OUT_X, 3.0, 3, False)
     vwire(cell, M3, OUT_X, 3.0, 12.0)
     via(cell, 2, OUT_X, 12.0)
     via(cell, 1, restore_p.strip(1), 12.0)
@@ -284,11 +285,11 @@ BAND_TRACKS = {
     "start_tap": (M4, 4.8), "stop_tap": (M4, 5.3),
     "vdd": (M1, 0.39),
 }
-SEL_TRACKS = {"enb": (M2, 5.35), "tb": (M2, 5.85), "mux": (M2, 6.35)}
+SEL_TRACKS = {"enb": (M2, 5.4), "tb": (M2, 5.9), "mux": (M2, 6.4)}
 ARB_TRACKS = {
     "rb": (M2, 0.4), "sb": (M2, 0.9), "dn": (M2, 1.4), "db": (M2, 1.9),
-    "xs": (M2, 5.35), "xr": (M2, 5.85), "tail": (M2, 6.35),
-    "s": (M2, 5.35), "dp": (M2, 5.85), "r": (M2, 6.35), "sn": (M2, 6.85),
+    "xs": (M2, 5.4), "xr": (M2, 5.9), "tail": (M2, 6.4),
+    "s": (M2, 5.4), "dp": (M2, 5.9), "r": (M2, 6.4), "sn": (M2, 6.9),
     "q": (M4, 5.8), "done": (M4, 6.3),
 }
 
@@ -334,7 +335,7 @@ class Band:
         self.taps = {}
         self.verticals = []
 
-    def terminal(self, net, x, y, tracks):
+    def terminal(self, net, x, y, tracks, strip=True):
         base = net.split(".")[-1]
         layer, track = tracks.get(base.rstrip("012"), tracks.get(base, BAND_TRACKS.get(base, (None, None))))
         if layer is None:
@@ -342,8 +343,10 @@ class Band:
         if layer == M1:
             vwire(self.cell, M1, x, y, track, 0.16)
             return
-        stack(self.cell, x, y, 3)
-        vwire(self.cell, M3, x, y, track)
+        stack(self.cell, x, y, 3, strip)
+        # A short run is drawn at pad width to avoid a notch between its two pads.
+        width = 0.29 if abs(y - track) < 0.8 else 0.2
+        vwire(self.cell, M3, x, min(y, track), max(y, track, min(y, track) + 0.55), width)
         if layer == M4:
             via(self.cell, 3, x, track)
         else:
@@ -381,29 +384,31 @@ class Band:
                 for k in range(d.ng):
                     edge = PMOS_TOP if d is pmos else NMOS_BOTTOM
                     box(self.cell, POLY, d.gate(k) - 0.065, gy, d.gate(k) + 0.065, edge)
-            self.terminal((pspec or nspec)[1], gx, gy, tracks)
+            self.terminal((pspec or nspec)[1], gx, gy, tracks, False)
         else:
             east = right + 0.36
             gy = GATE_Y["east"]
             poly_contact(self.cell, east, gy)
             box(self.cell, POLY, pmos.gate(0) - 0.065, gy - 0.15, east + 0.15, gy + 0.15)
             box(self.cell, POLY, pmos.gate(0) - 0.065, PMOS_TOP, pmos.gate(0) + 0.065, gy)
-            self.terminal(pspec[1], east, gy, tracks)
+            self.terminal(pspec[1], east, gy, tracks, False)
             west = x - 0.36
             gy = GATE_Y["west"]
             poly_contact(self.cell, west, gy)
             box(self.cell, POLY, west - 0.15, gy - 0.15, nmos.gate(nmos.ng - 1) + 0.065, gy + 0.15)
             for k in range(nmos.ng):
                 box(self.cell, POLY, nmos.gate(k) - 0.065, gy, nmos.gate(k) + 0.065, NMOS_BOTTOM)
-            self.terminal(nspec[1], west, gy, tracks)
+            self.terminal(nspec[1], west, gy, tracks, False)
             right = east + 0.15
 
         # Strips off the rails
         for d, spec, y in ((pmos, pspec, PMOS_VIA), (nmos, nspec, NMOS_VIA)):
             if d:
                 for k, net in enumerate(spec[2]):
+                    # Dogbone strips sit 0.06 um out; the via keeps to the common pitch
+                    # so that the Metal3 of a shared net lines up.
                     if net not in ("vdd", "vss"):
-                        self.terminal(net, d.strip(k), y, tracks)
+                        self.terminal(net, d.x + 0.15 + k * min(d.pitch, 0.51), y, tracks)
         return right
 
     def block(self, x, columns, tracks):
@@ -430,7 +435,7 @@ class Band:
         """Refuse Metal3 verticals of different nets that come closer than 0.21 um."""
         for i, (net, x, y1, y2) in enumerate(self.verticals):
             for other, ox, oy1, oy2 in self.verticals[i + 1:]:
-                if net != other and abs(x - ox) < 0.45 and y1 < oy2 + 0.5 and oy1 < y2 + 0.5:
+                if net != other and abs(x - ox) < 0.499 and y1 < oy2 + 0.5 and oy1 < y2 + 0.5:
                     raise SystemExit(f"Metal3 {net} at {x:.2f} meets {other} at {ox:.2f}")
 
 
@@ -464,6 +469,9 @@ def build():
     arb_end = x
     x = band.block(x, sel3_columns("stop", "stop_tap", ["f_out0", "f_out1", "f_out2"])[::-1], SEL_TRACKS)
     band_end = x
+
+    # Merge the pSD of neighbouring pmos
+    box(top, PSD, BAND_START - 0.5, 1.0, band_end, PMOS_TOP + 0.3)
 
     # Size the stage
     row_width = DUMMY_WIDTH * 2 + COLUMN_WIDTH * len(LINE_ORDER)
