@@ -33,6 +33,20 @@ All figures come from the schematic with junction areas and estimated wire loads
 
 The `line` testbench in that run gives tau_f of 64.2, 90.9 and 49.2 ps and a window sum (Start 1.0 ns after `clk`, a full-scale conversion and 0.1 ns of setup) of 4.31, 5.61 and 3.62 ns at tt, ss_cold and ff_hot, and an INL without mismatch of 0.35, 0.60 and 0.15 LSB. `cycle` times the conversion to the stage-31 `q` at 3.19, 4.48 and 2.51 ns and the reset at 1.00, 1.65 and 0.68 ns. The staircase figures come from the clean-copy run of `signoff run signoff/kurri_vernier.toml --only faults` on commit e7d6018, with the 1 TOhm shunt, where the slopes are 15.9, 14.7 and 16.3 ps and the power at tt is again 1.22 mW. In the CI runs of commit fd5ce2a (10 GOhm shunt) and commit cfee1fe (1 TOhm, 22.4 min, ended SIGNOFF FAIL only because this row was not yet listed as open) no code at ss_cold fell inside the range, so that corner is not settled. In the run of cfee1fe the circuit fault was caught (faults passed). The model, engine-bench and flow rows are not built yet.
 
+## Stage layout
+
+The vernier stage `tdc_stage` is drawn by `layout/tdc_stage.py` from the kit's PCells, and `make all` writes `build/gds/tdc_stage.gds`. Every device size stands in one table at the top of the script. The six delay cells sit in a row in the order s0 f1 f2 s2 s1 f0, with a dummy starving device tied to vss at each end. The two selects and the arbiter sit in a band below, joined by vertical Metal3 to Metal2 and Metal4 tracks. Line inputs enter on the left edge and leave on the right edge at the same height, and vbn, vbp, clear, vrs, vrf and en0 to en2 run through on Metal4. The Start and Stop tap wires are both 11.5 um of Metal4. `make layout-png` redraws `doc/tdc_stage.png`.
+
+| Figure (`signoff run signoff/tdc_stage.toml -j 2`) | Value |
+|---|---|
+| DRC errors, kit deck | 0 |
+| LVS | match |
+| Extracted wiring | 298 fF |
+| Area | 1294 um2 (57.4 by 22.0 um), against a budget of 800 um2 |
+| Extracted stage LSB, tt, ss_cold, ff_hot | 22.0, 26.6, 20.2 ps |
+
+The area is over budget because the band of selects and arbiter is 54 um long, so the right end of the delay row is empty.
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of this kind, from the project root:
