@@ -8,7 +8,7 @@ rsupply vsupply vdd 0.5
 * bias from mirror diodes fed at the macro's 40 uA branch current through 20 MOhm
 ibn vdd vbn 40u
 rbn vdd vbn 20Meg
-xdn vbn vbn 0 0 sg13_lv_nmos w=1.2u l=0.6u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xdn vbn vbn 0 0 sg13_lv_nmos w=1.7u l=0.6u ng=1 m=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
 ibp vbp 0 40u
 rbp vbp 0 20Meg
 xdp vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=8 m=1 as=1.82p ad=1.52p ps=13.64u pd=11.04u

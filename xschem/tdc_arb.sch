@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=M8 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=M7 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.170p ad=0.170p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=M9 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.170p ad=0.170p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -25,42 +25,42 @@ as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -50 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -550 0 0 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -550 0 0 {name=M4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -550 0 0 {name=M5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -550 0 0 {name=M5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -550 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -50 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -50 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=0.680p ad=0.680p ps=4.68u pd=4.68u}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -550 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 -300 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -300 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.170p ad=0.170p ps=1.68u pd=1.68u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=M17 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -300 0 0 {name=M17 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=M21 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=M21 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -800 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -73,24 +73,24 @@ as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -300 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -800 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -800 0 0 {name=M20 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -550 0 0 {name=M22 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -300 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -300 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -800 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -550 0 0 {name=M22 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -300 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -300 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -300 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -800 0 0 {name=M25 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 -300 0 0 {name=M26 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=C1 model=cparasitic C=1.0f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 200 250 0 0 {name=C2 model=cparasitic C=1.0f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 400 250 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
@@ -281,7 +281,7 @@ T {Pull-up of the d bar inverter.
 Weak, as only the falling d bar
 edge is timed} -560 -502 0 0 0.16 0.16 {}
 T {Pull-down of the d bar inverter.
-Four times M14 so d bar falls soon
+Stronger than M14 so d bar falls soon
 after d rises} -560 -252 0 0 0.16 0.16 {}
 T {Detector pull-up. Four times
 weaker than M17, so s rises only
@@ -297,7 +297,7 @@ to M17} 2340 -252 0 0 0.16 0.16 {}
 T {Pull-up of the q predriver. Only
 the reset edge uses it} 2840 -752 0 0 0.16 0.16 {}
 T {Pull-down of the q predriver,
-matched to M27 so done does not
+stronger than M27 so done does not
 lead q} 2840 -252 0 0 0.16 0.16 {}
 T {q driver pull-up, for about 23 fF} 3240 -752 0 0 0.16 0.16 {}
 T {q driver pull-down, for about 23
@@ -309,10 +309,10 @@ T {done NOR pull-down on s, matched
 to M18} 3740 -252 0 0 0.16 0.16 {}
 T {done NOR pull-down on r, matched
 to M27} 4140 -252 0 0 0.16 0.16 {}
-T {done driver pull-up, matched to
-M24} 4540 -752 0 0 0.16 0.16 {}
-T {done driver pull-down, matched to
-M23} 4540 -252 0 0 0.16 0.16 {}
+T {done driver pull-up. Small, as only
+stage 31 uses done (as hit)} 4540 -752 0 0 0.16 0.16 {}
+T {done driver pull-down, half of
+M25} 4540 -252 0 0 0.16 0.16 {}
 T {StrongARM sense amplifier} 0 -940 0 0 0.4 0.4 {}
 T {D bar inverter} -560 -940 0 0 0.4 0.4 {}
 T {Low-threshold detectors} 2000 -940 0 0 0.4 0.4 {}

@@ -46,9 +46,9 @@ as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=M14 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=M15 l=0.6u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=M15 l=0.6u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.578p ad=0.578p ps=4.08u pd=4.08u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -1050 0 0 {name=M16 l=2u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.82p ad=1.52p ps=13.64u pd=11.04u}
@@ -179,8 +179,8 @@ T {Copy of M12, feeds M14} 2160 -1098 0 0 0.16 0.16 {}
 T {Sets ncas, which holds the drains of M1,
 M3 and M5 near 0.1 V. Sized in simulation
 over corners} 2160 -348 0 0 0.16 0.16 {}
-T {vbn diode, 1.2/0.6 against the 4.8/0.6 starving unit, so each
-unit carries about 160 uA} 1260 -348 0 0 0.16 0.16 {}
+T {vbn diode, 1.7/0.6 against the 4.8/0.6 starving unit, so each
+unit carries about 120 uA} 1260 -348 0 0 0.16 0.16 {}
 T {vbp diode, 8u/2u. Each cell's 4u/0.3u reset device
 mirrors it at about 130 uA} 460 -1098 0 0 0.16 0.16 {}
 T {Reference input} -20 -700 0 0 0.4 0.4 {}

@@ -34,10 +34,10 @@ C {lab_pin.sym} 20 -150 0 0 {name=lM2s lab=y}
 C {lab_pin.sym} -20 -120 0 0 {name=lM2g lab=in}
 C {lab_pin.sym} 20 -90 0 0 {name=lM2d lab=n1}
 C {lab_pin.sym} 20 -120 0 0 {name=lM2b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.720p ad=2.720p ps=16.68u pd=16.68u}
-T {switch, wide so that its drop leaves M4 near saturation at the trip} 40 -80 0 0 0.15 0.15 {}
+as=1.360p ad=1.360p ps=8.68u pd=8.68u}
+T {switch, 4u: wide enough that its drop leaves M4 near saturation at the trip, narrow for a light tap} 40 -80 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -70 0 0 {name=lM3d lab=n1}
 C {lab_pin.sym} -20 -40 0 0 {name=lM3g lab=in}
 C {lab_pin.sym} 20 -10 0 0 {name=lM3s lab=x}
@@ -45,23 +45,23 @@ C {lab_pin.sym} 20 -40 0 0 {name=lM3b lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M4 l=0.6u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.264p ad=1.632p ps=10.96u pd=0.68u}
-T {starving, 2 units of 4.8/0.6 at about 160 uA each; wide for saturation at the trip, short for a small turn-on charge} 40 0 0 0 0.15 0.15 {}
+T {starving, 2 units of 4.8/0.6 at about 120 uA each; wide for saturation at the trip, short for a small turn-on charge} 40 0 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 10 0 0 {name=lM4d lab=x}
 C {lab_pin.sym} -20 40 0 0 {name=lM4g lab=vbn}
 C {lab_pin.sym} 20 70 0 0 {name=lM4s lab=vss}
 C {lab_pin.sym} 20 40 0 0 {name=lM4b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=M5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.040p ad=2.040p ps=12.68u pd=12.68u}
-T {restoring pull-up from vr, strong for a sharp edge into the next switch; its gate sets most of the n1 capacitance} 340 -160 0 0 0.15 0.15 {}
+as=1.360p ad=1.360p ps=8.68u pd=8.68u}
+T {restoring pull-up from vr, sharp enough edge into the next switch; its gate sets much of the n1 capacitance} 340 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -150 0 0 {name=lM5s lab=vr}
 C {lab_pin.sym} 280 -120 0 0 {name=lM5g lab=n1}
 C {lab_pin.sym} 320 -90 0 0 {name=lM5d lab=out}
 C {lab_pin.sym} 320 -120 0 0 {name=lM5b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=M6 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.340p ad=0.340p ps=2.68u pd=2.68u}
-T {restoring pull-down, weak so the trip sits high and the ramp stays short} 340 -80 0 0 0.15 0.15 {}
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+T {restoring pull-down, weak so the trip sits high and the crowbar current of the slow ramp stays small} 340 -80 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -70 0 0 {name=lM6d lab=out}
 C {lab_pin.sym} 280 -40 0 0 {name=lM6g lab=n1}
 C {lab_pin.sym} 320 -10 0 0 {name=lM6s lab=vss}

@@ -110,7 +110,7 @@ C {lab_pin.sym} 380 220 0 0 {name=l46 lab=enb2}
 C {lab_pin.sym} 420 250 0 0 {name=l47 lab=mux}
 C {lab_pin.sym} 420 220 0 0 {name=l48 lab=vdd}
 
-T {tap buffers, minimum so the starved tap sees about 0.4 fF} 0 280 0 0 0.2 0.2 {}
+T {tap buffers, nmos 0.8u for matching on the rising (measuring) tap edge, pmos minimum for the reset edge} 0 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 380 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -118,9 +118,9 @@ C {lab_pin.sym} 20 350 0 0 {name=l100 lab=vdd}
 C {lab_pin.sym} -20 380 0 0 {name=l101 lab=in0}
 C {lab_pin.sym} 20 410 0 0 {name=l102 lab=tb0}
 C {lab_pin.sym} 20 380 0 0 {name=l103 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M18 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 20 450 0 0 {name=l104 lab=tb0}
 C {lab_pin.sym} -20 480 0 0 {name=l105 lab=in0}
 C {lab_pin.sym} 20 510 0 0 {name=l106 lab=vss}
@@ -132,9 +132,9 @@ C {lab_pin.sym} 220 350 0 0 {name=l108 lab=vdd}
 C {lab_pin.sym} 180 380 0 0 {name=l109 lab=in1}
 C {lab_pin.sym} 220 410 0 0 {name=l110 lab=tb1}
 C {lab_pin.sym} 220 380 0 0 {name=l111 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 480 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 480 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 220 450 0 0 {name=l112 lab=tb1}
 C {lab_pin.sym} 180 480 0 0 {name=l113 lab=in1}
 C {lab_pin.sym} 220 510 0 0 {name=l114 lab=vss}
@@ -146,25 +146,25 @@ C {lab_pin.sym} 420 350 0 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 380 380 0 0 {name=l117 lab=in2}
 C {lab_pin.sym} 420 410 0 0 {name=l118 lab=tb2}
 C {lab_pin.sym} 420 380 0 0 {name=l119 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {lab_pin.sym} 420 450 0 0 {name=l120 lab=tb2}
 C {lab_pin.sym} 380 480 0 0 {name=l121 lab=in2}
 C {lab_pin.sym} 420 510 0 0 {name=l122 lab=vss}
 C {lab_pin.sym} 420 480 0 0 {name=l123 lab=vss}
 
 T {output inverter, sized for the arbiter input and its wire} 600 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 120 0 0 {name=M15 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 120 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.476p ad=0.476p ps=3.48u pd=3.48u}
+as=0.340p ad=0.340p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 820 90 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 780 120 0 0 {name=l58 lab=mux}
 C {lab_pin.sym} 820 150 0 0 {name=l59 lab=out}
 C {lab_pin.sym} 820 120 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 220 0 0 {name=M16 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 220 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.238p ad=0.238p ps=2.08u pd=2.08u}
+as=0.170p ad=0.170p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 820 190 0 0 {name=l61 lab=out}
 C {lab_pin.sym} 780 220 0 0 {name=l62 lab=mux}
 C {lab_pin.sym} 820 250 0 0 {name=l63 lab=vss}

@@ -22,3 +22,13 @@ In the same run, mismatch seed 6 found no DC operating point: gmin stepping and 
 ## Current-set cells
 
 On the current-set cells with one gated rail per line (`signoff sim signoff/kurri_vernier.toml line --corner tt`, seeds 1 to 8, commit fd5ce2a) every seed reaches its operating point, and the maximum raw INL is 1.22 to 2.08 LSB, with seed 6 above 2 LSB. The INL without mismatch is 0.35 LSB. The `cell` testbench puts the stage sigma of the delay cells alone near 0.06 LSB, which accounts for about 0.4 LSB of INL, so the larger part still comes from the taps' path to the arbiter inputs. The minimum tap inverters of `tdc_sel3` remain the first candidate. The row stays on the pending list.
+
+## Cause found
+
+A 31-stage chain deck at tt with the kit's mismatch models (main lines, idle replicas, both selects and the arbiters of every stage, not committed) separates the parts. At seed 6 the stage sigma of the delay cells was 1.30 ps (0.072 LSB), but the sigma of the select offset, the difference between the Start and the Stop select delays of a stage, was 10.7 ps (0.59 LSB). The INL of the tap arrivals at the cells' outputs was 0.21 LSB, and at the selects' outputs 1.37 LSB. The rising tap edge is inverted by the select's tap buffer, whose 0.15 um NMOS then pulls the select node and the output inverter's gate down through a transmission gate. That minimum device sets both the delay and its spread.
+
+## Fix
+
+The tap buffers' NMOS went from 0.15 to 0.8 um (the PMOS, used only by the reset edge, stays at 0.3 um). In the same chain deck the select offset sigma fell to 2.7 ps (0.15 LSB) and the INL at the selects' outputs to 0.47 LSB at seed 6 and 0.29 LSB at seed 3. Widening the transmission gates as well gave no further gain and cost select energy.
+
+`signoff sim signoff/kurri_vernier.toml line --corner tt -j 2` (seeds 1 to 8) now gives a maximum raw INL of 0.39 to 0.68 LSB, and every seed reaches its operating point.

@@ -31,8 +31,23 @@ With the kit's mismatch models (`cell --corner tt --samples 2`, seeds 1 and 2, 3
 
 In the CI run of commit fd5ce2a, with one gated rail per line and the parallel reset, `line` gave an LSB of 15.5, 14.6 and 15.7 ps and tau_f of 64.2, 90.9 and 49.2 ps at tt, ss_cold and ff_hot.
 
+## Two fast units more, a lighter switch
+
+The fast cell now has four units against the slow cell's two. With a unit ratio of 2:3 the fast ramp lasted two LSB; with 2:4 it lasts one, so tau_f falls by about one LSB at every corner while the LSB stays at the unit current and ramp charge. The switch M3 went from 8 to 4 um and the restoring inverter from 6/1 to 4/0.4 um, for power (see the power note), and the bias diode is now 1.7/0.6 um, so a unit carries about 120 uA. The stage sigma also drops, because the fast ramp's share of it halves: 1.24 ps (0.070 LSB) against 1.44 ps (0.081 LSB) for the same cell with three fast units, in a 31-stage chain deck at seed 6 (not committed).
+
+`signoff sim signoff/kurri_vernier.toml cell --corner C --samples 0`:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| LSB (ps) | 16.5 | 17.1 | 15.5 |
+| tau_f (ps) | 47.5 | 71.8 | 33.8 |
+| LSB sensitivity to iref | -1.16 | -0.96 | -1.09 |
+| M4 saturation margin at n1 = vdd/2, slow / fast cell (mV) | -19 / -152 | -90 / -168 | +66 / -139 |
+
+The fast cell's starving device is further from saturation than before, because the 4 um switch now carries about 480 uA. A wider switch helps only a little: with M3 at 6 and 8 um (same bias) the margins at tt were +44 / -125 and +91 / -103 mV, while the larger drain capacitance on n1 raised the LSB to 23 and 29 ps, which a higher current would have to bring back down. The LSB still follows the current within the -0.8 to -1.2 band at every corner.
+
 ## Open points
 
-- The starving device of the fast cell is not saturated at the end of the ramp at tt and ss_cold, because the switch in series with it drops 0.3 to 0.45 V while the previous tap is still rising. The LSB still follows the current (sensitivity within -0.8 to -1.2 at every corner). A wider switch loads the previous tap and slows the line.
-- tau_f is above the 70 ps budget at ss_cold (90.9 ps), so the window does not fit the half cycle there (see the cycle note).
-- The slow cell's starving device has 5.8 um2 of gate, below the 8 um2 budget; the fast cell's has 8.6 um2. The stage sigma is above the 0.05 LSB budget.
+- The starving device of the fast cell is not saturated at the end of the ramp at any corner, and that of the slow cell only at ff_hot, because the switch in series with it drops too much while the previous tap is still rising. The LSB still follows the current (sensitivity within -0.8 to -1.2 at every corner).
+- tau_f is above the 70 ps budget at ss_cold in the `cell` testbench (71.8 ps), so the window does not fit the half cycle there (see the cycle note).
+- The slow cell's starving device has 5.8 um2 of gate, below the 8 um2 budget; the fast cell's has 11.5 um2. The stage sigma, 0.070 LSB in the chain deck, is above the 0.05 LSB budget.
