@@ -9,14 +9,27 @@ import pya
 # Device sizes (w, l, ng)
 SIZES = {
     "slow_starve": ("9.6u", "0.6u", 2),
-    "fast_starve": ("14.4u", "0.6u", 3),
-    "switch": ("8u", "0.13u", 4),
-    "reset_starve": ("8u", "0.3u", 2),
-    "ramp_pmos": ("1u", "0.13u", 1),
-    "restore_pmos": ("6u", "0.13u", 2),
-    "restore_nmos": ("1u", "0.13u", 1),
-    "clear_nmos": ("0.6u", "0.13u", 1),
+    "fast_starve": ("19.2u", "0.6u", 4),
     "dummy_starve": ("4.8u", "0.6u", 1),
+    "switch": ("4u", "0.13u", 2),
+    "reset_starve": ("8u", "0.3u", 4),
+    "ramp_pmos": ("1u", "0.13u", 1),
+    "restore_pmos": ("4u", "0.13u", 2),
+    "restore_nmos": ("0.4u", "0.13u", 1),
+    "clear_nmos": ("0.6u", "0.13u", 1),
+    "sel_en_p": ("0.3u", "0.13u", 1), "sel_en_n": ("0.15u", "0.13u", 1),
+    "sel_tap_p": ("0.3u", "0.13u", 1), "sel_tap_n": ("0.8u", "0.13u", 1),
+    "sel_gate_p": ("0.5u", "0.13u", 1), "sel_gate_n": ("0.5u", "0.13u", 1),
+    "sel_out_p": ("1u", "0.13u", 1), "sel_out_n": ("0.5u", "0.13u", 1),
+    "arb_clock_p": ("0.3u", "0.13u", 1), "arb_latch_p": ("0.5u", "0.13u", 1),
+    "arb_reset_p": ("0.15u", "0.13u", 1), "arb_latch_n": ("0.8u", "0.13u", 1),
+    "arb_input_n": ("0.8u", "0.13u", 1), "arb_short_n": ("0.15u", "0.13u", 1),
+    "arb_tail_n": ("2u", "0.13u", 4), "arb_inv_p": ("0.3u", "0.13u", 1),
+    "arb_db_n": ("0.5u", "0.13u", 1), "arb_s_n": ("0.8u", "0.13u", 1),
+    "arb_sn_n": ("0.5u", "0.13u", 1), "arb_q_p": ("1.6u", "0.13u", 1),
+    "arb_q_n": ("0.8u", "0.13u", 1), "arb_done_p": ("0.6u", "0.13u", 1),
+    "arb_done_n": ("0.3u", "0.13u", 1), "arb_nor_p": ("0.4u", "0.13u", 1),
+    "arb_nor_n": ("0.3u", "0.13u", 1),
 }
 
 KIT = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
@@ -24,9 +37,9 @@ GDS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/tdc_stage.gds")
 
 # Layers
 POLY, CONT, NWELL, PSD = (5, 0), (6, 0), (31, 0), (14, 0)
-M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
-PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2)}
-TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+PIN = {M1: (8, 2), M2: (10, 2), M3: (30, 2), M4: (50, 2), M5: (67, 2)}
+TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25), M5: (67, 25)}
 
 # Load technology and PCell library
 tech = pya.Technology()
@@ -46,7 +59,7 @@ class Device:
     """A placed MOS with strip and gate positions in the parent's um."""
 
     def __init__(self, cell, kind, size, x, y):
-        w, l, ng = size
+        w, l, ng = SIZES[size] if isinstance(size, str) else size
         variant = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
         cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y)))
         self.x, self.y, self.ng = x, y, ng
@@ -87,9 +100,12 @@ def poly_contact(cell, x, y):
     box(cell, M1, x - 0.18, y - 0.13, x + 0.18, y + 0.13)
 
 
+LEVELS = [(M1, V1, M2), (M2, V2, M3), (M3, V3, M4), (M4, V4, M5)]
+
+
 def via(cell, level, x, y, strip=True):
     """Via from Metal(level) to Metal(level+1); on a contact strip Metal1 is widened."""
-    lower, cut, upper = [(M1, V1, M2), (M2, V2, M3), (M3, V3, M4)][level - 1]
+    lower, cut, upper = LEVELS[level - 1]
     square(cell, cut, x, y, 0.095)
     square(cell, upper, x, y, 0.145)
     if lower == M1:
@@ -99,12 +115,13 @@ def via(cell, level, x, y, strip=True):
         square(cell, lower, x, y, 0.145)
 
 
-def stack(cell, x, y, top, strip=True):
+def stack(cell, x, y, top, strip=True, bottom=1, flat=False):
     """Stacked vias; the middle pads are widened to the minimum metal area."""
-    for level in range(1, top):
+    for level in range(bottom, top):
         via(cell, level, x, y, strip)
-    for level in range(2, top):
-        box(cell, (M1, M2, M3, M4)[level - 1], x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    dx, dy = (0.25, 0.145) if flat else (0.145, 0.25)
+    for level in range(bottom + 1, top):
+        box(cell, (M1, M2, M3, M4, M5)[level - 1], x - dx, y - dy, x + dx, y + dy)
 
 
 def label(cell, layer, name, x1, y1, x2, y2):
@@ -118,180 +135,143 @@ def pcell(cell, name, params, x, y):
     cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y)))
 
 
-# Delay cell column
-COLUMN_WIDTH = 6.0
-RAIL = 0.78
-VDD_RAIL = 15.0
-NWELL_BOTTOM = 9.8
-TRACK = {"clear": 1.6, "vbn": 2.1, "vrs": 13.4, "vrf": 13.9, "vbp": 14.4}
-LINE_TRACKS = {"s0": 3.6, "s1": 4.1, "s2": 4.6, "f0": 5.1, "f1": 5.6, "f2": 6.1}
-IN_X, OUT_X = 1.6, 4.8
+# Stage width and delay row geometry (row coordinates: vss rail at 0, vdd rail at ROW)
+WIDTH = 11.1
+ROW = 7.0
+RAIL = 0.39
+LINE_Y, TAP_Y, NMOS_Y = 3.32, 0.9, 0.8
+STRAP_X = {"vdd": 0.3, "vbn": 0.94, "vss": 4.75, "vbp": 5.63, "clear": 7.855, "vrs": 9.6, "vrf": 10.62}
+NWELL_LEFT, NWELL_RIGHT = 5.91, 3.89
+ZONE_X = 4.83
+N1_Y = 3.85
 
 
-def rails(cell, width):
-    box(cell, M1, 0, 0, width, RAIL)
-    pcell(cell, "ptap1", {"w": f"{width - 0.4:.2f}u", "l": "0.78u"}, 0.2, 0)
-    box(cell, M1, 0, VDD_RAIL, width, VDD_RAIL + RAIL)
-    pcell(cell, "ntap1", {"w": f"{width - 0.4:.2f}u", "l": "0.78u"}, 0.2, VDD_RAIL)
-    box(cell, NWELL, 0, NWELL_BOTTOM, width, VDD_RAIL + RAIL + 0.24)
+def delay_row(kind):
+    cell = layout.create_cell(f"tdc_dly_{kind}")
 
-
-def delay_column(kind, line):
-    cell = layout.create_cell(f"tdc_dly_{kind}_{line}")
-    rails(cell, COLUMN_WIDTH)
-
-    # Place starving device and switch
-    starve = Device(cell, "nmos", SIZES[f"{kind}_starve"], 0.3, 1.2)
-    switch = Device(cell, "nmos", SIZES["switch"], 0.3, 7.3)
-
-    # Tie starving sources to vss, join its drains and the switch sources on the x bar
+    # Place starving device on the left
+    starve = Device(cell, "nmos", f"{kind}_starve", 0.3, NMOS_Y)
     for k in range(0, starve.ng + 1, 2):
-        vwire(cell, M1, starve.strip(k), RAIL - 0.1, starve.y, 0.16)
-    drains = [starve.strip(k) for k in range(1, starve.ng + 1, 2)]
-    sources = [switch.strip(k) for k in range(0, switch.ng + 1, 2)]
-    for x in drains:
-        box(cell, M1, x - 0.08, starve.top, x + 0.08, 6.86)
-    for x in sources:
-        box(cell, M1, x - 0.08, 6.66, x + 0.08, switch.y)
-    box(cell, M1, min(drains + sources) - 0.08, 6.66, max(drains + sources) + 0.08, 6.86)
+        vwire(cell, M1, starve.strip(k), 0, starve.y, 0.16)
+    box(cell, POLY, starve.gate(0) - 0.3, starve.top + 0.18, starve.gate(starve.ng - 1) + 0.3, starve.top + 0.48)
+    poly_contact(cell, starve.gate(0), starve.top + 0.33)
+    stack(cell, starve.gate(0), starve.top + 0.33, 5, False)
 
-    # Join starving gates to vbn
-    box(cell, POLY, starve.gate(0) - 0.3, starve.top + 0.18, starve.gate(starve.ng - 1) + 0.3, 6.48)
-    poly_contact(cell, starve.gate(0), 6.33)
-    stack(cell, starve.gate(0), 6.33, 3, False)
-    vwire(cell, M3, starve.gate(0), TRACK["vbn"], 6.33)
-    via(cell, 3, starve.gate(0), TRACK["vbn"])
+    # Fill a slow row with a dummy unit tied to vss, so every row has a like starving array
+    if kind == "slow":
+        dummy = Device(cell, "nmos", "dummy_starve", 2.85, NMOS_Y)
+        for k in (0, 1):
+            vwire(cell, M1, dummy.strip(k), 0, dummy.y, 0.16)
+        box(cell, POLY, dummy.gate(0) - 0.3, dummy.top + 0.18, dummy.gate(0) + 0.3, dummy.top + 0.48)
+        poly_contact(cell, dummy.gate(0), dummy.top + 0.33)
+        box(cell, M1, dummy.gate(0) - 0.08, 0, dummy.gate(0) + 0.08, dummy.top + 0.33)
 
-    # Join switch gates to in
-    box(cell, POLY, switch.gate(0) - 0.065, switch.top + 0.18, switch.gate(switch.ng - 1) + 0.065, 9.78)
-    poly_contact(cell, switch.gate(0), 9.63)
-    via(cell, 1, switch.gate(0), 9.63, False)
+    # Place switch, restoring and clear nmos on the right
+    switch = Device(cell, "nmos", "switch", 4.8, NMOS_Y)
+    restore_n = Device(cell, "nmos", "restore_nmos", 6.4, NMOS_Y)
+    clear_n = Device(cell, "nmos", "clear_nmos", 7.45, NMOS_Y)
+    for x in (restore_n.strip(0), clear_n.strip(1)):
+        vwire(cell, M1, x, 0, NMOS_Y, 0.16)
 
-    # Switch drains onto n1
-    n1_x = 4.05
-    for k in range(1, switch.ng + 1, 2):
-        via(cell, 1, switch.strip(k), 8.3)
-    hwire(cell, M2, switch.strip(1), n1_x, 8.3)
-    via(cell, 2, n1_x, 8.3)
+    # Join starving drains and switch sources on the x bar
+    xs = [starve.strip(k) for k in range(1, starve.ng + 1, 2)] + [switch.strip(0), switch.strip(2)]
+    for x in xs:
+        via(cell, 1, x, 1.9)
+    hwire(cell, M2, min(xs), max(xs), 1.9)
 
-    # Place restoring and clear nmos
-    restore_n = Device(cell, "nmos", SIZES["restore_nmos"], 3.9, 1.2)
-    clear_n = Device(cell, "nmos", SIZES["clear_nmos"], 4.92, 1.2)
-    vwire(cell, M1, restore_n.strip(0), RAIL - 0.1, restore_n.y, 0.16)
-    vwire(cell, M1, clear_n.strip(1), RAIL - 0.1, clear_n.y, 0.16)
-    box(cell, M1, restore_n.strip(1) - 0.08, restore_n.top, restore_n.strip(1) + 0.08, 3.1)
-    box(cell, M1, clear_n.strip(0) - 0.08, clear_n.top, clear_n.strip(0) + 0.08, 3.1)
-    box(cell, M1, restore_n.strip(1) - 0.08, 2.855, clear_n.strip(0) + 0.08, 3.145)
+    # Contact switch gates above the row
+    box(cell, POLY, switch.gate(0) - 0.065, switch.top + 0.18, switch.gate(1) + 0.065, LINE_Y + 0.15)
+    poly_contact(cell, switch.gate(0), LINE_Y)
 
-    # Contact their gates beside the active, over the source strips
-    for device, side in ((restore_n, 0), (clear_n, 1)):
-        x = device.strip(side)
-        box(cell, POLY, device.gate(0) - 0.065, device.top, device.gate(0) + 0.065, 2.9)
-        box(cell, POLY, min(x, device.gate(0)) - 0.15, 2.6, max(x, device.gate(0)) + 0.15, 2.9)
-        poly_contact(cell, x, 2.75)
-    stack(cell, restore_n.strip(0), 2.75, 3, False)
-    stack(cell, clear_n.strip(1), 2.75, 3, False)
-    vwire(cell, M3, clear_n.strip(1), TRACK["clear"], 2.75)
-    via(cell, 3, clear_n.strip(1), TRACK["clear"])
+    # Contact restoring and clear gates above their devices
+    for device in (restore_n, clear_n):
+        box(cell, POLY, device.gate(0) - 0.065, device.top, device.gate(0) + 0.065, 2.4)
+        poly_contact(cell, device.gate(0), 2.4)
+    stack(cell, clear_n.gate(0), 2.4, 5, False)
 
-    # Place pmos row
-    reset = Device(cell, "pmos", SIZES["reset_starve"], 0.3, 10.6)
-    ramp = Device(cell, "pmos", SIZES["ramp_pmos"], 2.36, 10.6)
-    restore_p = Device(cell, "pmos", SIZES["restore_pmos"], 3.57, 10.6)
-    box(cell, PSD, reset.x - 0.18, reset.y - 0.3, restore_p.right + 0.18, reset.top + 0.3)
+    # Place pmos tier
+    reset = Device(cell, "pmos", "reset_starve", 5.14, 4.2)
+    ramp = Device(cell, "pmos", "ramp_pmos", 8.4, 4.2)
+    restore_p = Device(cell, "pmos", "restore_pmos", 9.45, 4.2)
+    box(cell, PSD, reset.x - 0.18, reset.y - 0.3, restore_p.right + 0.18, restore_p.top + 0.3)
+    for k in (0, 2, 4):
+        box(cell, M1, reset.strip(k) - 0.08, reset.top - 0.1, reset.strip(k) + 0.08, ROW)
 
-    # Tie reset starving sources to vdd
-    for k in (0, 2):
-        box(cell, M1, reset.strip(k) - 0.08, reset.top, reset.strip(k) + 0.08, VDD_RAIL + 0.1)
+    # Contact pmos gates below the tier
+    box(cell, POLY, reset.gate(0) - 0.065, 3.72, reset.gate(3) + 0.065, reset.y - 0.18)
+    poly_contact(cell, reset.gate(0), 3.87)
+    stack(cell, reset.gate(0), 3.87, 5, False, flat=True)
+    box(cell, POLY, ramp.gate(0) - 0.065, LINE_Y, ramp.gate(0) + 0.065, ramp.y)
+    poly_contact(cell, ramp.gate(0), LINE_Y)
+    box(cell, POLY, restore_p.gate(0) - 0.065, N1_Y - 0.15, restore_p.gate(1) + 0.065, restore_p.y - 0.18)
+    poly_contact(cell, restore_p.gate(0), N1_Y)
 
-    # Contact pmos gates below the row
-    box(cell, POLY, reset.gate(0) - 0.15, 10.12, reset.gate(1) + 0.15, 10.42)
-    poly_contact(cell, reset.gate(0), 10.27)
-    stack(cell, reset.gate(0), 10.27, 3, False)
-    vwire(cell, M3, reset.gate(0), 10.27, TRACK["vbp"])
-    via(cell, 3, reset.gate(0), TRACK["vbp"])
-    poly_contact(cell, ramp.gate(0), 10.27)
-    box(cell, POLY, ramp.gate(0) - 0.065, 10.27, ramp.gate(0) + 0.065, ramp.y)
-    via(cell, 1, ramp.gate(0), 10.27, False)
-    box(cell, POLY, restore_p.gate(0) - 0.065, 10.12, restore_p.gate(1) + 0.065, 10.42)
-    box(cell, POLY, n1_x - 0.15, 10.12, restore_p.gate(1) + 0.065, 10.42)
-    poly_contact(cell, n1_x, 10.27)
-    stack(cell, n1_x, 10.27, 3, False)
+    # Wire in from the left edge to both switch gates
+    for x in (switch.gate(0), ramp.gate(0)):
+        stack(cell, x, LINE_Y, 4, False, flat=True)
+    hwire(cell, M4, 0.1, ramp.gate(0), LINE_Y)
 
-    # Wire in to both switch gates and the line track
-    hwire(cell, M2, switch.gate(0), ramp.gate(0), 9.63)
-    vwire(cell, M2, ramp.gate(0), 9.63, 10.27)
-    via(cell, 2, IN_X, 9.63)
-    vwire(cell, M3, IN_X, LINE_TRACKS[line], 9.63)
-    via(cell, 3, IN_X, LINE_TRACKS[line])
+    # Wire y between reset drains and ramp source
+    ys = [reset.strip(1), reset.strip(3), ramp.strip(0)]
+    for x in ys:
+        via(cell, 1, x, 4.6)
+    hwire(cell, M2, ys[0], ys[-1], 4.6)
 
-    # Wire y between reset drain and ramp source
-    via(cell, 1, reset.strip(1), 11.1)
-    via(cell, 1, ramp.strip(0), 11.1)
-    hwire(cell, M2, reset.strip(1), ramp.strip(0), 11.1)
+    # Wire n1 from the switch drain to the restoring gates and the ramp drain
+    n1_x = 6.3
+    via(cell, 1, switch.strip(1), 1.0)
+    hwire(cell, M2, switch.strip(1), n1_x, 1.0)
+    via(cell, 2, n1_x, 1.0)
+    vwire(cell, M3, n1_x, 1.0, N1_Y)
+    via(cell, 2, n1_x, 2.4)
+    hwire(cell, M2, n1_x, restore_n.gate(0), 2.4)
+    via(cell, 1, restore_n.gate(0), 2.4, False)
+    via(cell, 2, n1_x, N1_Y)
+    hwire(cell, M2, n1_x, restore_p.gate(0), N1_Y)
+    via(cell, 1, restore_p.gate(0), N1_Y, False)
+    via(cell, 1, ramp.strip(1), 4.45)
+    vwire(cell, M2, ramp.strip(1), N1_Y, 4.45)
 
-    # Wire n1 through the ramp drain, restoring gates and the switch drains
-    via(cell, 1, ramp.strip(1), 11.1)
-    hwire(cell, M2, ramp.strip(1), n1_x, 11.1)
-    via(cell, 2, n1_x, 11.1)
-    vwire(cell, M3, n1_x, 2.75, 11.1)
-
-    # Wire out from the nmos drains to the restoring pmos drain and the line track
-    stack(cell, OUT_X, 3.0, 3, False)
-    vwire(cell, M3, OUT_X, 3.0, 12.0)
-    via(cell, 2, OUT_X, 12.0)
-    via(cell, 1, restore_p.strip(1), 12.0)
-    hwire(cell, M2, restore_p.strip(1), OUT_X, 12.0)
-    via(cell, 3, OUT_X, LINE_TRACKS[line])
+    # Wire out from the nmos drains to the restoring pmos drain, the right edge and the tap stub
+    for x in (restore_n.strip(1), clear_n.strip(0)):
+        box(cell, M1, x - 0.08, 1.0, x + 0.08, 1.645)
+    box(cell, M1, restore_n.strip(1) - 0.08, 1.355, clear_n.strip(0) + 0.08, 1.645)
+    out_x = restore_p.strip(1)
+    bridge_x = (restore_n.strip(1) + clear_n.strip(0)) / 2
+    via(cell, 1, bridge_x, 1.5, False)
+    hwire(cell, M2, bridge_x, out_x, 1.5)
+    via(cell, 2, out_x, 1.5)
+    stack(cell, out_x, 4.5, 3)
+    vwire(cell, M3, out_x, TAP_Y, 4.5)
+    via(cell, 3, out_x, LINE_Y)
+    hwire(cell, M4, out_x, WIDTH - 0.1, LINE_Y)
+    via(cell, 3, out_x, TAP_Y)
 
     # Wire the gated rail
     rail = "vrs" if kind == "slow" else "vrf"
     for k in (0, 2):
-        via(cell, 1, restore_p.strip(k), 12.9)
-    hwire(cell, M2, restore_p.strip(0), restore_p.strip(2), 12.9)
-    via(cell, 2, restore_p.strip(2), 12.9)
-    vwire(cell, M3, restore_p.strip(2), 12.9, TRACK[rail])
-    via(cell, 3, restore_p.strip(2), TRACK[rail])
-    return cell
+        via(cell, 1, restore_p.strip(k), 5.6)
+    hwire(cell, M2, restore_p.strip(0), restore_p.strip(2), 5.6)
+    stack(cell, STRAP_X[rail], 5.6, 5, bottom=2)
+
+    # Draw nwell, left zone only under the rail
+    box(cell, NWELL, 0, NWELL_LEFT, ZONE_X, ROW + RAIL)
+    box(cell, NWELL, ZONE_X, NWELL_RIGHT, WIDTH, ROW + RAIL)
+    return cell, out_x
 
 
-# Select and arbiter devices (w, l, ng)
-BAND_SIZES = {
-    "sel_en_p": ("0.3u", "0.13u", 1), "sel_en_n": ("0.15u", "0.13u", 1),
-    "sel_tap_p": ("0.3u", "0.13u", 1), "sel_tap_n": ("0.15u", "0.13u", 1),
-    "sel_gate_p": ("0.5u", "0.13u", 1), "sel_gate_n": ("0.5u", "0.13u", 1),
-    "sel_out_p": ("1.4u", "0.13u", 1), "sel_out_n": ("0.7u", "0.13u", 1),
-    "arb_clock_p": ("0.4u", "0.13u", 1), "arb_latch_p": ("0.8u", "0.13u", 1),
-    "arb_reset_p": ("0.15u", "0.13u", 1), "arb_latch_n": ("1.2u", "0.13u", 1),
-    "arb_input_n": ("1.2u", "0.13u", 1), "arb_short_n": ("0.15u", "0.13u", 1),
-    "arb_tail_n": ("3u", "0.13u", 3), "arb_inv_p": ("0.3u", "0.13u", 1),
-    "arb_db_n": ("0.8u", "0.13u", 1), "arb_s_n": ("1.2u", "0.13u", 1),
-    "arb_sn_n": ("0.5u", "0.13u", 1), "arb_out_p": ("1.6u", "0.13u", 1),
-    "arb_out_n": ("0.8u", "0.13u", 1), "arb_nor_p": ("0.6u", "0.13u", 1),
-    "arb_nor_n": ("0.5u", "0.13u", 1),
-}
+# Band row geometry (row coordinates: vdd rail at 0, vss rail at BAND_ROW)
+BAND_ROW = 5.7
+PMOS_TOP, NMOS_BOTTOM = 2.51, 4.01
+PMOS_VIA, NMOS_VIA = 2.36, 4.16
+GATE_Y = {"shared": 3.26, "east": 3.01, "west": 3.51}
+BAND_NWELL = 3.2
+COLUMN_GAP = 0.25
 
-# Band rows: vdd rail at the bottom, pmos tops and nmos bottoms on the channel
-BAND_VSS = 6.2
-PMOS_TOP, NMOS_BOTTOM = 2.9, 4.6
-PMOS_VIA, NMOS_VIA = 2.75, 4.75
-GATE_Y = {"shared": 3.75, "east": 3.45, "west": 4.05}
-
-# Band tracks (layer, y)
-BAND_TRACKS = {
-    "en0": (M4, 0.3), "en1": (M4, 0.8), "en2": (M4, 1.3),
-    "s_out0": (M4, 1.8), "s_out1": (M4, 2.3), "s_out2": (M4, 2.8),
-    "f_out0": (M4, 3.3), "f_out1": (M4, 3.8), "f_out2": (M4, 4.3),
-    "start_tap": (M4, 4.8), "stop_tap": (M4, 5.3),
-    "vdd": (M1, 0.39),
-}
-SEL_TRACKS = {"enb": (M2, 5.4), "tb": (M2, 5.9), "mux": (M2, 6.4)}
-ARB_TRACKS = {
-    "rb": (M2, 0.4), "sb": (M2, 0.9), "dn": (M2, 1.4), "db": (M2, 1.9),
-    "xs": (M2, 5.4), "xr": (M2, 5.9), "tail": (M2, 6.4),
-    "s": (M2, 5.4), "dp": (M2, 5.9), "r": (M2, 6.4), "sn": (M2, 6.9),
-    "q": (M4, 5.8), "done": (M4, 6.3),
-}
+# Track slots (layer, y): low slots suit pmos drains, high slots nmos drains
+LOW = [(M2, 1.75), (M4, 1.75), (M2, 1.25), (M4, 1.25), (M2, 0.75), (M4, 0.75), (M2, 0.25), (M4, 0.25)]
+HIGH = [(M2, 4.75), (M4, 4.75)]
+MIDDLE = [(M4, 2.25), (M4, 2.75), (M4, 3.25), (M4, 3.75), (M4, 4.25)]
 
 
 def sel3_columns(name, out, inputs):
@@ -309,8 +289,8 @@ def sel3_columns(name, out, inputs):
 
 
 ARB_COLUMNS = [
-    (("arb_out_p", "sn", ["vdd", "q"]), ("arb_out_n", "sn", ["vss", "q"]), "shared"),
-    (("arb_out_p", "dp", ["vdd", "done"]), ("arb_out_n", "dp", ["vss", "done"]), "shared"),
+    (("arb_q_p", "sn", ["vdd", "q"]), ("arb_q_n", "sn", ["vss", "q"]), "shared"),
+    (("arb_done_p", "dp", ["vdd", "done"]), ("arb_done_n", "dp", ["vss", "done"]), "shared"),
     (("arb_nor_p", "s", ["dn", "dp"]), ("arb_nor_n", "s", ["vss", "dp"]), "shared"),
     (("arb_nor_p", "r", ["vdd", "dn"]), ("arb_nor_n", "r", ["vss", "dp"]), "shared"),
     (("arb_inv_p", "s", ["vdd", "sn"]), ("arb_sn_n", "s", ["vss", "sn"]), "shared"),
@@ -318,7 +298,7 @@ ARB_COLUMNS = [
     (("arb_inv_p", "sb", ["vdd", "s"]), ("arb_s_n", "sb", ["vss", "s"]), "shared"),
     (("arb_inv_p", "start_tap", ["vdd", "db"]), ("arb_db_n", "start_tap", ["vss", "db"]), "shared"),
     (("arb_reset_p", "stop_tap", ["vdd", "xs"]), ("arb_input_n", "start_tap", ["tail", "xs"]), "split"),
-    (("arb_reset_p", "stop_tap", ["vdd", "tail"]), ("arb_tail_n", "stop_tap", ["vss", "tail", "vss", "tail"]), "shared"),
+    (("arb_reset_p", "stop_tap", ["vdd", "tail"]), ("arb_tail_n", "stop_tap", ["vss", "tail", "vss", "tail", "vss"]), "shared"),
     (("arb_latch_p", "rb", ["vdd", "sb"]), ("arb_latch_n", "rb", ["xs", "sb"]), "shared"),
     (("arb_clock_p", "stop_tap", ["vdd", "sb"]), ("arb_short_n", "vdd", ["xs", "xr"]), "split"),
     (("arb_latch_p", "sb", ["vdd", "rb"]), ("arb_latch_n", "sb", ["xr", "rb"]), "shared"),
@@ -328,47 +308,34 @@ ARB_COLUMNS = [
 
 
 class Band:
-    """Device columns under the delay row, joined by vertical Metal3 to tracks."""
+    """One row of select and arbiter columns, joined by vertical Metal3 to tracks."""
 
-    def __init__(self, cell):
-        self.cell = cell
-        self.taps = {}
-        self.verticals = []
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.terminals = []
+        self.extra = {}
 
-    def terminal(self, net, x, y, tracks, strip=True):
-        base = net.split(".")[-1]
-        layer, track = tracks.get(base.rstrip("012"), tracks.get(base, BAND_TRACKS.get(base, (None, None))))
-        if layer is None:
-            raise SystemExit(f"no track for {net}")
-        if layer == M1:
-            vwire(self.cell, M1, x, y, track, 0.16)
-            return
-        stack(self.cell, x, y, 3, strip)
-        # A short run is drawn at pad width to avoid a notch between its two pads.
-        width = 0.29 if abs(y - track) < 0.8 else 0.2
-        vwire(self.cell, M3, x, min(y, track), max(y, track, min(y, track) + 0.55), width)
-        if layer == M4:
-            via(self.cell, 3, x, track)
+    def terminal(self, net, x, y, strip=True):
+        if net == "vdd":
+            vwire(self.cell, M1, x, y, 0, 0.16)
         else:
-            via(self.cell, 2, x, track)
-        self.verticals.append((net, x, min(y, track), max(y, track)))
-        self.taps.setdefault((net, layer, track), []).append(x)
+            self.terminals.append((net, x, y, strip))
 
     def device(self, spec, x, kind):
         size, gate, nets = spec
-        size = BAND_SIZES[size]
-        height = max(microns(size[0]) / size[2], 0.3)
+        w, l, ng = SIZES[size]
+        height = max(microns(w) / ng, 0.3)
         y = PMOS_TOP - height if kind == "pmos" else NMOS_BOTTOM
         device = Device(self.cell, kind, size, x, y)
         for k, net in enumerate(nets):
             strip = device.strip(k)
             if net == "vdd" and kind == "pmos":
-                box(self.cell, M1, strip - 0.08, 0.7, strip + 0.08, device.y + 0.1)
+                box(self.cell, M1, strip - 0.08, 0, strip + 0.08, device.y + 0.1)
             elif net == "vss" and kind == "nmos":
-                box(self.cell, M1, strip - 0.08, device.top - 0.1, strip + 0.08, BAND_VSS + 0.1)
+                box(self.cell, M1, strip - 0.08, device.top - 0.1, strip + 0.08, BAND_ROW)
         return device
 
-    def column(self, x, column, tracks):
+    def column(self, x, column):
         pspec, nspec, mode = column
         pmos = self.device(pspec, x, "pmos") if pspec else None
         nmos = self.device(nspec, x, "nmos") if nspec else None
@@ -384,21 +351,21 @@ class Band:
                 for k in range(d.ng):
                     edge = PMOS_TOP if d is pmos else NMOS_BOTTOM
                     box(self.cell, POLY, d.gate(k) - 0.065, gy, d.gate(k) + 0.065, edge)
-            self.terminal((pspec or nspec)[1], gx, gy, tracks, False)
+            self.terminal((pspec or nspec)[1], gx, gy, False)
         else:
             east = right + 0.36
             gy = GATE_Y["east"]
             poly_contact(self.cell, east, gy)
             box(self.cell, POLY, pmos.gate(0) - 0.065, gy - 0.15, east + 0.15, gy + 0.15)
             box(self.cell, POLY, pmos.gate(0) - 0.065, PMOS_TOP, pmos.gate(0) + 0.065, gy)
-            self.terminal(pspec[1], east, gy, tracks, False)
+            self.terminal(pspec[1], east, gy, False)
             west = x - 0.36
             gy = GATE_Y["west"]
             poly_contact(self.cell, west, gy)
             box(self.cell, POLY, west - 0.15, gy - 0.15, nmos.gate(nmos.ng - 1) + 0.065, gy + 0.15)
             for k in range(nmos.ng):
                 box(self.cell, POLY, nmos.gate(k) - 0.065, gy, nmos.gate(k) + 0.065, NMOS_BOTTOM)
-            self.terminal(nspec[1], west, gy, tracks, False)
+            self.terminal(nspec[1], west, gy, False)
             right = east + 0.15
 
         # Strips off the rails
@@ -408,151 +375,234 @@ class Band:
                     # Dogbone strips sit 0.06 um out; the via keeps to the common pitch
                     # so that the Metal3 of a shared net lines up.
                     if net not in ("vdd", "vss"):
-                        self.terminal(net, d.x + 0.15 + k * min(d.pitch, 0.51), y, tracks)
+                        self.terminal(net, d.x + 0.15 + k * min(d.pitch, 0.51), y)
         return right
 
-    def block(self, x, columns, tracks):
+    def block(self, x, columns):
         for column in columns:
             if column[2] == "split":
                 x += 0.51
-            x = self.column(x, column, tracks) + 0.38
+            x = self.column(x, column) + COLUMN_GAP
         return x
 
-    def tracks(self):
-        segments = []
-        for (net, layer, y), xs in self.taps.items():
-            if layer != M1:
-                x1, x2 = min(xs), max(max(xs), min(xs) + 0.6)
-                hwire(self.cell, layer, x1, x2, y)
-                segments.append((net, layer, y, x1, x2))
-        for i, (net, layer, y, x1, x2) in enumerate(segments):
-            for other, olayer, oy, ox1, ox2 in segments[i + 1:]:
-                if net != other and layer == olayer and abs(y - oy) < 0.45 and x1 < ox2 + 0.5 and ox1 < x2 + 0.5:
-                    raise SystemExit(f"track {net} at {y} meets {other}")
-        return segments
+    def route(self, risers):
+        """Give every net a track, Metal4 for nets that leave the row, and draw it."""
+        nets = {}
+        for net, x, y, strip in self.terminals:
+            nets.setdefault(net, []).append((x, y, strip))
+        order = sorted(nets, key=lambda n: -(max(t[0] for t in nets[n]) - min(t[0] for t in nets[n])))
+        placed = []
+        verticals = [(net, x, y, y) for net, x, y, _ in self.terminals]
+        self.tracks = {}
+        for net in order:
+            points = nets[net]
+            xs = [p[0] for p in points] + ([risers[net]] if net in risers else [])
+            x1, x2 = min(xs), max(max(xs), min(xs) + 0.6)
+            ys = [p[1] for p in points]
+            if min(ys) >= NMOS_VIA - 0.01:
+                slots = HIGH + MIDDLE + LOW
+            elif max(ys) <= PMOS_VIA + 0.01:
+                slots = LOW + MIDDLE + HIGH
+            else:
+                slots = MIDDLE + LOW + HIGH
+            if net in risers:
+                slots = [s for s in slots if s[0] == M4]
+            for layer, track in slots:
+                if any(layer == ol and track == oy and x1 < ox2 + 0.5 and ox1 < x2 + 0.5 for ol, oy, ox1, ox2 in placed):
+                    continue
+                mine = [(net, x, min(y, track), max(y, track, min(y, track) + 0.55)) for x, y, _ in points]
+                if any(other != net and abs(x - ox) < 0.499 and a < ob + 0.5 and oa < b + 0.5
+                       for _, x, a, b in mine for other, ox, oa, ob in verticals):
+                    continue
+                break
+            else:
+                raise SystemExit(f"{self.cell.name}: no track for {net} at {sorted(points)}; placed {self.tracks}")
+            placed.append((layer, track, x1, x2))
+            verticals += mine
+            self.tracks[net] = (layer, track, x1, x2)
 
-    def check(self):
-        """Refuse Metal3 verticals of different nets that come closer than 0.21 um."""
-        for i, (net, x, y1, y2) in enumerate(self.verticals):
-            for other, ox, oy1, oy2 in self.verticals[i + 1:]:
-                if net != other and abs(x - ox) < 0.499 and y1 < oy2 + 0.5 and oy1 < y2 + 0.5:
-                    raise SystemExit(f"Metal3 {net} at {x:.2f} meets {other} at {ox:.2f}")
+            # Draw terminals, verticals and the track
+            for x, y, strip in points:
+                stack(self.cell, x, y, 3, strip)
+                # A short run is drawn at pad width to avoid a notch between its two pads.
+                width = 0.29 if abs(y - track) < 0.8 else 0.2
+                vwire(self.cell, M3, x, min(y, track), max(y, track, min(y, track) + 0.55), width)
+                via(self.cell, 3 if layer == M4 else 2, x, track)
+            hwire(self.cell, layer, x1, x2, track, 0.29)
+            if net in risers:
+                via(self.cell, 4, risers[net], track)
+
+    def rails(self):
+        box(self.cell, NWELL, 0, -RAIL, WIDTH, BAND_NWELL)
+        box(self.cell, PSD, 0, PMOS_TOP - 1.9, WIDTH, PMOS_TOP + 0.3)
 
 
-def dummy_column(width):
-    cell = layout.create_cell("tdc_dly_dummy")
-    rails(cell, width)
-    dummy = Device(cell, "nmos", SIZES["dummy_starve"], 0.3, 1.2)
-    for k in (0, 1):
-        vwire(cell, M1, dummy.strip(k), RAIL - 0.1, dummy.y, 0.16)
-    # Tie the gate to vss through Metal1 over the channel, so LVS drops the device.
-    box(cell, POLY, dummy.gate(0) - 0.3, dummy.top, dummy.gate(0) + 0.3, 6.48)
-    poly_contact(cell, dummy.gate(0), 6.33)
-    box(cell, M1, dummy.gate(0) - 0.08, RAIL - 0.1, dummy.gate(0) + 0.08, 6.33)
-    return cell
-
-
-# Common-centroid order of the delay cells
+# Stack order: band rows at the bottom, then the delay rows in common-centroid order
 LINE_ORDER = ["s0", "f1", "f2", "s2", "s1", "f0"]
-DUMMY_WIDTH = 1.9
+TAP_X = {"s0": 1.5, "f1": 2.0, "f2": 2.5, "s2": 3.0, "s1": 3.5, "f0": 4.0}
 BAND_START = 1.0
+BAND_ROWS = 5
+PORTS = ["en0", "en1", "en2", "q", "done"]
+
+
+def band_rows():
+    """Band rows from the bottom: the arbiter core, then one select group of each line per row."""
+    start = sel3_columns("start", "start_tap", ["s_out0", "s_out1", "s_out2"])
+    stop = sel3_columns("stop", "stop_tap", ["f_out0", "f_out1", "f_out2"])
+    arb = ARB_COLUMNS
+    return [
+        [arb[7], arb[8], arb[9], arb[10], arb[11], arb[12]],
+        [start[9], stop[9], arb[13], arb[14], arb[6], arb[5], arb[3], arb[2]],
+        start[6:9] + stop[6:9] + [arb[4]],
+        start[3:6] + stop[3:6] + [arb[1]],
+        start[0:3] + stop[0:3] + [arb[0]],
+    ]
+
+
+def band_y(row, y):
+    """Stage y of a band row coordinate; odd rows are mirrored."""
+    return row * BAND_ROW + y if row % 2 == 0 else (row + 1) * BAND_ROW - y
+
+
+def delay_y(row, y):
+    base = BAND_ROWS * BAND_ROW
+    return base + row * ROW + y if row % 2 == 0 else base + (row + 1) * ROW - y
+
+
+TAP_NETS = {f"{line[0]}_out{line[1]}" for line in LINE_ORDER}
+
+
+def choose_risers(spans, wanted):
+    """Pick an x for each riser, clear of the straps and of risers that share its height."""
+    chosen = {}
+    for net in sorted(spans, key=lambda n: n not in TAP_NETS):
+        y1, y2 = spans[net]
+        if net in TAP_NETS:
+            chosen[net] = wanted[net]
+            continue
+        for step in range(200):
+            for x in (wanted[net] + 0.05 * step, wanted[net] - 0.05 * step):
+                x = round(x, 2)
+                if not 0.6 < x < WIDTH - 0.4 or abs(x - STRAP_X["vss"]) < 0.5:
+                    continue
+                if all(abs(x - chosen[o]) >= 0.5 or spans[o][1] < y1 - 0.5 or y2 + 0.5 < spans[o][0] for o in chosen):
+                    chosen[net] = x
+                    break
+            if net in chosen:
+                break
+        else:
+            raise SystemExit(f"no riser place for {net} {spans[net]} {wanted[net]:.2f}: {chosen} {spans}")
+    return chosen
+
+
 
 
 def build():
     top = layout.create_cell("tdc_stage")
-    band = Band(top)
 
-    # Place band: start select, arbiter, mirrored stop select
-    x = band.block(BAND_START, sel3_columns("start", "start_tap", ["s_out0", "s_out1", "s_out2"]), SEL_TRACKS)
-    arb_start = x
-    x = band.block(x, ARB_COLUMNS, ARB_TRACKS)
-    arb_end = x
-    x = band.block(x, sel3_columns("stop", "stop_tap", ["f_out0", "f_out1", "f_out2"])[::-1], SEL_TRACKS)
-    band_end = x
+    # Fold the band: start select, arbiter, mirrored stop select
+    bands = []
+    for index, group in enumerate(band_rows()):
+        band = Band(f"tdc_band{index}")
+        end = band.block(BAND_START, group) - COLUMN_GAP
+        if end > WIDTH - 0.15:
+            raise SystemExit(f"band row {index} ends at {end:.2f} um")
+        band.rails()
+        bands.append(band)
 
-    # Merge the pSD of neighbouring pmos
-    box(top, PSD, BAND_START - 0.5, 1.0, band_end, PMOS_TOP + 0.3)
+    # Find nets that leave their row and give each a riser
+    rows_of = {}
+    for index, band in enumerate(bands):
+        for net, x, y, strip in band.terminals:
+            rows_of.setdefault(net, {}).setdefault(index, []).append(x)
+    taps = {f"{line[0]}_out{line[1]}": index for index, line in enumerate(LINE_ORDER)}
+    spans, wanted = {}, {}
+    for net, rows in rows_of.items():
+        if len(rows) > 1 or net in taps:
+            low, high = min(rows) * BAND_ROW, (max(rows) + 1) * BAND_ROW
+            if net in taps:
+                high = delay_y(taps[net], TAP_Y)
+            spans[net] = (low, high)
+            xs = [x for row in rows.values() for x in row]
+            wanted[net] = TAP_X[[line for line in LINE_ORDER if f"{line[0]}_out{line[1]}" == net][0]] \
+                if net in TAP_NETS else sum(xs) / len(xs)
+    risers = choose_risers(spans, wanted)
 
-    # Size the stage
-    row_width = DUMMY_WIDTH * 2 + COLUMN_WIDTH * len(LINE_ORDER)
-    drops = [band_end + 0.3 + 0.5 * i for i in range(6)]
-    width = round(max(row_width + 3.2, drops[-1] + 0.9), 1)
-    origin = BAND_VSS
+    # Route and place band rows
+    ends = {}
+    for index, band in enumerate(bands):
+        band.route({net: risers[net] for net in risers if index in rows_of[net]})
+        mirror = pya.DTrans.M0 if index % 2 else pya.DTrans.R0
+        shift = (index + 1) * BAND_ROW if index % 2 else index * BAND_ROW
+        top.insert(pya.DCellInstArray(band.cell.cell_index(), pya.DTrans(mirror, 0, shift)))
+        for net in risers:
+            if index in rows_of[net]:
+                ends.setdefault(net, []).append(band_y(index, band.tracks[net][1]))
 
-    # Place delay row
-    dummy_left = dummy_column(DUMMY_WIDTH)
-    top.insert(pya.DCellInstArray(dummy_left.cell_index(), pya.DTrans(0, origin)))
-    columns = {}
-    for i, line in enumerate(LINE_ORDER):
+    # Place delay rows and run their taps down to the selects
+    outs = {}
+    for index, line in enumerate(LINE_ORDER):
         kind = "slow" if line[0] == "s" else "fast"
-        column = delay_column(kind, line)
-        columns[line] = DUMMY_WIDTH + i * COLUMN_WIDTH
-        top.insert(pya.DCellInstArray(column.cell_index(), pya.DTrans(columns[line], origin)))
-    right = DUMMY_WIDTH + len(LINE_ORDER) * COLUMN_WIDTH
-    dummy_right = dummy_column(width - right)
-    top.insert(pya.DCellInstArray(dummy_right.cell_index(), pya.DTrans(right, origin)))
-
-    # Run straps through the stage
-    for name in ("clear", "vbn", "vrs", "vrf", "vbp"):
-        hwire(top, M4, 0, width, origin + TRACK[name])
-        label(top, M4, name, 0, origin + TRACK[name] - 0.1, 0.4, origin + TRACK[name] + 0.1)
-
-    # Run line inputs and outputs to opposite edges
-    for line, x in columns.items():
-        y = origin + LINE_TRACKS[line]
-        net = f"{line[0]}_{{}}{line[1]}"
-        hwire(top, M4, 0, x + IN_X, y)
-        hwire(top, M4, x + OUT_X, width, y)
-        label(top, M4, net.format("in"), 0, y - 0.1, 0.4, y + 0.1)
-        label(top, M4, net.format("out"), width - 0.4, y - 0.1, width, y + 0.1)
-
-    # Drop the taps to the selects
-    for drop, line in zip(drops, ["s0", "s1", "s2", "f0", "f1", "f2"]):
+        if kind not in outs:
+            outs[kind] = delay_row(kind)
+        cell, out_x = outs[kind]
+        mirror = pya.DTrans.M0 if index % 2 else pya.DTrans.R0
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(mirror, 0, delay_y(index, 0))))
         net = f"{line[0]}_out{line[1]}"
-        y = origin + LINE_TRACKS[line]
-        via(top, 3, drop, y)
-        layer, track = BAND_TRACKS[net]
-        vwire(top, M3, drop, track, y)
-        via(top, 3, drop, track)
-        band.taps[(net, layer, track)].append(drop)
-        band.verticals.append((net, drop, track, y))
+        y = delay_y(index, TAP_Y)
+        hwire(top, M4, risers[net], out_x, y)
+        via(top, 4, risers[net], y)
+        ends[net].append(y)
+        y = delay_y(index, LINE_Y)
+        name = f"{line[0]}_{{}}{line[1]}"
+        label(top, M4, name.format("in"), 0, y - 0.1, 0.4, y + 0.1)
+        label(top, M4, name.format("out"), WIDTH - 0.4, y - 0.1, WIDTH, y + 0.1)
 
-    # Run enables through the band
-    for name in ("en0", "en1", "en2"):
-        band.taps[(name, M4, BAND_TRACKS[name][1])] += [0, width]
-        y = BAND_TRACKS[name][1]
-        label(top, M4, name, 0, y - 0.1, 0.4, y + 0.1)
+    # Draw risers
+    for net, x in risers.items():
+        vwire(top, M5, x, min(ends[net]), max(ends[net]))
 
-    # Match the tap wires with a stub on the shorter one
-    start = band.taps[("start_tap", M4, BAND_TRACKS["start_tap"][1])]
-    stop = band.taps[("stop_tap", M4, BAND_TRACKS["stop_tap"][1])]
-    start_length, stop_length = max(start) - min(start), max(stop) - min(stop)
-    if start_length < stop_length:
-        start.append(min(start) + stop_length)
-    else:
-        stop.append(max(stop) - start_length)
-    band.check()
-    segments = band.tracks()
-    lengths = {net: x2 - x1 for net, _, _, x1, x2 in segments if net.endswith("_tap")}
-    print(f"tap wires: start {lengths['start_tap']:.2f} um, stop {lengths['stop_tap']:.2f} um")
+    # Label enables and arbiter outputs on their tracks
+    for index, band in enumerate(bands):
+        for net in PORTS:
+            if net in band.tracks and net not in risers:
+                layer, y, x1, x2 = band.tracks[net]
+                y = band_y(index, y)
+                label(top, layer, net, x1 - 0.1, y - 0.1, x1 + 0.3, y + 0.1)
 
-    # Label arbiter outputs
-    for name in ("q", "done"):
-        layer, y = ARB_TRACKS[name]
-        x = min(band.taps[(name, layer, y)])
-        label(top, layer, name, x - 0.1, y - 0.1, x + 0.3, y + 0.1)
+    # Report the tap wires into the arbiter
+    for net in ("start_tap", "stop_tap"):
+        length = sum(band.tracks[net][3] - band.tracks[net][2] for band in bands if net in band.tracks)
+        if net in risers:
+            length += max(ends[net]) - min(ends[net])
+        print(f"{net}: {length:.2f} um")
 
-    # Draw band rails and join vdd to the delay row
-    box(top, M1, 0, 0, width, RAIL)
-    pcell(top, "ntap1", {"w": f"{width - 0.4:.2f}u", "l": "0.78u"}, 0.2, 0)
-    box(top, NWELL, 0, 0, width, 3.6)
-    for x in (0.4, width - 0.3):
-        stack(top, x, 0.39, 3)
-        vwire(top, M3, x, 0.39, origin + VDD_RAIL + 0.39)
-        stack(top, x, origin + VDD_RAIL + 0.39, 3)
-    label(top, M1, "vdd", 0, 0, 0.4, RAIL)
-    label(top, M1, "vss", 0, origin, 0.4, origin + RAIL)
-    print(f"tdc_stage: {width:.1f} x {origin + VDD_RAIL + RAIL:.2f} um, arbiter {arb_start:.1f} to {arb_end:.1f}")
+    # Draw rails and taps, join them by straps
+    rails = [band_y(i, 0) for i in range(BAND_ROWS)] + [band_y(i, BAND_ROW) for i in range(BAND_ROWS)]
+    rails += [delay_y(i, 0) for i in range(len(LINE_ORDER))] + [delay_y(i, ROW) for i in range(len(LINE_ORDER))]
+    supplies = {}
+    for y in sorted(set(round(y, 3) for y in rails)):
+        rows_vdd = [band_y(i, 0) for i in range(BAND_ROWS)] + [delay_y(i, ROW) for i in range(len(LINE_ORDER))]
+        net = "vdd" if any(abs(y - v) < 1e-3 for v in rows_vdd) else "vss"
+        supplies[y] = net
+        box(top, M1, 0, y - RAIL, WIDTH, y + RAIL)
+        # The substrate taps are narrow to keep their pSD clear of nmos gates.
+        length, half = ("0.78u", RAIL) if net == "vdd" else ("0.5u", 0.25)
+        pcell(top, "ntap1" if net == "vdd" else "ptap1", {"w": f"{WIDTH - 0.6:.2f}u", "l": length}, 0.3, y - half)
+        stack(top, STRAP_X[net], y, 5, False)
+    for net in ("vdd", "vss"):
+        ys = [y for y, n in supplies.items() if n == net]
+        vwire(top, M5, STRAP_X[net], min(ys), max(ys))
+        label(top, M1, net, 0, ys[0] - RAIL, 0.4, ys[0] + RAIL)
+
+    # Run the bias and clear straps through the delay rows
+    low, high = delay_y(0, 0), max(supplies)
+    for name in ("vbn", "vbp", "clear", "vrs", "vrf"):
+        vwire(top, M5, STRAP_X[name], low, high)
+        label(top, M5, name, STRAP_X[name] - 0.1, high - 0.4, STRAP_X[name] + 0.1, high)
+
+    box_ = top.dbbox()
+    print(f"tdc_stage: {box_.width():.2f} x {box_.height():.2f} um = {box_.width() * box_.height():.0f} um2")
     return top
 
 
