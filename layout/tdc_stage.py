@@ -439,7 +439,9 @@ class Band:
 
 # Stack order: band rows at the bottom, then the delay rows in common-centroid order
 LINE_ORDER = ["s0", "f1", "f2", "s2", "s1", "f0"]
-TAP_X = {"s0": 1.5, "f1": 2.0, "f2": 2.5, "s2": 3.0, "s1": 3.5, "f0": 4.0}
+# Tap risers sit between vss shields or static straps, never beside vbn or vbp.
+TAP_X = {"s0": 1.86, "f0": 2.78, "s1": 3.7, "f1": 6.55, "s2": 8.4, "f2": 10.11}
+SHIELD_X = [1.4, 2.32, 3.24, 4.16, 6.09, 7.01]
 BAND_START = 1.0
 BAND_ROWS = 5
 PORTS = ["en0", "en1", "en2", "q", "done"]
@@ -470,6 +472,12 @@ def delay_y(row, y):
 
 
 TAP_NETS = {f"{line[0]}_out{line[1]}" for line in LINE_ORDER}
+
+
+def tap_top(net, taps):
+    """Top of a tap riser; both lines of a pair run to the higher row, so their taps match."""
+    pair = [name for name in taps if name[2:] == net[2:]]
+    return max(delay_y(taps[name], TAP_Y) for name in pair)
 
 
 def choose_risers(spans, wanted):
@@ -521,7 +529,7 @@ def build():
         if len(rows) > 1 or net in taps:
             low, high = min(rows) * BAND_ROW, (max(rows) + 1) * BAND_ROW
             if net in taps:
-                high = delay_y(taps[net], TAP_Y)
+                high = tap_top(net, taps)
             spans[net] = (low, high)
             xs = [x for row in rows.values() for x in row]
             wanted[net] = TAP_X[[line for line in LINE_ORDER if f"{line[0]}_out{line[1]}" == net][0]] \
@@ -550,9 +558,9 @@ def build():
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(mirror, 0, delay_y(index, 0))))
         net = f"{line[0]}_out{line[1]}"
         y = delay_y(index, TAP_Y)
-        hwire(top, M4, risers[net], out_x, y)
+        hwire(top, M4, TAP_X[f"s{line[1]}"], out_x, y)
         via(top, 4, risers[net], y)
-        ends[net].append(y)
+        ends[net] += [y, tap_top(net, taps)]
         y = delay_y(index, LINE_Y)
         name = f"{line[0]}_{{}}{line[1]}"
         label(top, M4, name.format("in"), 0, y - 0.1, 0.4, y + 0.1)
@@ -595,8 +603,13 @@ def build():
         vwire(top, M5, STRAP_X[net], min(ys), max(ys))
         label(top, M1, net, 0, ys[0] - RAIL, 0.4, ys[0] + RAIL)
 
-    # Run the bias and clear straps through the delay rows
+    # Run the bias and clear straps and the tap shields through the delay rows
     low, high = delay_y(0, 0), max(supplies)
+    for x in SHIELD_X:
+        vwire(top, M5, x, low, high)
+        for y, net in supplies.items():
+            if net == "vss" and y >= low - 0.01:
+                stack(top, x, y, 5, False)
     for name in ("vbn", "vbp", "clear", "vrs", "vrf"):
         vwire(top, M5, STRAP_X[name], low, high)
         label(top, M5, name, STRAP_X[name] - 0.1, high - 0.4, STRAP_X[name] + 0.1, high)
