@@ -19,5 +19,5 @@ view.max_hier()
 view.zoom_fit()
 
 # Save a small picture
-view.save_image(png, 900, 360)
+view.save_image(png, 240, 1540)
 print(f"wrote {png}")

@@ -35,17 +35,28 @@ The `line` testbench in that run gives tau_f of 64.2, 90.9 and 49.2 ps and a win
 
 ## Stage layout
 
-The vernier stage `tdc_stage` is drawn by `layout/tdc_stage.py` from the kit's PCells, and `make all` writes `build/gds/tdc_stage.gds`. Every device size stands in one table at the top of the script. The six delay cells sit in a row in the order s0 f1 f2 s2 s1 f0, with a dummy starving device tied to vss at each end. The two selects and the arbiter sit in a band below, joined by vertical Metal3 to Metal2 and Metal4 tracks. Line inputs enter on the left edge and leave on the right edge at the same height, and vbn, vbp, clear, vrs, vrf and en0 to en2 run through on Metal4. The Start and Stop tap wires are both 11.5 um of Metal4. `make layout-png` redraws `doc/tdc_stage.png`.
+The vernier stage `tdc_stage` is drawn by `layout/tdc_stage.py` from the kit's PCells, and `make all` writes `build/gds/tdc_stage.gds`. Every device size stands in one table at the top of the script. The stage is one column 11.1 um wide. The six delay cells are rows in the order s0 f1 f2 s2 s1 f0 from the bottom, mirrored in turn so that neighbouring rows share a rail. Each row holds its starving device on the left and the switch, restoring and clear devices under the pmos on the right. A line enters on Metal4 at the left edge and leaves at the right edge at the same height, so stages abut left to right and a line output runs about one cell width. Each slow row carries one dummy starving unit tied to vss beside its two units, so every row has a like starving array.
+
+The two selects and the arbiter fill five band rows below the delay rows. Each of the upper three band rows holds the same group of both selects (tap buffer, enable inverter and transmission gate of line 0, 1 or 2), and the lower two hold the select outputs and the arbiter. Nets inside a band row run on Metal2 and Metal4 tracks, and nets between rows on Metal5 risers. Each line tap runs on a Metal5 riser from its row down to its select group, between vss shields, and both risers of a slow and fast pair run up to the higher of the two rows, so that the pair sees the same load. vbn, vbp, clear, vrs, vrf, vdd and vss run vertically on Metal5. `make layout-png` redraws `doc/tdc_stage.png`.
 
 | Figure (`signoff run signoff/tdc_stage.toml -j 2`) | Value |
 |---|---|
 | DRC errors, kit deck | 0 |
 | LVS | match |
-| Extracted wiring | 298 fF |
-| Area | 1294 um2 (57.4 by 22.0 um), against a budget of 800 um2 |
-| Extracted stage LSB, tt, ss_cold, ff_hot | 22.0, 26.6, 20.2 ps |
+| Area | 794.6 um2 (11.1 by 71.5 um), against a budget of 800 um2 |
+| Extracted wiring | 268 fF, of which about 17 fF on each line tap |
+| Extracted stage LSB, tt, ss_cold, ff_hot | 13.5, 13.8, 13.1 ps |
 
-The area is over budget because the band of selects and arbiter is 54 um long, so the right end of the delay row is empty.
+The whole line with the extracted stage gives these figures at tt (`signoff sim signoff/kurri_vernier.toml line --corner tt --samples 0` and `cycle`), beside the schematic.
+
+| Figure at tt | Extracted stage | Schematic |
+|---|---|---|
+| Line LSB | 12.2 ps | 15.4 ps |
+| tau_f | 73.3 ps | 52.6 ps |
+| Window | 4.64 ns | 3.88 ns |
+| Cycle | 9.26 ns | 8.5 ns |
+
+The Start tap wire into the arbiter is 8.6 um and the Stop tap wire 14.8 um, so the two are not yet matched.
 
 ## Set-up
 

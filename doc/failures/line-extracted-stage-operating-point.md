@@ -2,12 +2,12 @@
 
 ## Symptom
 
-With `tdc_stage` drawn and its layout key set in the models configuration, `signoff sim signoff/kurri_vernier.toml line --corner tt --samples 0 --out build/signoff/line_tt` stops before the transient. ngspice warns of a singular matrix at `xdut.xcore.xstage[30].xsel_stop_enb1` and then at the gate node of one arbiter input device, gmin and source stepping fail, and the run ends with "Transient op failed, timestep too small". The same bench on the schematic (`--schematic`, wire-load capacitors removed from the stage's blocks) converts with an LSB of 15.1 ps at tt.
+With the first drawn `tdc_stage` and its layout key set in the models configuration, `signoff sim signoff/kurri_vernier.toml line --corner tt --samples 0 --out build/signoff/line_tt` stops before the transient. ngspice warns of a singular matrix at `xdut.xcore.xstage[30].xsel_stop_enb1` and then at the gate node of one arbiter input device, gmin and source stepping fail, and the run ends with "Transient op failed, timestep too small". The same bench on the schematic (`--schematic`, wire-load capacitors removed from the stage's blocks) converts with an LSB of 15.1 ps at tt.
 
 ## Cause
 
-Not settled. The extracted stage matches the schematic in LVS and converts in the eight-stage `stage` testbench at every corner, so the netlist is sound. The 31-stage core is the largest netlist the operating point has seen, and the extracted stage splits the multi-finger devices into one device per finger, which adds about 40 devices to every stage. This is the same class of failure as the one recorded for the 1 TOhm node shunt.
+Not settled. The extracted netlists of the first and of the current drawing have the same nets as the schematic, every pmos body on vdd and every nmos body on vss, and no node that the schematic ties and the layout leaves open. In both, Magic gives one dummy starving device (all four terminals on vss) the whole substrate tap as its source area (as of 68 to 79 pF, ps of 0.41 to 0.48 mm). That device carries no bias, so it should not move the operating point.
 
 ## Fix
 
-Open. The `line` rows stay on the pending list until the operating point converges with the extracted stage.
+With the current drawing (column of delay rows, main's device sizes), the same command reaches its operating point. Dynamic and true gmin stepping still fail, and source stepping completes after singular-matrix warnings at `xdut.xcore.xstage[27].xf0_y` and at a pmos noise node of stage 30. The bench then prints an LSB of 12.2 ps, tau_f 73.3 ps and a window of 4.64 ns at tt. The convergence margin stays thin, so the `line` rows should be run at every corner before they leave the pending list.

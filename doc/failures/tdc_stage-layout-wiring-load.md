@@ -10,4 +10,4 @@ Extraction finds 298 fF of wiring in one stage. The stage is 57.4 um long becaus
 
 ## Fix
 
-Open. The stage must shrink to the 800 um2 budget, with the selects and arbiter folded under the delay row so that no tap runs more than one column, before the cycle and LSB can return to the schematic figures.
+The stage is now one column of delay rows, each with its input on the left edge and its output on the right edge at the same height, over five band rows that hold the selects and the arbiter. The stage is 794.6 um2 and its wiring 268 fF. The line output runs one cell width, but each tap still needs a Metal5 riser of up to 40 um down to its select, about 17 fF. The cycle at tt with the extracted stage is now 9.26 ns (conversion 3.53 ns, reset 1.72 ns), inside the 10 ns row, and tau_f is 73.3 ps against 52.6 ps on the schematic. Shorter taps need the selects placed beside their delay rows.
