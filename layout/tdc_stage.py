@@ -313,7 +313,6 @@ class Band:
     def __init__(self, name):
         self.cell = layout.create_cell(name)
         self.terminals = []
-        self.extra = {}
 
     def terminal(self, net, x, y, strip=True):
         if net == "vdd":
@@ -416,7 +415,7 @@ class Band:
                     continue
                 break
             else:
-                raise SystemExit(f"{self.cell.name}: no track for {net} at {sorted(points)}; placed {self.tracks}")
+                raise SystemExit(f"{self.cell.name}: no track for {net}")
             placed.append((layer, track, x1, x2))
             verticals += mine
             self.tracks[net] = (layer, track, x1, x2)
