@@ -15,7 +15,7 @@ kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG
 
 The macro (`tdc_macro`) holds two conditioners, the bias and the 31-stage core. The top level (`kurri_vernier`) joins it to the engine through sg13g2 standard-cell buffers from the kit's transistor netlists, so no ideal element sits between the logic and the analog blocks.
 
-Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current. The LSB moved by -0.90 per unit of relative `iref` in the `cell` testbench at tt (a `signoff sim` run before the gated rails moved to one per line), and stays within 14.6 to 15.7 ps over the corners in the CI run below. The slow cell has two starving units of 4.8/0.6 um and the fast cell three, at about 160 uA each. The lines reset in parallel: while `clk` is low the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes 0.7 to 1.7 ns over the corners instead of running cell by cell.
+Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current. The LSB moved by -1.16, -0.96 and -1.09 per unit of relative `iref` at tt, ss_cold and ff_hot in the `cell` testbench (`signoff sim` runs on the schematic of commit 8ed5db2). The slow cell has two starving units of 4.8/0.6 um and the fast cell four, at about 120 uA each, so the fast ramp lasts about one LSB. The lines reset in parallel: while `clk` is low the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes 0.7 to 1.7 ns over the corners instead of running cell by cell.
 
 ## Results
 

@@ -23,3 +23,11 @@ The `cycle` testbench now times the conversion to the stage-31 `q` rather than t
 | cycle_ns (ns) | 8.59 | 11.17 | 7.22 |
 
 The reset now fits the low half at every corner. At ss_cold the conversion does not, because the fast line is slow there (see the delay-cell note), and the row stays open.
+
+## Attempts on the ss_cold cycle
+
+1. First-cut cells, cell-by-cell reset: 10.52 ns at tt (CI run of commit 97126e4).
+2. Current-set cells with the parallel reset: 8.59 ns at tt and 11.17 ns at ss_cold (CI run of commit fd5ce2a).
+3. Four fast units, so the fast ramp lasts one LSB instead of two, with the lighter switch and restoring inverter: on the schematic 7.68, 10.23 and 6.31 ns at tt, ss_cold and ff_hot (`signoff sim signoff/kurri_vernier.toml cycle --corner C --samples 0` on commit 8ed5db2). At ss_cold the conversion from Start to the stage-31 `q` is 4.02 ns, against the 3.9 ns that fits the window half.
+
+A conditioner deck at ss_cold (not committed) puts 439 ps between the Start pin and the conditioner's output, in six gates (input inverter, clock inverter, the slave transmission gate, `q`, the enable NAND and the output inverter). Upsizing that path saved only 120 ps. A set path of two gates, in which the Start edge pulls a latched node low through a stack qualified by an "armed and Start was low" latch, and that node drives the enabled output through a pmos whose source is fed by the static enable device, gave 108 ps there, about 335 ps less with the first cell's delay included. That conditioner is not built yet. It has to pass the `cond` testbench's arming, late-Start and Start-across-the-opening cases before it can replace the present one.
