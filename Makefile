@@ -5,7 +5,7 @@ XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist cosim stdcell stimulus test convert-tt clean
+.PHONY: all netlist cosim stdcell stimulus test convert-tt crossings inl-at-q clean
 
 all: netlist cosim stdcell
 
@@ -35,6 +35,29 @@ CONVERT_TT := build/signoff/kurri_vernier.sim.convert/spec/convert/tt
 convert-tt: all
 	signoff sim signoff/kurri_vernier.toml convert --corner tt; status=$$?; \
 	test ! -f $(CONVERT_TT)/post.log || cat $(CONVERT_TT)/post.log; exit $$status
+
+# Shortest testbench of each block at the crossings, outside CI
+# Each log starts with its command, which the table quotes. A failed bench is a
+# result here, so the status of signoff is left to the table.
+CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+CROSSINGS_JOBS ?= 2
+
+crossings: all
+	@mkdir -p build/crossings
+	@set -- signoff sim benches/crossings/tdc_stage.toml stage --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) \
+	  --out build/crossings/stage; echo "command: $$*" | tee build/crossings/stage.log; \
+	  "$$@" 2>&1 | tee -a build/crossings/stage.log
+	@set -- signoff sim benches/crossings/kurri_vernier.toml cell cond arb startup line --samples 0 \
+	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/blocks; \
+	  echo "command: $$*" | tee build/crossings/blocks.log; "$$@" 2>&1 | tee -a build/crossings/blocks.log
+	python3 -m scripts.crossings_table build/crossings/stage.log build/crossings/blocks.log --output doc/crossings.md
+
+# Transition levels at the arbiter outputs at one mismatch seed, beside the line
+# testbench's tap levels of the same seed, outside CI
+# signoff sim takes no fewer than two samples, and inl_q sweeps seed 1 alone.
+inl-at-q: all
+	signoff sim signoff/kurri_vernier.toml line inl_q --corner tt --samples 2 -j 2 --out build/inl-at-q/run
+	@grep -h '^level\|inl_\|lsb_\|shift_\|windows\|cpu_' build/inl-at-q/run/spec/inl_q/tt_sample_1/command.log
 
 test: all
 	python3 -m pytest -q tests

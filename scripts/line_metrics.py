@@ -48,6 +48,21 @@ def read_log(path):
     return start, stop, times
 
 
+def level_fit(levels):
+    """Best-fit line through 31 transition levels, and each level's INL in its LSB.
+
+    The INL is None when the levels do not rise with the stage.
+    """
+    levels = np.asarray(levels, float)
+    if levels.size != STAGES or not np.all(np.isfinite(levels)):
+        raise ValueError("need 31 finite transition levels")
+    stage = np.arange(1, STAGES + 1)
+    slope, offset = np.polyfit(stage, levels, 1)
+    if slope <= 0:
+        return slope, offset, None
+    return slope, offset, (levels - (offset + slope * stage)) / slope
+
+
 def line_figures(start, stop, pin, hit):
     """LSB, INL and window sum from arrival times in seconds.
 
@@ -56,10 +71,8 @@ def line_figures(start, stop, pin, hit):
     LSB are the INL, which equals the code-density INL of a uniform sweep.
     """
     levels = np.asarray(start, float) - np.asarray(stop, float)
-    if levels.size != STAGES or not np.all(np.isfinite(levels)):
-        raise ValueError("need 31 finite transition levels")
+    slope, offset, inl = level_fit(levels)
     stage = np.arange(1, STAGES + 1)
-    slope, offset = np.polyfit(stage, levels, 1)
     tau_s = np.polyfit(stage, start, 1)[0]
     tau_f = np.polyfit(stage, stop, 1)[0]
     conversion = hit - pin
@@ -72,10 +85,9 @@ def line_figures(start, stop, pin, hit):
 
     # INL and offset are in LSB, so a line whose levels do not rise reports its
     # slope and no INL, and the row that needs the INL is left unmeasured.
-    if slope <= 0:
+    if inl is None:
         print("transition levels do not rise with the stage, so no INL", file=sys.stderr)
         return figures
-    inl = (levels - (offset + slope * stage)) / slope
     figures["inl_lsb"] = float(np.max(np.abs(inl)))
     figures["offset_lsb"] = (offset + slope) / slope
     figures["window_ns"] = WINDOW_START_NS + (conversion + STAGES * slope) * 1e9 + ENGINE_SETUP_NS

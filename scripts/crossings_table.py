@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+"""Crossing results table."""
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+
+BENCHES = ("stage", "cell", "cond", "arb", "startup", "line")
+
+COLUMNS = {
+    "stage": [("tau_s_ps", "tau_s (ps)"), ("tau_f_ps", "tau_f (ps)"), ("lsb_ps", "LSB (ps)")],
+    "cell": [
+        ("tau_s_ps", "tau_s (ps)"),
+        ("tau_f_ps", "tau_f (ps)"),
+        ("lsb_ps", "LSB (ps)"),
+        ("iref_sensitivity", "iref sensitivity"),
+        ("sat_margin_slow_mv", "slow margin (mV)"),
+        ("sat_margin_fast_mv", "fast margin (mV)"),
+    ],
+    "cond": [
+        ("seen_0p10", "seen at 0.1 ns"),
+        ("seen_0p20", "seen at 0.2 ns"),
+        ("extra_ps_0p20", "extra delay at 0.2 ns (ps)"),
+        ("delay_ps_0p50", "delay at 0.5 ns (ps)"),
+        ("seen_held", "seen, held Start"),
+        ("out_held", "out0, held Start"),
+    ],
+    "arb": [
+        ("op_settled", "reset at op (of 21)"),
+        ("offset_ps", "offset (ps)"),
+        ("hysteresis_ps", "hysteresis (ps)"),
+        ("ck_q_ps", "ck to q (ps)"),
+        ("ck_done_ps", "ck to done (ps)"),
+        ("hold_ok", "hold"),
+    ],
+    "startup": [("settle_ns", "settling (ns)"), ("vbn_v", "vbn (V)"), ("vbp_v", "vbp (V)")],
+    "line": [
+        ("lsb_ps", "LSB (ps)"),
+        ("tau_f_ps", "tau_f (ps)"),
+        ("inl_lsb", "INL (LSB)"),
+        ("window_ns", "window (ns)"),
+    ],
+}
+
+# Limits held at the crossings: bench, figure, least, greatest, name of the limit
+CHECKS = [
+    ("stage", "tau_f_ps", None, 70, "tau_f budget"),
+    ("cell", "tau_f_ps", None, 70, "tau_f budget"),
+    ("line", "tau_f_ps", None, 70, "tau_f budget"),
+    ("stage", "lsb_ps", 10.5, 26, "LSB budget"),
+    ("cell", "lsb_ps", 10.5, 26, "LSB budget"),
+    ("line", "lsb_ps", 10.5, 26, "LSB budget"),
+    ("cond", "seen_0p20", 1, 1, "armed within 0.2 ns"),
+    ("cond", "seen_0p25", 1, 1, "armed within 0.2 ns"),
+    ("cond", "seen_0p30", 1, 1, "armed within 0.2 ns"),
+    ("cond", "seen_0p40", 1, 1, "armed within 0.2 ns"),
+    ("cond", "seen_0p50", 1, 1, "armed within 0.2 ns"),
+    ("cond", "seen_held", 0, 0, "a held Start sets nothing"),
+    ("cond", "out_held", 0, 0, "a held Start sets nothing"),
+    ("arb", "op_settled", 21, 21, "every arbiter reset at the operating point"),
+    ("arb", "hold_ok", 1, 1, "arbiter holds and resets its decision"),
+    ("startup", "settle_ns", None, 1000, "startup row"),
+]
+
+RESULT = re.compile(r"^([A-Za-z_]\w*) ([A-Za-z_]\w*): (.*)$")
+FIGURE = re.compile(r"^([A-Za-z_]\w*)=([-+0-9.eE]+|nan|inf|-inf)$")
+
+
+def read_logs(paths):
+    """Return the commands and, for each bench and corner, its figures or its error."""
+    commands = []
+    results = {}
+    for path in paths:
+        with open(path) as log:
+            for line in log:
+                line = line.rstrip("\n")
+                if line.startswith("command: "):
+                    commands.append(line[len("command: "):])
+                    continue
+                match = RESULT.match(line)
+                if not match or match.group(1) not in BENCHES:
+                    continue
+                bench, corner, text = match.groups()
+                parts = [part.strip() for part in text.split(",")]
+                pairs = [FIGURE.match(part) for part in parts]
+                if all(pairs):
+                    results[bench, corner] = {pair.group(1): float(pair.group(2)) for pair in pairs}
+                else:
+                    results[bench, corner] = text.strip()
+    if not results:
+        raise ValueError(f"no bench results in {', '.join(map(str, paths))}")
+    return commands, results
+
+
+def misses(results, corners):
+    """List every bench that failed or figure outside its limit, as (bench, corner, text)."""
+    found = []
+    for bench in BENCHES:
+        for corner in corners:
+            result = results.get((bench, corner))
+            if result is None:
+                found.append((bench, corner, "no result in the log"))
+            elif isinstance(result, str):
+                found.append((bench, corner, f"bench failed ({result})"))
+    for bench, figure, least, greatest, limit in CHECKS:
+        for corner in corners:
+            result = results.get((bench, corner))
+            if not isinstance(result, dict):
+                continue
+            if figure not in result:
+                found.append((bench, corner, f"{figure} not printed ({limit})"))
+                continue
+            value = result[figure]
+            if (least is not None and not value >= least) or (greatest is not None and not value <= greatest):
+                found.append((bench, corner, f"{figure} = {value:.4g} ({limit}: {bound_text(least, greatest)})"))
+    return found
+
+
+def bound_text(least, greatest):
+    if least is not None and greatest is not None:
+        return f"{least:g}" if least == greatest else f"{least:g} to {greatest:g}"
+    return f"at least {least:g}" if greatest is None else f"at most {greatest:g}"
+
+
+def cell_text(result, figure):
+    if isinstance(result, str):
+        return "failed"
+    if result is None:
+        return "not run"
+    if figure not in result:
+        return "none"
+    return f"{result[figure]:.4g}"
+
+
+def read_corners(path):
+    with open(path, "rb") as file:
+        return tomllib.load(file)["corner"]
+
+
+def commit_text():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "xschem", "benches"],
+                               capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    text = f"commit {head.stdout.strip()}"
+    return text + " with uncommitted changes to schematics or benches" if dirty.stdout.strip() else text
+
+
+def render(commands, results, corners, commit):
+    names = [corner["name"] for corner in corners]
+    found = misses(results, names)
+    lines = [
+        "# Crossings",
+        "",
+        "The corners of the sign-off runs pair slow transistors with the cold end and fast ones with the hot end "
+        "and high supply. The shortest testbench of each block is also run once at the crossings below, which "
+        "the specification's ranges allow but the sign-off corners leave out. No row is judged here, so this "
+        "table is the record. It was written by `make crossings` from the schematics of "
+        f"{commit}, and is made again by the same command.",
+        "",
+        "| Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} | "
+                     f"{corner.get('res', 'typ')} |")
+    lines += ["", "The runs were:", ""]
+    lines += [f"    {command}" for command in commands]
+    lines += ["", "## Results", ""]
+    lines.append("Each block is held to the budgets of the architecture (tau_f at most 70 ps, LSB 10.5 to 26 ps, "
+                 "the conditioner armed within 0.2 ns of `clk`) and to its own function. The bias is also held "
+                 "to the start-up row of 1000 ns.")
+    lines.append("")
+    if found:
+        lines.append("These runs failed or missed a limit:")
+        lines.append("")
+        lines.append("| Bench | Crossing | Miss |")
+        lines.append("|---|---|---|")
+        lines += [f"| `{bench}` | {corner} | {text} |" for bench, corner, text in found]
+    else:
+        lines.append("Every bench ran and every figure held its limit at every crossing.")
+    for bench in BENCHES:
+        columns = COLUMNS[bench]
+        lines += ["", f"### {bench}", ""]
+        lines.append("| Crossing | " + " | ".join(title for _, title in columns) + " |")
+        lines.append("|---" * (len(columns) + 1) + "|")
+        for name in names:
+            result = results.get((bench, name))
+            lines.append(f"| {name} | " + " | ".join(cell_text(result, figure) for figure, _ in columns) + " |")
+    return "\n".join(lines) + "\n", found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("logs", nargs="+", help="signoff sim output, each run's command on a 'command:' line")
+    parser.add_argument("--corners", default="benches/crossings/corners.toml")
+    parser.add_argument("--output", default="doc/crossings.md")
+    arguments = parser.parse_args()
+
+    print(f"reading {len(arguments.logs)} logs", file=sys.stderr)
+    commands, results = read_logs(arguments.logs)
+    corners = read_corners(arguments.corners)
+    text, found = render(commands, results, corners, commit_text())
+    with open(arguments.output, "w") as output:
+        output.write(text)
+    print(f"wrote {arguments.output} with {len(found)} misses", file=sys.stderr)
+    for bench, corner, miss in found:
+        print(f"  {bench} {corner}: {miss}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,100 @@
+"""Known answers for the crossing table."""
+import pytest
+
+from scripts.crossings_table import BENCHES, misses, read_logs, render
+
+CORNERS = ["ss_hot", "ff_hot_low"]
+
+GOOD = {
+    "stage": "tau_s_ps=90, tau_f_ps=65, lsb_ps=15",
+    "cell": "tau_s_ps=90, tau_f_ps=65, lsb_ps=15, iref_sensitivity=-0.9, sat_margin_slow_mv=80, "
+            "sat_margin_fast_mv=70",
+    "cond": "seen_0p10=1, seen_0p15=1, seen_0p20=1, seen_0p25=1, seen_0p30=1, seen_0p40=1, seen_0p50=1, "
+            "delay_ps_0p50=300, extra_ps_0p20=0.2, seen_held=0, out_held=0",
+    "arb": "op_settled=21, offset_ps=-1.5, hysteresis_ps=0.1, ck_q_ps=200, ck_done_ps=250, hold_ok=1",
+    "startup": "settle_ns=440, vbn_v=0.7, vbp_v=0.2",
+    "line": "lsb_ps=15.5, tau_f_ps=64, inl_lsb=0.3, window_ns=4.3",
+}
+
+
+def write_log(path, replace=None, drop=()):
+    lines = ["command: signoff sim benches/crossings/kurri_vernier.toml cell --corner ss_hot,ff_hot_low"]
+    for bench in BENCHES:
+        for corner in CORNERS:
+            if (bench, corner) in drop:
+                continue
+            text = (replace or {}).get((bench, corner), GOOD[bench])
+            lines.append(f"{bench} {corner}: {text}")
+    lines.append("Not a sign-off. Schematic of tdc_stage; runs in build/crossings/blocks/spec")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def found_for(tmp_path, **options):
+    commands, results = read_logs([write_log(tmp_path / "run.log", **options)])
+    return misses(results, CORNERS)
+
+
+def test_good_runs_miss_nothing(tmp_path):
+    assert found_for(tmp_path) == []
+
+
+def test_slow_fast_line_is_caught_with_its_figure(tmp_path):
+    slow = GOOD["stage"].replace("tau_f_ps=65", "tau_f_ps=82.5")
+    found = found_for(tmp_path, replace={("stage", "ss_hot"): slow})
+    assert found == [("stage", "ss_hot", "tau_f_ps = 82.5 (tau_f budget: at most 70)")]
+
+
+def test_lsb_outside_the_budget_is_caught_at_both_ends(tmp_path):
+    low = GOOD["line"].replace("lsb_ps=15.5", "lsb_ps=10.4")
+    high = GOOD["cell"].replace("lsb_ps=15", "lsb_ps=26.2")
+    found = found_for(tmp_path, replace={("line", "ss_hot"): low, ("cell", "ff_hot_low"): high})
+    assert ("line", "ss_hot", "lsb_ps = 10.4 (LSB budget: 10.5 to 26)") in found
+    assert ("cell", "ff_hot_low", "lsb_ps = 26.2 (LSB budget: 10.5 to 26)") in found
+    assert len(found) == 2
+
+
+def test_late_arming_and_a_held_start_are_caught(tmp_path):
+    late = GOOD["cond"].replace("seen_0p20=1", "seen_0p20=0")
+    held = GOOD["cond"].replace("out_held=0", "out_held=1")
+    found = found_for(tmp_path, replace={("cond", "ss_hot"): late, ("cond", "ff_hot_low"): held})
+    assert [(bench, corner) for bench, corner, _ in found] == [("cond", "ss_hot"), ("cond", "ff_hot_low")]
+    assert "armed within 0.2 ns" in found[0][2]
+
+
+def test_failed_and_missing_benches_are_listed(tmp_path):
+    failed = "ngspice: exit code 1; see build/crossings/blocks/spec/arb/ss_hot/run.log"
+    found = found_for(tmp_path, replace={("arb", "ss_hot"): failed}, drop={("startup", "ff_hot_low")})
+    assert ("arb", "ss_hot", f"bench failed ({failed})") in found
+    assert ("startup", "ff_hot_low", "no result in the log") in found
+    assert len(found) == 2
+
+
+def test_missing_figure_is_a_miss(tmp_path):
+    found = found_for(tmp_path, replace={("arb", "ff_hot_low"): "op_settled=21, offset_ps=-1.5"})
+    assert found == [("arb", "ff_hot_low", "hold_ok not printed (arbiter holds and resets its decision)")]
+
+
+def test_garbled_figure_counts_as_a_failed_bench(tmp_path):
+    found = found_for(tmp_path, replace={("startup", "ss_hot"): "settle_ns=4x0, vbn_v=0.7"})
+    assert found == [("startup", "ss_hot", "bench failed (settle_ns=4x0, vbn_v=0.7)")]
+
+
+def test_empty_and_absent_logs_fail(tmp_path):
+    empty = tmp_path / "empty.log"
+    empty.write_text("Not a sign-off.\n")
+    with pytest.raises(ValueError):
+        read_logs([empty])
+    with pytest.raises(FileNotFoundError):
+        read_logs([tmp_path / "absent.log"])
+
+
+def test_table_quotes_the_command_and_the_misses(tmp_path):
+    slow = GOOD["line"].replace("tau_f_ps=64", "tau_f_ps=91")
+    commands, results = read_logs([write_log(tmp_path / "run.log", replace={("line", "ff_hot_low"): slow})])
+    corners = [{"name": name, "process": name[:2], "vdd": 1.08, "temp": 70, "res": "wcs"} for name in CORNERS]
+    text, found = render(commands, results, corners, "commit 0000000")
+    assert commands[0] in text
+    assert "| `line` | ff_hot_low | tau_f_ps = 91 (tau_f budget: at most 70) |" in text
+    assert "| ff_hot_low | 15.5 | 91 | 0.3 | 4.3 |" in text
+    assert len(found) == 1
