@@ -32,14 +32,14 @@ rstart start_src start 50
 xdut start arm en0 en1 en2 out0 out1 out2 seen vdd 0 tdc_cond
 xtwin 0 arm en0 en1 en2 twin0 twin1 twin2 twin_seen vdd 0 tdc_cond
 
-* line heads as in tdc_core
-xhead0 out0 s1_0 vbn vbp vdd 0 tdc_dly_slow
-xnext0 s1_0 s2_0 vbn vbp vdd 0 tdc_dly_slow
-xhead1 out1 s1_1 vbn vbp vdd 0 tdc_dly_slow
-xhead2 out2 s1_2 vbn vbp vdd 0 tdc_dly_slow
-xtwin_head0 twin0 t1_0 vbn vbp vdd 0 tdc_dly_fast
-xtwin_head1 twin1 t1_1 vbn vbp vdd 0 tdc_dly_fast
-xtwin_head2 twin2 t1_2 vbn vbp vdd 0 tdc_dly_fast
+* line heads as in tdc_core, clear low and rails at vdd during the window
+xhead0 out0 s1_0 vbn vbp vdd 0 0 vdd tdc_dly_slow
+xnext0 s1_0 s2_0 vbn vbp vdd 0 0 vdd tdc_dly_slow
+xhead1 out1 s1_1 vbn vbp vdd 0 0 vdd tdc_dly_slow
+xhead2 out2 s1_2 vbn vbp vdd 0 0 vdd tdc_dly_slow
+xtwin_head0 twin0 t1_0 vbn vbp vdd 0 0 vdd tdc_dly_fast
+xtwin_head1 twin1 t1_1 vbn vbp vdd 0 0 vdd tdc_dly_fast
+xtwin_head2 twin2 t1_2 vbn vbp vdd 0 0 vdd tdc_dly_fast
 
 * seen wire in the macro, wire to the engine and its receiver
 xw_seen_macro seen 0 cparasitic C=5f

@@ -15,8 +15,8 @@ COLUMNS = {
         ("tau_f_ps", "tau_f (ps)"),
         ("lsb_ps", "LSB (ps)"),
         ("iref_sensitivity", "iref sensitivity"),
-        ("sat_margin_slow_mv", "slow margin (mV)"),
-        ("sat_margin_fast_mv", "fast margin (mV)"),
+        ("sat_margin_slow_mv", "saturation margin, slow (mV)"),
+        ("sat_margin_fast_mv", "saturation margin, fast (mV)"),
     ],
     "cond": [
         ("seen_0p10", "seen at 0.1 ns"),
@@ -48,6 +48,8 @@ CHECKS = [
     ("stage", "tau_f_ps", None, 70, "tau_f budget"),
     ("cell", "tau_f_ps", None, 70, "tau_f budget"),
     ("line", "tau_f_ps", None, 70, "tau_f budget"),
+    ("cell", "sat_margin_slow_mv", 0, None, "starving device saturated through the edge"),
+    ("cell", "sat_margin_fast_mv", 0, None, "starving device saturated through the edge"),
     ("stage", "lsb_ps", 10.5, 26, "LSB budget"),
     ("cell", "lsb_ps", 10.5, 26, "LSB budget"),
     ("line", "lsb_ps", 10.5, 26, "LSB budget"),
@@ -171,7 +173,8 @@ def render(commands, results, corners, commit):
     lines += [f"    {command}" for command in commands]
     lines += ["", "## Results", ""]
     lines.append("Each block is held to the budgets of the architecture (tau_f at most 70 ps, LSB 10.5 to 26 ps, "
-                 "the conditioner armed within 0.2 ns of `clk`) and to its own function. The bias is also held "
+                 "the conditioner armed within 0.2 ns of `clk`) and to its own function, which for the delay cells "
+                 "includes a starving device that stays saturated through the edge. The bias is also held "
                  "to the start-up row of 1000 ns.")
     lines.append("")
     if found:

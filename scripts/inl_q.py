@@ -17,11 +17,11 @@ ARM_RISE_AT = 0.2e-9
 EDGE = 50e-12
 PULSE = 1.0e-9
 FULL_FALL = 5.2e-9
-SHORT_FALL = 2.4e-9
-SETTLE = 0.6e-9
+SHORT_FALL = 2.2e-9
+SETTLE = 0.4e-9
 RESET = 2.0e-9
 READ_BEFORE_FALL = 50e-12
-FIRST_SWEEP = [k * GRID for k in range(1, 11)]
+FIRST_SWEEP = [k * 1.5 * GRID for k in range(1, 7)]
 MAX_ROUNDS = 6
 TIME_STEP = 0.2e-9
 
@@ -69,10 +69,10 @@ def deck(title, header, netlist, root, windows, stop_time, data_path, taps, node
     """ngspice deck that converts once in each window and writes the saved nodes."""
     arm, start, stop = source_points(windows)
     outputs, done = stage_nodes()
-    saved = ["v(vdd)"] + outputs + [f"v({node})" for node in done]
+    saved = ["vdd"] + outputs + done
     if taps:
         for k in range(STAGES):
-            saved += [f"v(xdut.xcore.xstage[{k}].start_tap)", f"v(xdut.xcore.xstage[{k}].stop_tap)"]
+            saved += [f"xdut.xcore.xstage[{k}].start_tap", f"xdut.xcore.xstage[{k}].stop_tap"]
     therm = " ".join(f"t{k}" for k in reversed(range(STAGES)))
     lines = [
         f"* {title}",
@@ -111,12 +111,17 @@ def deck(title, header, netlist, root, windows, stop_time, data_path, taps, node
         "set num_threads=1",
         "option method=trap trtol=20 xtrtol=20",
         *([f"op", f"print all > {op_path}"] if op_path else []),
-        "save " + " ".join(saved),
+        "save " + " ".join(f"v({node})" for node in saved),
         f"tran {TIME_STEP:.3e} {stop_time:.6e}",
         "rusage time tranpoints",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data_path} " + " ".join(saved),
+    ]
+    # Names are quoted because wrdata reads them as expressions, where [k] is an index.
+    for index in range(0, len(saved), 32):
+        lines.append(f"wrdata {data_path}.{index // 32} " + " ".join(f'"{node}"' for node in saved[index:index + 32]))
+    lines += [
+        "echo inl_q round written",
         ".endc",
         ".end",
     ]
@@ -136,21 +141,23 @@ def read_operating_point(path):
     return voltages
 
 
-def read_data(path):
-    """Columns of a wrdata file by name."""
-    with open(path) as data:
-        names = data.readline().split()
-        rows = np.loadtxt(data, ndmin=2)
-    if rows.shape[0] < 2 or rows.shape[1] != len(names):
-        raise ValueError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns for {len(names)} names")
-    return {name: rows[:, index] for index, name in enumerate(names)}
+def read_data(*paths):
+    """Columns of one or more wrdata files of the same run, by name."""
+    columns = {}
+    for path in paths:
+        with open(path) as data:
+            names = [name.strip('"') for name in data.readline().split()]
+            rows = np.loadtxt(data, ndmin=2)
+        if rows.shape[0] < 2 or rows.shape[1] != len(names):
+            raise ValueError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns for {len(names)} names")
+        columns.update({name: rows[:, index] for index, name in enumerate(names)})
+    return columns
 
 
 def column(data, node):
-    for name in (node, f"v({node})"):
-        if name in data:
-            return data[name]
-    raise ValueError(f"no column for {node}")
+    if node not in data:
+        raise ValueError(f"no column for {node}")
+    return data[node]
 
 
 def first_rise(time, values, threshold, after):
@@ -303,13 +310,15 @@ def simulate(name, folder, header, netlist, root, delays, falls, taps=False, nod
         status = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT, cwd=folder)
     with open(log_path) as log:
         text = log.read()
-    if status.returncode != 0 or not os.path.exists(data_path):
+    if status.returncode != 0 or "inl_q round written" not in text:
         raise RuntimeError(f"{name}: ngspice failed, see {log_path}")
     seconds = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", text)
     points = re.findall(r"Transient timepoints = ([0-9]+)", text)
     print(f"{name}: {points[-1] if points else '?'} time points, {seconds[-1] if seconds else '?'} s of analysis",
           file=sys.stderr, flush=True)
-    return read_data(data_path), windows
+    parts = sorted((path for path in os.listdir(folder) if path.startswith(f"{name}.data.")),
+                   key=lambda path: int(path.rsplit(".", 1)[1]))
+    return read_data(*(os.path.join(folder, path) for path in parts)), windows
 
 
 def main():

@@ -98,3 +98,9 @@ def test_table_quotes_the_command_and_the_misses(tmp_path):
     assert "| `line` | ff_hot_low | tau_f_ps = 91 (tau_f budget: at most 70) |" in text
     assert "| ff_hot_low | 15.5 | 91 | 0.3 | 4.3 |" in text
     assert len(found) == 1
+
+
+def test_starving_device_out_of_saturation_is_caught(tmp_path):
+    triode = GOOD["cell"].replace("sat_margin_fast_mv=70", "sat_margin_fast_mv=-12")
+    found = found_for(tmp_path, replace={("cell", "ss_hot"): triode})
+    assert found == [("cell", "ss_hot", "sat_margin_fast_mv = -12 (starving device saturated through the edge: at least 0)")]

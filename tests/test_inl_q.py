@@ -115,8 +115,8 @@ def test_windows_and_readings(tmp_path):
     assert windows[1]["begin"] == pytest.approx(7.2e-9)
     assert stop_time == pytest.approx(7.2e-9 + 4.4e-9)
     time = np.linspace(0, stop_time, 2001)
-    names = ["time", "v(vdd)"] + [f"t{k}" for k in range(STAGES)]
-    names += [f"v(xdut.xcore.done[{k}])" for k in range(STAGES - 1)] + ["v(hit)"]
+    names = ["time", '"vdd"'] + [f'"t{k}"' for k in range(STAGES)]
+    names += [f'"xdut.xcore.done[{k}]"' for k in range(STAGES - 1)] + ['"hit"']
     columns = [time, np.full_like(time, 1.2)]
     for k in range(STAGES):
         columns.append(np.where((time > windows[1]["begin"]) & (k < 3), 1.2, 0.0))
