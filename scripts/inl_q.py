@@ -17,11 +17,11 @@ ARM_RISE_AT = 0.2e-9
 EDGE = 50e-12
 PULSE = 1.0e-9
 FULL_FALL = 5.2e-9
-SHORT_FALL = 2.2e-9
 SETTLE = 0.4e-9
 RESET = 2.0e-9
 READ_BEFORE_FALL = 50e-12
-FIRST_SWEEP = [k * 1.5 * GRID for k in range(1, 7)]
+CALIBRATION_STEP = 2 * GRID
+CALIBRATION_WINDOWS = 12
 MAX_ROUNDS = 6
 TIME_STEP = 0.2e-9
 
@@ -236,12 +236,32 @@ def next_delays(low, high, centre):
     return delays
 
 
+def bracketed(low, high, width):
+    return np.isfinite(low) & np.isfinite(high) & (high - low <= width * (1 + 1e-6))
+
+
 def aperture_shift(tap_levels, low, high):
-    """Median of tap level minus level at q over the stages already resolved."""
-    done = resolved(low, high)
+    """Median of tap level minus level at q over the stages bracketed within a calibration step."""
+    done = bracketed(low, high, CALIBRATION_STEP)
     if not np.any(done):
-        return 0.0
+        raise ValueError("no transition found on the calibration stage, so the levels at q cannot be predicted")
     return float(np.median(tap_levels[done] - (low[done] + high[done]) / 2))
+
+
+def calibration_delays(tap_levels, low, high):
+    """Stop delays across the first stage that read 0, up to where the stages read 1 put its level."""
+    read_zero = np.flatnonzero(np.isfinite(low))
+    if read_zero.size == 0:
+        raise ValueError("no stage read 0, so no transition found")
+    stage = read_zero[0]
+    top = high[stage]
+    read_one = np.isfinite(high)
+    if np.any(read_one):
+        top = min(top, tap_levels[stage] - np.max(tap_levels[read_one] - high[read_one]))
+    if not np.isfinite(top) or top <= low[stage]:
+        top = low[stage] + CALIBRATION_WINDOWS * CALIBRATION_STEP
+    delays = np.arange(low[stage] + CALIBRATION_STEP, top, CALIBRATION_STEP)[:CALIBRATION_WINDOWS]
+    return stage, list(delays)
 
 
 def sweep(convert, start, stop, readings):
@@ -252,6 +272,15 @@ def sweep(convert, start, stop, readings):
     """
     tap_levels = start - stop
     low, high = brackets(readings)
+
+    # The levels at q sit a common shift away from the tap levels, which is found first
+    # on one stage, because stepping every stage out to it would take many rounds.
+    if not np.any(bracketed(low, high, CALIBRATION_STEP)):
+        stage, delays = calibration_delays(tap_levels, low, high)
+        falls = [max(stop[stage] + delay, start[stage]) + SETTLE for delay in delays]
+        print(f"calibration on stage {stage + 1}: {len(delays)} windows", file=sys.stderr, flush=True)
+        readings = readings + convert("calibration", delays, falls)
+        low, high = brackets(readings)
     shift = aperture_shift(tap_levels, low, high)
     centre = tap_levels - shift
     print(f"shift of the levels at q {shift * 1e12:.2f} ps, {int(np.sum(resolved(low, high)))} stages resolved",
@@ -263,7 +292,7 @@ def sweep(convert, start, stop, readings):
         stages = sorted(targets)
         delays = [targets[k] for k in stages]
         falls = [max(stop[k] + targets[k], start[k]) + SETTLE for k in stages]
-        readings = readings + convert(round_number, delays, falls)
+        readings = readings + convert(f"round{round_number}", delays, falls)
         low, high = brackets(readings)
         print(f"round {round_number}: {int(np.sum(resolved(low, high)))} of {STAGES} stages resolved",
               file=sys.stderr, flush=True)
@@ -336,18 +365,16 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     root = os.getcwd()
 
-    # zero interval, then short windows across one LSB
-    delays = [0.0] + FIRST_SWEEP
-    falls = [FULL_FALL] + [SHORT_FALL] * len(FIRST_SWEEP)
-    data, windows = simulate("round0", folder, header, netlist, root, delays, falls, taps=True)
+    # zero interval for the tap levels and the operating point
+    data, windows = simulate("round0", folder, header, netlist, root, [0.0], [FULL_FALL], taps=True)
     start, stop = tap_arrivals(data, windows[0])
     tap_levels = start - stop
     nodeset = read_operating_point(os.path.join(folder, "round0.op"))
     readings = read_windows(data, windows)
 
     # one window for each unresolved stage, until every level is bracketed
-    def convert(round_number, delays, falls):
-        data, windows = simulate(f"round{round_number}", folder, header, netlist, root, delays, falls,
+    def convert(name, delays, falls):
+        data, windows = simulate(name, folder, header, netlist, root, delays, falls,
                                  nodeset=nodeset)
         return read_windows(data, windows)
 

@@ -36,7 +36,7 @@ def arbiters(levels, stuck=None, inverted=False):
 
 
 def first_round(convert):
-    return convert(0, [0.0] + [k * GRID for k in range(1, 11)], [None] * 11)
+    return convert("round0", [0.0], [None])
 
 
 def test_sweep_finds_levels_shifted_from_the_taps():
@@ -47,7 +47,7 @@ def test_sweep_finds_levels_shifted_from_the_taps():
     low, high, readings = sweep(convert, start, stop, first_round(convert))
     assert np.all(resolved(low, high))
     assert np.all(np.abs((low + high) / 2 - levels) <= GRID / 2 + 1e-18)
-    assert len(readings) < 11 + 3 * STAGES
+    assert len(readings) < 1 + 12 + 3 * STAGES
 
 
 def test_one_late_arbiter_shows_in_the_inl_at_q_and_not_at_the_taps():
@@ -90,8 +90,8 @@ def test_stuck_outputs_fail():
 def test_inverted_outputs_fail():
     start, stop = taps()
     convert = arbiters(start - stop - SHIFT, inverted=True)
-    readings = first_round(convert) + convert(1, list(start - stop - SHIFT + 5e-12), [None] * STAGES)
-    readings += convert(2, list(start - stop - SHIFT - 5e-12), [None] * STAGES)
+    readings = first_round(convert) + convert("round1", list(start - stop - SHIFT + 5e-12), [None] * STAGES)
+    readings += convert("round2", list(start - stop - SHIFT - 5e-12), [None] * STAGES)
     low, high = brackets(readings)
     with pytest.raises(ValueError, match="fall as the Stop delay grows"):
         figures(start - stop, low, high)

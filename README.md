@@ -41,6 +41,8 @@ Two commands do all the set-up on a fresh machine of this kind, from the project
 |---|---|
 | `make convert-tt` | builds the netlists and the engine, then runs the whole circuit converting at the typical corner (`signoff sim signoff/kurri_vernier.toml convert --corner tt`) |
 | `bash .ci/run` | installs what the project uses, builds everything from source, runs the tests (`make test`) and then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | runs the shortest testbench of each block once at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md` |
+| `make inl-at-q` | sweeps the Stop delay at one mismatch seed to find the transition levels at the arbiter outputs, outside CI (see `doc/inl-at-q.md`) |
 
 The project needs these tools on the machine: the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and `vlnggen`, xschem, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pending`, which CI prints.
 
