@@ -62,11 +62,13 @@ CHECKS = [
     ("cond", "out_held", 0, 0, "a held Start sets nothing"),
     ("arb", "op_settled", 21, 21, "every arbiter reset at the operating point"),
     ("arb", "hold_ok", 1, 1, "arbiter holds and resets its decision"),
+    ("line", "window_ns", None, 5.0, "window budget"),
     ("startup", "settle_ns", None, 1000, "startup row"),
 ]
 
 RESULT = re.compile(r"^([A-Za-z_]\w*) ([A-Za-z_]\w*): (.*)$")
-FIGURE = re.compile(r"^([A-Za-z_]\w*)=([-+0-9.eE]+|nan|inf|-inf)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|[-+]?inf"
+FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER}))?$")
 
 
 def read_logs(paths):
@@ -87,12 +89,18 @@ def read_logs(paths):
                 parts = [part.strip() for part in text.split(",")]
                 pairs = [FIGURE.match(part) for part in parts]
                 if all(pairs):
-                    results[bench, corner] = {pair.group(1): float(pair.group(2)) for pair in pairs}
+                    results[bench, corner] = {pair.group(1): figure_value(pair) for pair in pairs}
                 else:
                     results[bench, corner] = text.strip()
     if not results:
         raise ValueError(f"no bench results in {', '.join(map(str, paths))}")
     return commands, results
+
+
+def figure_value(match):
+    """A figure printed once, or the least and greatest of a figure printed several times."""
+    values = tuple(float(group) for group in match.groups()[1:] if group is not None)
+    return values[0] if len(values) == 1 else values
 
 
 def misses(results, corners):
@@ -114,8 +122,10 @@ def misses(results, corners):
                 found.append((bench, corner, f"{figure} not printed ({limit})"))
                 continue
             value = result[figure]
-            if (least is not None and not value >= least) or (greatest is not None and not value <= greatest):
-                found.append((bench, corner, f"{figure} = {value:.4g} ({limit}: {bound_text(least, greatest)})"))
+            values = value if isinstance(value, tuple) else (value,)
+            for each in values:
+                if (least is not None and not each >= least) or (greatest is not None and not each <= greatest):
+                    found.append((bench, corner, f"{figure} = {each:.4g} ({limit}: {bound_text(least, greatest)})"))
     return found
 
 
@@ -132,7 +142,10 @@ def cell_text(result, figure):
         return "not run"
     if figure not in result:
         return "none"
-    return f"{result[figure]:.4g}"
+    value = result[figure]
+    if isinstance(value, tuple):
+        return f"{value[0]:.4g} to {value[1]:.4g}"
+    return f"{value:.4g}"
 
 
 def read_corners(path):
@@ -173,7 +186,7 @@ def render(commands, results, corners, commit):
     lines += [f"    {command}" for command in commands]
     lines += ["", "## Results", ""]
     lines.append("Each block is held to the budgets of the architecture (tau_f at most 70 ps, LSB 10.5 to 26 ps, "
-                 "the conditioner armed within 0.2 ns of `clk`) and to its own function, which for the delay cells "
+                 "the conditioner armed within 0.2 ns of `clk`, the window sum within the 5 ns half cycle) and to its own function, which for the delay cells "
                  "includes a starving device that stays saturated through the edge. The bias is also held "
                  "to the start-up row of 1000 ns.")
     lines.append("")

@@ -104,3 +104,16 @@ def test_starving_device_out_of_saturation_is_caught(tmp_path):
     triode = GOOD["cell"].replace("sat_margin_fast_mv=70", "sat_margin_fast_mv=-12")
     found = found_for(tmp_path, replace={("cell", "ss_hot"): triode})
     assert found == [("cell", "ss_hot", "sat_margin_fast_mv = -12 (starving device saturated through the edge: at least 0)")]
+
+
+def test_repeated_figure_is_held_at_both_ends(tmp_path):
+    repeated = GOOD["line"] + ", t_start=1.8e-09..5.09e-09"
+    spread = GOOD["stage"].replace("tau_f_ps=65", "tau_f_ps=60..72")
+    found = found_for(tmp_path, replace={("line", "ss_hot"): repeated, ("stage", "ff_hot_low"): spread})
+    assert found == [("stage", "ff_hot_low", "tau_f_ps = 72 (tau_f budget: at most 70)")]
+
+
+def test_long_window_is_caught(tmp_path):
+    late = GOOD["line"].replace("window_ns=4.3", "window_ns=5.66")
+    found = found_for(tmp_path, replace={("line", "ss_hot"): late})
+    assert found == [("line", "ss_hot", "window_ns = 5.66 (window budget: at most 5)")]

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from scripts.inl_q import (GRID, STAGES, brackets, figures, first_rise, next_delays, plan_windows, read_data,
+from scripts.inl_q import (GRID, STAGES, brackets, calibration_delays, figures, first_rise, next_delays, plan_windows, read_data,
                            read_operating_point, read_windows, resolved, sweep)
 from scripts.line_metrics import level_fit
 
@@ -149,3 +149,17 @@ def test_garbled_and_missing_files_fail(tmp_path):
         read_operating_point(listing)
     listing.write_text("xdut.xcore.s0[3] = 1.2e+00\nvsupply#branch = -1.0e-4\n")
     assert read_operating_point(listing) == {"xdut.xcore.s0[3]": 1.2}
+
+
+def test_calibration_spans_the_gap_left_by_the_first_round():
+    tap_levels = np.concatenate([[3.7, 0.3, 31.0, 37.9, 64.6], 80.0 + 15.0 * np.arange(STAGES - 5)]) * 1e-12
+    low = np.full(STAGES, -np.inf)
+    high = np.full(STAGES, np.inf)
+    high[:4] = 0.0
+    low[4:] = 0.0
+    stage, delays = calibration_delays(tap_levels, low, high)
+    assert stage == 4
+    assert delays[0] == pytest.approx(2 * GRID)
+    assert 64.6e-12 - 37.9e-12 - 2 * GRID < delays[-1] < 64.6e-12 - 37.9e-12
+    with pytest.raises(ValueError, match="no stage read 0"):
+        calibration_delays(tap_levels, np.full(STAGES, -np.inf), high)
