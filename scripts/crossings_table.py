@@ -173,8 +173,8 @@ def render(commands, results, corners, commit):
         "The corners of the sign-off runs pair slow transistors with the cold end and fast ones with the hot end "
         "and high supply. The shortest testbench of each block is also run once at the crossings below, which "
         "the specification's ranges allow but the sign-off corners leave out. No row is judged here, so this "
-        "table is the record. It was written by `make crossings` from the schematics of "
-        f"{commit}, and is made again by the same command.",
+        f"table is the record. It was collected from the runs listed below, on the schematics of {commit}, and "
+        "`make crossings` runs them all again and rewrites it.",
         "",
         "| Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -184,9 +184,11 @@ def render(commands, results, corners, commit):
                      f"{corner.get('res', 'typ')} |")
     lines += ["", "The runs were:", ""]
     lines += [f"    {command}" for command in commands]
+    if len(commands) > 2:
+        lines += ["", "Where two runs give the same testbench at the same crossing, the table shows the later one."]
     lines += ["", "## Results", ""]
-    lines.append("Each block is held to the budgets of the architecture (tau_f at most 70 ps, LSB 10.5 to 26 ps, "
-                 "the conditioner armed within 0.2 ns of `clk`, the window sum within the 5 ns half cycle) and to its own function, which for the delay cells "
+    lines.append("Each block is held to these budgets: tau_f at most 70 ps, an LSB of 10.5 to 26 ps, "
+                 "the conditioner armed within 0.2 ns of `clk`, and the window sum within the 5 ns half cycle. Each is also held to its own function, which for the delay cells "
                  "includes a starving device that stays saturated through the edge. The bias is also held "
                  "to the start-up row of 1000 ns.")
     lines.append("")
