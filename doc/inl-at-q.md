@@ -28,7 +28,7 @@ After round 3 (85 windows), 19 of the 31 stages were bracketed within 2 ps. For 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Shift (ps) | 44.0 | 40.6 | 48.3 | 46.3 | 45.9 | 46.3 | 44.3 | 46.3 | 48.3 | 46.3 | 42.3 | 44.3 | 42.7 | 42.3 | 41.5 | 44.3 | 42.3 | 46.3 | 42.3 |
 
-The shift is 44.6 ps on average with a spread of 2.2 ps rms, which is about twice the arbiter's aperture sigma from the `arb` testbench and includes the 1 ps quantization of the 2 ps bracket. Stages 3, 14 to 17, 19, 20 and 23 to 27 were still open, with brackets of 5 to 30 ps. Stage 3 read 1 at a delay 20 ps below where stages 1 and 2 changed, which suggests a decision that was not settled when it was read.
+The shift is 44.5 ps on average with a spread of 2.3 ps rms, which is about twice the arbiter's aperture sigma from the `arb` testbench and includes the 1 ps quantization of the 2 ps bracket. Stages 3, 14 to 17, 19, 20 and 23 to 27 were still open, with brackets of 5 to 30 ps. Stage 3 read 1 at a delay 20 ps below where stages 1 and 2 changed, which suggests a decision that was not settled when it was read.
 
 | Figure | `line`, seed 1 | `inl_q` round 0, seed 1 |
 |---|---|---|
