@@ -19,19 +19,19 @@ Each delay cell is one starved stage and a restoring inverter. The rising (measu
 
 ## Results
 
-All figures come from the schematic with junction areas and estimated wire loads. The table gives the `signoff run` of `.ci/run` on commit fd5ce2a, in a fresh clone on an 8-core machine with an empty HOME. That run ended SIGNOFF FAIL, for two reasons that later commits address. Its node shunt for the operating point was 10 GOhm, and with it `convert` at ff_hot failed 14 cases and `staircase` at tt read 5 conversions as invalid, where a `staircase` run at tt with 1 TOhm had passed and `convert` at ff_hot had passed without a shunt, so the shunt is back at 1 TOhm. And the circuit fault made every transition level equal, so the `line` post script refused the run instead of reporting an LSB near zero. It now reports the slope and leaves the INL out. Rows marked open stand in `signoff/pending`.
+The whole-circuit figures come from the schematic with junction areas and estimated wire loads, in `signoff sim signoff/kurri_vernier.toml BENCH --corner C` runs on commit 8ed5db2 (one bench at one corner, not a CI run). No CI run has been made on the present commit. The last CI run, on commit 1cabe58 (before the changes below), ended SIGNOFF OPEN on both configurations in 23.5 min. Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB (`line`) | 9 to 30 ps | 15.5 | 14.6 | 15.7 | met |
-| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 1.22 to 2.08 | | | open (seed 6) |
-| Cycle, twice the larger of window half and reset (`cycle`) | at most 10 ns | 8.59 | 11.17 | 7.22 | open at ss_cold |
-| Staircase error (`staircase`) | at most 2 LSB | 0.74 | 0.64, or no code inside the range | 0.00 | open at ss_cold |
-| Macro power at 100 MS/s (`staircase`) | at most 1 mW | 1.22 | | | open |
-| Whole-circuit failures (`convert`) | 0 | 0 | stopped on a time step too small | see above | function_tt met, function open |
-| Bias settling (`startup`) | at most 1000 ns | 391 | 377 | 418 | met |
+| LSB (`line`) | 9 to 30 ps | 15.4 | 15.9 | 14.9 | met |
+| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 0.39 to 0.68 | | | met, every seed converged |
+| Cycle (`cycle`) | at most 10 ns | 7.68 | 10.23 | 6.31 | open at ss_cold |
+| Staircase error (`staircase`) | at most 2 LSB | 0.74 | 0.59 | not rerun | |
+| Macro power at 100 MS/s (`staircase`) | at most 1 mW | 0.93 | | | met |
+| Whole-circuit failures (`convert`) | 0 | not rerun | 0 | not rerun | |
+| Bias settling (`startup`) | at most 1000 ns | not rerun | | | |
 
-The `line` testbench in that run gives tau_f of 64.2, 90.9 and 49.2 ps and a window sum (Start 1.0 ns after `clk`, a full-scale conversion and 0.1 ns of setup) of 4.31, 5.61 and 3.62 ns at tt, ss_cold and ff_hot, and an INL without mismatch of 0.35, 0.60 and 0.15 LSB. `cycle` times the conversion to the stage-31 `q` at 3.19, 4.48 and 2.51 ns and the reset at 1.00, 1.65 and 0.68 ns. The staircase figures come from the clean-copy run of `signoff run signoff/kurri_vernier.toml --only faults` on commit e7d6018, with the 1 TOhm shunt, where the slopes are 15.9, 14.7 and 16.3 ps and the power at tt is again 1.22 mW. In the CI runs of commit fd5ce2a (10 GOhm shunt) and commit cfee1fe (1 TOhm, 22.4 min, ended SIGNOFF FAIL only because this row was not yet listed as open) no code at ss_cold fell inside the range, so that corner is not settled. In the run of cfee1fe the circuit fault was caught (faults passed). The model, engine-bench and flow rows are not built yet.
+With the drawn stage in the whole-circuit benches (a `signoff run` on the merge of the layout branch) tau_f rose to 73 ps at tt, the cycle reached 13.1 ns at ss_cold, `convert` failed 7 cases at ss_cold and the power was 1.36 mW at tt, so the benches stay on the stage schematic until the tap risers are shorter (see `signoff/pending`).
 
 ## Stage layout
 
