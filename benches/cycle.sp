@@ -44,7 +44,7 @@ xrx_t30 t30_b t30 vdd 0 sg13g2_buf_1
 set num_threads=1
 save v(vdd) clk arm start stop hit t30 v(xdut.xcore.xstage[30].start_tap) v(xdut.xcore.xstage[30].stop_tap)
 + v(xdut.xcore.s0[31]) v(xdut.xcore.f0[31])
-+ v(xdut.xcore.xstage[30].xarb_sb) v(xdut.xcore.xstage[30].xarb_rb)
++ v(xdut.xcore.xstage[30].xarb.sb) v(xdut.xcore.xstage[30].xarb.rb)
 
 * find the full scale from the stage-31 transition level at zero interval
 * The conversion runs half an LSB beyond it, so that stage 31 reads 1 with a normal
@@ -73,14 +73,14 @@ meas tran t_fast_low when v(xdut.xcore.f0[31])=low fall=1 from=24.5n
 meas tran t_hit_low when v(hit)=low fall=1 from=24.5n
 * The side that did not fall in the decision is already high, so only the
 * other one is timed.
-meas tran sb_at_close find v(xdut.xcore.xstage[30].xarb_sb) at=24.5n
-meas tran rb_at_close find v(xdut.xcore.xstage[30].xarb_rb) at=24.5n
+meas tran sb_at_close find v(xdut.xcore.xstage[30].xarb.sb) at=24.5n
+meas tran rb_at_close find v(xdut.xcore.xstage[30].xarb.rb) at=24.5n
 let t_precharged = 0
 if sb_at_close lt high
-  meas tran t_precharged when v(xdut.xcore.xstage[30].xarb_sb)=high rise=1 from=24.5n
+  meas tran t_precharged when v(xdut.xcore.xstage[30].xarb.sb)=high rise=1 from=24.5n
 end
 if rb_at_close lt high
-  meas tran t_precharged when v(xdut.xcore.xstage[30].xarb_rb)=high rise=1 from=24.5n
+  meas tran t_precharged when v(xdut.xcore.xstage[30].xarb.rb)=high rise=1 from=24.5n
 end
 let conversion_ns = (t_q31 - t_start) * 1e9
 let hit_ns = (t_hit - t_start) * 1e9
