@@ -149,11 +149,13 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
        current through a short starving device, into a strong restoring inverter.
        The switch sits between the ramp node and the starving device, because a
        switch at the rail made the starving device kick vbn and the ramp node with
-       its channel charge (see the delay-cell note). The fast cell's starving device
-       is not saturated at the end of the ramp at tt and ss_cold.
+       its channel charge (see the delay-cell note). The fast cell has four units
+       against the slow cell's two, so its ramp lasts one LSB. Its starving device
+       is not saturated at the end of the ramp at any corner.
      - ``cell`` (tau, LSB, iref sensitivity, saturation margin, stage sigma from 30
-       draws with ``--samples``); ``line`` at every corner: LSB 15.5, 14.6 and 15.7 ps at tt, ss_cold and ff_hot
-       (CI run of commit fd5ce2a).
+       draws with ``--samples``): iref sensitivity -1.16, -0.96 and -1.09 at tt,
+       ss_cold and ff_hot; ``line``: LSB 15.4, 15.9 and 14.9 ps (``signoff sim``
+       runs on commit 8ed5db2).
    * - R12
      - critical
      - ``tdc_cond`` arms late, so a Start 0.3 ns after ``clk`` at ss_cold is lost
@@ -194,9 +196,10 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
        without it. A 10 GOhm shunt also rescued the ss_cold ``cycle`` run, but it
        made ``convert`` fail 14 cases at ff_hot in the CI run of commit fd5ce2a,
        so it was not kept.
-     - ``line`` with 8 seeds at tt: all 8 converge in the CI run of commit
-       fd5ce2a (10 GOhm); with 1 TOhm one seed of eight still failed in a
-       ``signoff sim`` run, so the row stays open.
+     - ``line`` with 8 seeds at tt (``signoff sim`` on commit 8ed5db2, 1 TOhm):
+       all 8 converge, raw INL 0.39 to 0.68 LSB, after the selects' tap-buffer
+       NMOS was widened (see the INL note). The CI run of commit 1cabe58 still had
+       one seed stop at the operating point on the previous sizes.
    * - R18
      - minor
      - A failed tap ``meas`` in the ``line`` loop repeats the previous value.
