@@ -19,13 +19,13 @@ Each delay cell is one starved stage and a restoring inverter. The rising (measu
 
 ## Results
 
-The whole-circuit figures come from the schematic with junction areas and estimated wire loads, in `signoff sim signoff/kurri_vernier.toml BENCH --corner C` runs on commit 8ed5db2 (one bench at one corner, not a CI run). No CI run has been made on the present commit. The last CI run, on commit 1cabe58 (before the changes below), ended SIGNOFF OPEN on both configurations in 23.5 min. Rows marked open stand in `signoff/pending`.
+The whole-circuit figures come from the schematic with junction areas and estimated wire loads, in `signoff sim signoff/kurri_vernier.toml BENCH --corner C` runs on commit 8ed5db2 (one bench at one corner, not a CI run). The clean-clone CI run of commit d8ae176 (25.6 min, after the stage's wire loads were removed for the drawn stage) ended SIGNOFF FAIL: `convert` failed 14 cases at tt and failed at ff_hot, and `staircase` found too few codes at ss_cold (see `doc/failures/convert-tt-reads-zero.md`), while `cycle` gave 7.32, 9.66 and 6.07 ns and met the row at every corner. Those rows now stand in `signoff/pending`. The CI run of commit 1cabe58, before these changes, ended SIGNOFF OPEN on both configurations in 23.5 min. Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | LSB (`line`) | 9 to 30 ps | 15.4 | 15.9 | 14.9 | met |
 | Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 0.39 to 0.68 | | | met, every seed converged |
-| Cycle (`cycle`) | at most 10 ns | 7.68 | 10.23 | 6.31 | open at ss_cold |
+| Cycle (`cycle`) | at most 10 ns | 7.68 | 10.23 | 6.31 | met in the CI run of d8ae176 (7.32, 9.66, 6.07) |
 | Staircase error (`staircase`) | at most 2 LSB | 0.74 | 0.59 | not rerun | |
 | Macro power at 100 MS/s (`staircase`) | at most 1 mW | 0.93 | | | met |
 | Whole-circuit failures (`convert`) | 0 | not rerun | 0 | not rerun | |
