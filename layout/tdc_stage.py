@@ -140,7 +140,7 @@ WIDTH = 11.1
 ROW = 7.0
 RAIL = 0.39
 LINE_Y, TAP_Y, NMOS_Y = 3.32, 0.9, 0.8
-STRAP_X = {"vdd": 0.3, "vbn": 0.94, "vss": 4.75, "vbp": 5.63, "clear": 7.855, "vrs": 9.6, "vrf": 10.62}
+STRAP_X = {"vdd": 0.3, "vbn": 0.94, "vss": 10.11, "vbp": 5.63, "clear": 7.855, "vrs": 9.6, "vrf": 10.62}
 NWELL_LEFT, NWELL_RIGHT = 5.91, 3.89
 ZONE_X = 4.83
 N1_Y = 3.85
@@ -438,9 +438,10 @@ class Band:
 
 # Stack order: band rows at the bottom, then the delay rows in common-centroid order
 LINE_ORDER = ["s0", "f1", "f2", "s2", "s1", "f0"]
-# Tap risers sit between vss shields or static straps, never beside vbn or vbp.
-TAP_X = {"s0": 1.86, "f0": 2.78, "s1": 3.7, "f1": 6.55, "s2": 8.4, "f2": 10.11}
-SHIELD_X = [1.4, 2.32, 3.24, 4.16, 6.09, 7.01]
+# Tap risers are unshielded, about 0.7 um from their neighbours. Only one line runs
+# in a window, so a tap may sit beside a tap of another line, never beside its own
+# pair; the vss strap fills the narrow slot between vrs and vrf.
+TAP_X = {"s1": 1.86, "s0": 2.78, "s2": 3.7, "f1": 4.62, "f0": 6.55, "f2": 8.73}
 BAND_START = 1.0
 BAND_ROWS = 5
 PORTS = ["en0", "en1", "en2", "q", "done"]
@@ -602,13 +603,8 @@ def build():
         vwire(top, M5, STRAP_X[net], min(ys), max(ys))
         label(top, M1, net, 0, ys[0] - RAIL, 0.4, ys[0] + RAIL)
 
-    # Run the bias and clear straps and the tap shields through the delay rows
+    # Run the bias and clear straps through the delay rows
     low, high = delay_y(0, 0), max(supplies)
-    for x in SHIELD_X:
-        vwire(top, M5, x, low, high)
-        for y, net in supplies.items():
-            if net == "vss" and y >= low - 0.01:
-                stack(top, x, y, 5, False)
     for name in ("vbn", "vbp", "clear", "vrs", "vrf"):
         vwire(top, M5, STRAP_X[name], low, high)
         label(top, M5, name, STRAP_X[name] - 0.1, high - 0.4, STRAP_X[name] + 0.1, high)
