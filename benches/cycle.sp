@@ -44,7 +44,6 @@ xrx_t30 t30_b t30 vdd 0 sg13g2_buf_1
 set num_threads=1
 save v(vdd) clk arm start stop hit t30 v(xdut.xcore.xstage[30].start_tap) v(xdut.xcore.xstage[30].stop_tap)
 + v(xdut.xcore.s0[31]) v(xdut.xcore.f0[31])
-+ v(xdut.xcore.xstage[30].xarb.sb) v(xdut.xcore.xstage[30].xarb.rb)
 
 * find the full scale from the stage-31 transition level at zero interval
 * The conversion runs half an LSB beyond it, so that stage 31 reads 1 with a normal
@@ -62,7 +61,6 @@ reset
 tran 10p 32n 0 1n
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] / 10
-let high = v(vdd)[0] * 0.9
 meas tran t_clk when v(clk)=half rise=2
 meas tran t_start when v(start)=half rise=2
 meas tran t_hit when v(hit)=half rise=1 from=10.5n
@@ -70,18 +68,10 @@ meas tran t_q31 when v(t30)=half rise=1 from=10.5n
 meas tran t_arm_fall when v(arm)=half fall=2
 meas tran t_slow_low when v(xdut.xcore.s0[31])=low fall=1 from=24.5n
 meas tran t_fast_low when v(xdut.xcore.f0[31])=low fall=1 from=24.5n
+* The stage-31 arbiter is timed by its done output (hit), which falls only once
+* both StrongARM outputs are precharged again; its inner nodes are not probed, as
+* their names differ between the schematic and the extracted stage.
 meas tran t_hit_low when v(hit)=low fall=1 from=24.5n
-* The side that did not fall in the decision is already high, so only the
-* other one is timed.
-meas tran sb_at_close find v(xdut.xcore.xstage[30].xarb.sb) at=24.5n
-meas tran rb_at_close find v(xdut.xcore.xstage[30].xarb.rb) at=24.5n
-let t_precharged = 0
-if sb_at_close lt high
-  meas tran t_precharged when v(xdut.xcore.xstage[30].xarb.sb)=high rise=1 from=24.5n
-end
-if rb_at_close lt high
-  meas tran t_precharged when v(xdut.xcore.xstage[30].xarb.rb)=high rise=1 from=24.5n
-end
 let conversion_ns = (t_q31 - t_start) * 1e9
 let hit_ns = (t_hit - t_start) * 1e9
 echo "hit_ns = $&hit_ns"
@@ -92,9 +82,6 @@ if t_fast_low gt reset_end
 end
 if t_hit_low gt reset_end
   let reset_end = t_hit_low
-end
-if t_precharged gt reset_end
-  let reset_end = t_precharged
 end
 let reset_ns = (reset_end - t_arm_fall) * 1e9
 
