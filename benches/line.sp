@@ -33,6 +33,11 @@ cseen seen 0 5f
 .control
 set num_threads=1
 
+* settle a failed operating point by a 2 us pseudo-transient in 1 ns steps
+* ngspice's own fallback (100 ns steps) stops with too small a step on the extracted
+* stage, and a 20 ns one leaves the bias unsettled, so that the lines run slow.
+optran 1 1 1 1n 2u 0
+
 * save the supply, the pins and every selected tap
 save v(vdd) start hit
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
