@@ -33,10 +33,11 @@ cseen seen 0 5f
 .control
 set num_threads=1
 
-* settle a failed operating point by a 2 us pseudo-transient in 1 ns steps
-* ngspice's own fallback (100 ns steps) stops with too small a step on the extracted
-* stage, and a 20 ns one leaves the bias unsettled, so that the lines run slow.
-optran 1 1 1 1n 2u 0
+* find the operating point by a 2 us pseudo-transient in 1 ns steps
+* On the extracted stage gmin and source stepping fail for most mismatch seeds and
+* take minutes to do so, ngspice's own fallback (100 ns steps) stops with too small
+* a step, and a 20 ns one leaves the bias unsettled, so that the lines run slow.
+optran 0 0 0 1n 2u 0
 
 * save the supply, the pins and every selected tap
 save v(vdd) start hit

@@ -191,15 +191,12 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
      - major
      - Mismatch seed 6 of ``line`` finds no operating point.
      - The arbiter's set-reset latch is removed and its internal nodes precharge
-       while ``ck`` is low. Every run shunts each node with 1 TOhm (``rshunt``),
-       because seeds 4 and 8 of the new line stopped at the operating point
-       without it. A 10 GOhm shunt also rescued the ss_cold ``cycle`` run, but it
-       made ``convert`` fail 14 cases at ff_hot in the CI run of commit fd5ce2a,
-       so it was not kept.
-     - ``line`` with 8 seeds at tt (``signoff sim`` on commit 8ed5db2, 1 TOhm):
-       all 8 converge, raw INL 0.39 to 0.68 LSB, after the selects' tap-buffer
-       NMOS was widened (see the INL note). The CI run of commit 1cabe58 still had
-       one seed stop at the operating point on the previous sizes.
+       while ``ck`` is low. Every run shunts each node with 1 GOhm (``rshunt``).
+       On the extracted stage the stepping failed for most seeds, so ``line`` and
+       ``cycle`` find their operating point by a 2 us pseudo-transient in 1 ns
+       steps (see the operating-point note).
+     - ``line`` with 8 seeds at tt on the extracted stage (``signoff sim``, see the
+       README for the run): every seed converges.
    * - R18
      - minor
      - A failed tap ``meas`` in the ``line`` loop repeats the previous value.

@@ -37,15 +37,15 @@ With the drawn stage in the whole-circuit benches (a `signoff run` on the merge 
 
 The vernier stage `tdc_stage` is drawn by `layout/tdc_stage.py` from the kit's PCells, and `make all` writes `build/gds/tdc_stage.gds`. Every device size stands in one table at the top of the script. The stage is one column 11.1 um wide. The six delay cells are rows in the order s0 f1 f2 s2 s1 f0 from the bottom, mirrored in turn so that neighbouring rows share a rail. Each row holds its starving device on the left and the switch, restoring and clear devices under the pmos on the right. A line enters on Metal4 at the left edge and leaves at the right edge at the same height, so stages abut left to right and a line output runs about one cell width. Each slow row carries one dummy starving unit tied to vss beside its two units, so every row has a like starving array.
 
-The two selects and the arbiter fill five band rows below the delay rows. Each of the upper three band rows holds the same group of both selects (tap buffer, enable inverter and transmission gate of line 0, 1 or 2), and the lower two hold the select outputs and the arbiter. Nets inside a band row run on Metal2 and Metal4 tracks, and nets between rows on Metal5 risers. Each line tap runs on a Metal5 riser from its row down to its select group, between vss shields, and both risers of a slow and fast pair run up to the higher of the two rows, so that the pair sees the same load. vbn, vbp, clear, vrs, vrf, vdd and vss run vertically on Metal5. `make layout-png` redraws `doc/tdc_stage.png`.
+The two selects and the arbiter fill five band rows below the delay rows. Each of the upper three band rows holds the same group of both selects (tap buffer, enable inverter and transmission gate of line 0, 1 or 2), and the lower two hold the select outputs and the arbiter. Nets inside a band row run on Metal2 and Metal4 tracks, and nets between rows on Metal5 risers. Each line tap runs on an unshielded Metal5 riser from its row down to its select group, and both risers of a slow and fast pair run up to the higher of the two rows, so that the pair sees the same load. Only one line runs in a window, so a tap may run beside a tap of another line but never beside its own pair or beside vbn or vbp. vbn, vbp, clear, vrs, vrf, vdd and vss run vertically on Metal5. `make layout-png` redraws `doc/tdc_stage.png`.
 
 | Figure (`signoff run signoff/tdc_stage.toml -j 2`) | Value |
 |---|---|
 | DRC errors, kit deck | 0 |
 | LVS | match |
 | Area | 794.6 um2 (11.1 by 71.5 um), against a budget of 800 um2 |
-| Extracted wiring | 268 fF, of which about 17 fF on each line tap |
-| Extracted stage LSB, tt, ss_cold, ff_hot | 13.5, 13.8, 13.1 ps |
+| Extracted wiring | 206 fF, of which 8.8 to 11.5 fF on each line tap |
+| Extracted stage LSB, tt, ss_cold, ff_hot | 12.9, 13.5, 12.1 ps |
 
 The whole line with the extracted stage gives these figures at tt (`signoff sim signoff/kurri_vernier.toml line --corner tt --samples 0` and `cycle`), beside the schematic.
 

@@ -14,7 +14,7 @@ The reset passed from cell to cell. Each cell could start only once its input ha
 
 The lines reset in parallel. `tdc_macro` drives a `clear` net, the inverse of `arm`, to every stage. In each stage it turns off two 16 um headers, one feeding the restoring inverters of the slow cells and one those of the fast cells, and turns on a 0.6 um pull-down on every tap. All taps therefore fall at once, every switch of the next cell opens, and the reset pull-ups recharge the ramp nodes together. A version in which the pull-down alone fought the restoring pull-up drew about 1 mW during the fight and was dropped. A single header shared by the slow and fast cells of a stage raised the INL at zero interval without mismatch from 0.26 to 0.76 LSB at tt, because a Start edge drew on the rail of the Stop edge, so each has its own. Weak keepers hold both rails at vdd while the headers are off, because a floating rail stopped the operating point of the `cycle` testbench.
 
-The `cycle` testbench now times the conversion to the stage-31 `q` rather than to `hit`, and runs a zero-interval window first so that `q` rises in the timed window. The conversion interval is the stage-31 transition level plus half an LSB, and the reset ends when both line ends are below 10% of vdd, `hit` is low and the stage-31 arbiter is precharged.
+The `cycle` testbench now times the conversion to the stage-31 `q` rather than to `hit`, and runs a zero-interval window first so that `q` rises in the timed window. The conversion interval is the stage-31 transition level plus half an LSB, and the reset ends when both line ends are below 10% of vdd and `hit` is low, which the stage-31 arbiter's `done` holds until both StrongARM outputs are precharged. Its inner nodes are no longer probed, because their names differ between the schematic and the extracted stage.
 
 | `cycle` in the CI run of commit fd5ce2a | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -30,4 +30,4 @@ The reset now fits the low half at every corner. At ss_cold the conversion does 
 2. Current-set cells with the parallel reset: 8.59 ns at tt and 11.17 ns at ss_cold (CI run of commit fd5ce2a).
 3. Four fast units, so the fast ramp lasts one LSB instead of two, with the lighter switch and restoring inverter: on the schematic 7.68, 10.23 and 6.31 ns at tt, ss_cold and ff_hot (`signoff sim signoff/kurri_vernier.toml cycle --corner C --samples 0` on commit 8ed5db2). At ss_cold the conversion from Start to the stage-31 `q` is 4.02 ns, against the 3.9 ns that fits the window half.
 
-A conditioner deck at ss_cold (not committed) puts 439 ps between the Start pin and the conditioner's output, in six gates (input inverter, clock inverter, the slave transmission gate, `q`, the enable NAND and the output inverter). Upsizing that path saved only 120 ps. A set path of two gates, in which the Start edge pulls a latched node low through a stack qualified by an "armed and Start was low" latch, and that node drives the enabled output through a pmos whose source is fed by the static enable device, gave 108 ps there, about 335 ps less with the first cell's delay included. That conditioner is not built yet. It has to pass the `cond` testbench's arming, late-Start and Start-across-the-opening cases before it can replace the present one.
+A conditioner deck at ss_cold (not committed) puts 439 ps between the Start pin and the conditioner's output, in six gates (input inverter, clock inverter, the slave transmission gate, `q`, the enable NAND and the output inverter). Upsizing that path saved only 120 ps. A set path of two gates, in which the Start edge pulls a latched node low through a stack qualified by an "armed and Start was low" latch, and that node drives the enabled output through a pmos whose source is fed by the static enable device, gave 108 ps there, about 335 ps less with the first cell's delay included. That conditioner was built later and passed the `cond` testbench, but it compressed the transfer curve in the whole circuit and was not kept (see the conditioner note).

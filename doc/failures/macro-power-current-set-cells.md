@@ -31,3 +31,7 @@ The clear net, the conditioners and the bias (about 105 uA, 0.13 mW) make up the
 - The arbiter was scaled to about two thirds (input pair and latch 0.8 um, tail 2 um), and its `done` driver, which only stage 31 uses as `hit`, went from 1.6/0.8 to 0.6/0.3 um. At ss_cold the `arb` testbench gives 764 ps from `ck` to `q` 2 ps from the aperture and 492 ps 50 ps from it, as before the change (`signoff sim signoff/kurri_vernier.toml arb --corner ss_cold --samples 0`).
 
 `signoff sim signoff/kurri_vernier.toml staircase --corner tt --samples 0` now gives 0.93 mW and a staircase error of 0.74 LSB.
+
+## Extracted stage
+
+With the drawn stage in the whole circuit the power at tt rose again: 1.36 mW with the tap risers between vss shields (`signoff run` on the merge of the layout branch), 1.24 mW with unshielded risers in their first places (`signoff sim signoff/kurri_vernier.toml staircase --corner tt` on the drawing of commit efa9cd4 without shields) and 1.28 mW with the risers as drawn now (`signoff run` of commit a7d54ec), against 0.86 mW on the schematic of commit efa9cd4 (`signoff sim`, same bench). Extraction gives 206 fF of wiring a stage. About 140 fF of it switches in every run-mode conversion on the main line: the two main taps (9.0 and 9.4 fF) and the inputs of the next stage, the two select muxes (10.9 and 10.7 fF), the Start and Stop taps into the arbiter (3.9 and 8.5 fF), the arbiter's own nets (about 49 fF), the tap buffers and the cells' inner nodes, and `clear` (8.1 fF). Shorter taps alone cannot recover the 0.28 mW, so the row stays open until the band rows are drawn tighter and the stage's switched energy comes down.
