@@ -24,7 +24,9 @@ if grep -q '(1 << ' "$out/shim/verilator_shim.cpp"; then
   echo "shim patch incomplete" >&2
   exit 1
 fi
-printf 'set sourcepath = ( %s $sourcepath )\n' "$out/shim" >"$out/.spiceinit"
+# ngspice lowers the case of a plain set, so a path with capitals would miss the
+# patched shim and vlnggen would quietly take the stock one; setcs keeps it.
+printf 'setcs sourcepath = ( %s $sourcepath )\n' "$out/shim" >"$out/.spiceinit"
 
 # Drop the caller's compiler flags so that host tuning such as -march=native cannot
 # reach the library.
@@ -42,6 +44,11 @@ ngspice vlnggen -- --top-module tdc_engine_cosim --build-jobs 2 \
 if [ ! -s tdc_engine_cosim.so ]; then
   cat vlnggen.log
   echo "vlnggen produced no library" >&2
+  exit 1
+fi
+if ! grep -q -- "-c -o verilator_shim.o $out/shim/verilator_shim.cpp" vlnggen.log; then
+  cat vlnggen.log
+  echo "vlnggen did not compile the patched shim" >&2
   exit 1
 fi
 echo "built $out/tdc_engine_cosim.so"

@@ -14,9 +14,9 @@ The `cycle` row was met at ss_cold with 0.34 ns to spare (9.66 ns against 10 ns)
 
 The set path had six gates: the input inverter, the clock inverter, the slave transmission gate, `q`, the enable NAND and the output inverter. Upsizing them saved only 120 ps in that deck.
 
-## Two-gate set path (branch cond-fast, not merged)
+## Two-gate set path (commit ea58b15, reverted)
 
-In the cell of branch `cond-fast` the Start edge reaches `out0` in two gates. The node `fire_b` is precharged while `arm` and `armd` are both low, and a stack of three NMOS pulls it low: Start on top, `arm` in the middle and `was_low` at the bottom. Once `fire_b` is low a keeper holds it there through `arm` until `arm` falls. Each output is a NOR of `fire_b` and the inverse of its enable, with the enable PMOS at the rail, so only the 3 um PMOS on `fire_b` switches on the set path and a disabled line is held low. The seen latch is unchanged and takes `fire`, the inverse of `fire_b`. That cell has 48 devices in place of 62.
+In the cell of commit ea58b15 the Start edge reaches `out0` in two gates. The node `fire_b` is precharged while `arm` and `armd` are both low, and a stack of three NMOS pulls it low: Start on top, `arm` in the middle and `was_low` at the bottom. Once `fire_b` is low a keeper holds it there through `arm` until `arm` falls. Each output is a NOR of `fire_b` and the inverse of its enable, with the enable PMOS at the rail, so only the 3 um PMOS on `fire_b` switches on the set path and a disabled line is held low. The seen latch is unchanged and takes `fire`, the inverse of `fire_b`. That cell has 48 devices in place of 62.
 
 `was_low` is Start through three inverters, about 0.22 ns at ss_cold. The stack therefore conducts for only that long after a rising edge. A Start that is already high when the window opens sets nothing, and a Start that falls and rises again in the window finds `fire_b` already low. The Start pin now sees about 5.5 um of gate in place of 3 um, and `arm` about 8 um per conditioner in place of 4 um, so `arm` crosses mid-supply 136 ps after `clk` at ss_cold in place of 127 ps.
 

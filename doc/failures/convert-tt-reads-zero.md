@@ -1,13 +1,13 @@
-# Convert read zero at tt in one clean-clone run
+# Convert read zero in clean clones
 
 ## Symptom
 
-In a clean-clone run of `.ci/run` on commit d8ae176, `convert` failed 14 cases at tt and also failed at ff_hot, while ss_cold passed with rising codes 7, 10, 14 and 19. At tt the first window read `code_raw` 9 with `valid` 1 for a 90 ps interval, and every later window read `code_raw` 0 with `valid` 0, although the transient ran to its end (6101 samples). `staircase` at ss_cold found fewer than three codes inside the range in the same run.
+In a clean-clone run of `.ci/run` on commit d8ae176, `convert` failed 14 cases at tt and also failed at ff_hot. At tt the first window read `code_raw` 9 with `valid` 1 for a 90 ps interval, and every later window read `code_raw` 0 with `valid` 0, although the transient ran to its end. The project's CI run of commit a00b4cc, on the same circuit, met function_tt and function, and `signoff sim ... convert --corner tt` in the working tree gave 0 failures. A clean-clone run of commit 1b818a0 failed again: 11 cases at tt and 11 to 14 at every corner, where a `signoff run` of the same circuit in the working tree had failed none at tt.
 
 ## Cause
 
-Not found, and not reproduced. The project's CI run of commit a00b4cc, whose circuit, benches and logic are those of d8ae176, met function_tt, function and staircase at every corner. On the same tree, `signoff sim signoff/kurri_vernier.toml convert --corner tt --samples 0` gave 0 failures, and the same command on commit 8ed5db2 (the stage with its estimated wire loads) also gave 0 failures. The failing run was made while other worktrees on the machine were building and simulating, so a library or netlist built beside it is the most likely cause, but no file of that run was kept to show it.
+`scripts/build_cosim.sh` points ngspice's source path at a patched copy of the Verilator shim, whose bit masks are widened to 64 bits for the engine's 41-bit input vector. It wrote the path with a plain `set`, and ngspice lowers the case of a plain `set`. Both failing clones sat under `mktemp -d`, whose name has capitals, so the lowered path did not exist, and vlnggen quietly compiled the stock shim from the ngspice installation (its log names `/usr/local/share/ngspice/scripts/src/verilator_shim.cpp`). With the stock shim every engine input above bit 31 is lost. The working tree and the project's CI sit under lowercase paths, so they got the patched shim.
 
 ## Fix
 
-None in the design. function_tt, function and staircase left `signoff/pending`. If the symptom comes back, keep the run folder and compare `build/cosim/vlnggen.log` and `build/tdc_macro.spice` with those of a passing run first.
+The path is written with `setcs`, which keeps its case, and the script now fails when the vlnggen log does not show the patched shim being compiled. With the old `set` in a clone under `/tmp/CapsTest` the script stops with "vlnggen did not compile the patched shim"; with `setcs` it builds from the patched copy.
