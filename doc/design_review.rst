@@ -137,9 +137,10 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
        every transition level within 6 ps of a run at trtol 2. ``staircase`` ends
        each run at its last sample.
      - CPU time at tt (``signoff sim``): ``convert`` 823 s (3082 s before),
-       ``staircase`` 841 s (2090 s before). The CI run of commit fd5ce2a took
-       27.8 min to the verdict of the models configuration, every whole-circuit run
-       within 17 min.
+       ``staircase`` 841 s (2090 s before), on the stage schematic. With the
+       extracted stage the clean-clone CI run of commit ad44fc0 took 37.5 min,
+       ``convert`` and ``staircase`` 18 to 20 min a corner, so the 30 min aim is
+       open again (``signoff/pending``).
    * - R11
      - critical
      - The first-cut delay is set by thresholds, not by the starving current: the LSB
@@ -195,8 +196,8 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
        On the extracted stage the stepping failed for most seeds, so ``line`` and
        ``cycle`` find their operating point by a 2 us pseudo-transient in 1 ns
        steps (see the operating-point note).
-     - ``line`` with 8 seeds at tt on the extracted stage (``signoff sim``, see the
-       README for the run): every seed converges.
+     - ``line`` with 8 seeds at tt on the extracted stage (CI run of commit
+       ad44fc0): every seed converges, raw INL 0.77 to 1.63 LSB.
    * - R18
      - minor
      - A failed tap ``meas`` in the ``line`` loop repeats the previous value.
@@ -207,6 +208,6 @@ cover a part that is not built yet. The figures come from the ``signoff run`` of
      - minor
      - The circuit fault must fail ``lsb``, which already failed at ff_hot without
        it.
-     - The fault now builds the fast cell with the slow cell's two units, and
+     - The fault builds and draws the fast cell with the slow cell's two units, and
        ``lsb`` is met at every corner without it.
-     - The faults stage of ``signoff run``.
+     - The faults stage of the CI run of commit ad44fc0, on the extracted stage.

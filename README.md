@@ -19,19 +19,19 @@ Each delay cell is one starved stage and a restoring inverter. The rising (measu
 
 ## Results
 
-The whole-circuit figures come from the schematic with junction areas and estimated wire loads, in `signoff sim signoff/kurri_vernier.toml BENCH --corner C` runs on commit 8ed5db2 (one bench at one corner, not a CI run). The clean-clone CI run of commit d8ae176 (25.6 min, after the stage's wire loads were removed for the drawn stage) ended SIGNOFF FAIL: `convert` failed 14 cases at tt and failed at ff_hot, and `staircase` found too few codes at ss_cold (see `doc/failures/convert-tt-reads-zero.md`), while `cycle` gave 7.32, 9.66 and 6.07 ns and met the row at every corner. Those rows now stand in `signoff/pending`. The CI run of commit 1cabe58, before these changes, ended SIGNOFF OPEN on both configurations in 23.5 min. Rows marked open stand in `signoff/pending`.
+Every whole-circuit figure below comes from the drawn and extracted `tdc_stage` in the line, with the conditioners, bias and macro wiring from their schematics, in the clean-clone CI run of commit ad44fc0 (`.ci/run` with an empty HOME, 8 cores). That run ended SIGNOFF OPEN on `signoff/kurri_vernier.toml`: every failed row stands in `signoff/pending`. Rows marked open are missed at the named corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB (`line`) | 9 to 30 ps | 15.4 | 15.9 | 14.9 | met |
-| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 0.39 to 0.68 | | | met, every seed converged |
-| Cycle (`cycle`) | at most 10 ns | 7.68 | 10.23 | 6.31 | met in the CI run of d8ae176 (7.32, 9.66, 6.07) |
-| Staircase error (`staircase`) | at most 2 LSB | 0.74 | 0.59 | not rerun | |
-| Macro power at 100 MS/s (`staircase`) | at most 1 mW | 0.93 | | | met |
-| Whole-circuit failures (`convert`) | 0 | not rerun | 0 | not rerun | |
-| Bias settling (`startup`) | at most 1000 ns | not rerun | | | |
+| LSB (`line`) | 9 to 30 ps | 11.96 | 12.88 | 11.34 | met |
+| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 0.77 to 1.63 | | | met, every seed converged |
+| Cycle (`cycle`) | at most 10 ns | 8.29 | 11.54 | 6.59 | open at ss_cold |
+| Staircase error (`staircase`) | at most 2 LSB | 0.73 | 12.75 | 0.45 | open at ss_cold |
+| Macro power at 100 MS/s (`staircase`) | at most 1 mW | 1.28 | | | open |
+| Whole-circuit failures (`convert`) | 0 | 0 | 7 | 0 | function_tt met, function open at ss_cold |
+| Bias settling (`startup`) | at most 1000 ns | 329 | 319 | 348 | met |
 
-With the drawn stage in the whole-circuit benches (a `signoff run` on the merge of the layout branch) tau_f rose to 73 ps at tt, the cycle reached 13.1 ns at ss_cold, `convert` failed 7 cases at ss_cold and the power was 1.36 mW at tt, so the benches stay on the stage schematic until the tap risers are shorter (see `signoff/pending`).
+At ss_cold the full-scale conversion takes 4.67 ns from the Start pin to the stage-31 `q`, where 3.9 ns fit the window half, so the cycle, the staircase and the late `convert` cases fail there (see `doc/failures/extracted-stage-ss-cold-window.md`). The extracted wiring also raised the power from 0.86 mW on the schematic to 1.28 mW. On the stage schematic the project's CI run of commit a00b4cc met every transistor row at every corner, and `signoff sim` runs on commit efa9cd4, the same circuit, give tau_f 49.3 ps, a power of 0.86 mW and a staircase error of 0.47 LSB at tt and a cycle of 9.66 ns at ss_cold.
 
 ## Stage layout
 
@@ -47,14 +47,7 @@ The two selects and the arbiter fill five band rows below the delay rows. Each o
 | Extracted wiring | 206 fF, of which 8.8 to 11.5 fF on each line tap |
 | Extracted stage LSB, tt, ss_cold, ff_hot | 12.9, 13.5, 12.1 ps |
 
-The whole line with the extracted stage gives these figures at tt (`signoff sim signoff/kurri_vernier.toml line --corner tt --samples 0` and `cycle`), beside the schematic.
-
-| Figure at tt | Extracted stage | Schematic |
-|---|---|---|
-| Line LSB | 12.2 ps | 15.4 ps |
-| tau_f | 73.3 ps | 52.6 ps |
-| Window | 4.64 ns | 3.88 ns |
-| Cycle | 9.26 ns | 8.5 ns |
+With the extracted stage the main line's tau_f is 57.5, 89.5 and 39.9 ps at tt, ss_cold and ff_hot (`line` in the same CI run), against 49.3 ps at tt on the schematic.
 
 The Start tap wire into the arbiter is 8.6 um and the Stop tap wire 14.8 um, so the two are not yet matched.
 
@@ -109,17 +102,17 @@ The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1,
 
 | Testbench | Circuit | Rows | Run time of one corner (s) |
 |---|---|---|---|
-| `line` | `tdc_macro`, Start and Stop together | lsb, inl_raw | 111 to 198, mismatch seeds 125 to 182 |
-| `cycle` | `tdc_macro` behind standard-cell drivers, a zero-interval window and a full-scale window | cycle | 285 to 395 |
-| `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 901 to 997 |
-| `convert` | `kurri_vernier`, 43 windows with 18 cases around one trim | function_tt, function | 861 and 877 (ss_cold stopped after 34) |
+| `line` | `tdc_macro`, Start and Stop together | lsb, inl_raw | 247 to 265, mismatch seeds 260 to 277 |
+| `cycle` | `tdc_macro` behind standard-cell drivers, a zero-interval window and a full-scale window | cycle | 514 to 884 |
+| `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 1131 to 1214 |
+| `convert` | `kurri_vernier`, 43 windows with 18 cases around one trim | function_tt, function | 1101 to 1126 |
 | `startup` | `tdc_bias` with the starving gates of 186 cells | startup | 1 |
 | `arb` | 21 `tdc_arb` on shared tap drivers: operating point, aperture bisection, timing near and far from the aperture, and with `--samples 2` a mismatch sweep of all 21 | none (design testbench) | about 270 without mismatch, about 420 for each sample |
 | `cond` | `tdc_cond` behind the `arm` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | about 55 |
 | `cell` | six `tdc_stage` and 30 separate slow and fast cells, with `tdc_bias` at 10, 9 and 11 uA | none (design testbench): tau, LSB, iref sensitivity, saturation margin, and with `--samples 2` the stage sigma | about 60 |
 | `stage` (configuration `signoff/tdc_stage.toml`) | eight `tdc_stage` biased from mirror diodes fed through 20 MOhm | lsb of `tdc_stage` | about 10 |
 
-Each run is one ngspice thread. The times are the wall time of each run in the CI run of commit fd5ce2a, taken from its deck and log files, on an 8-core machine that ran up to eight of them at once, so they include some waiting. That CI run took 27.8 min up to the verdict of `signoff/kurri_vernier.toml`. The `cell`, `arb` and `cond` design testbenches have no row, so `signoff run` does not run them; their figures come from `signoff sim` runs named in the notes in `doc/failures/`.
+Each run is one ngspice thread. The times are the wall time of each run in the CI run of commit ad44fc0, taken from its deck and log files, on an 8-core machine that ran up to eight of them at once, so they include some waiting. The whole-circuit testbenches run the extracted stage. That CI run took 37 min in all, over the 30 min aim (see `signoff/pending`). The `cell`, `arb` and `cond` design testbenches have no row, so `signoff run` does not run them; their figures come from `signoff sim` runs named in the notes in `doc/failures/`.
 
 Every testbench is a plain ngspice deck in `benches/`, run by `signoff` with the kit's models at each corner. The line, staircase and convert figures are computed by the post scripts in `scripts/`, which have their own tests in `tests/`.
 
