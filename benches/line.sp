@@ -33,10 +33,9 @@ cseen seen 0 5f
 .control
 set num_threads=1
 
-* find the operating point by a 2 us pseudo-transient in 1 ns steps
-* On the extracted stage gmin and source stepping fail for most mismatch seeds and
-* take minutes to do so, ngspice's own fallback (100 ns steps) stops with too small
-* a step, and a 20 ns one leaves the bias unsettled, so that the lines run slow.
+* find the operating point by a 2 us pseudo-transient
+* Stepping fails on the extracted stage for most mismatch seeds, and 2 us is well
+* past the bias settling that startup measures.
 optran 0 0 0 1n 2u 0
 
 * save the supply, the pins and every selected tap

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, and a second set of cases was
 worked through it later. Each case is kept here with its severity, the fix taken or
 the reason for none, and the testbench or run that covers it. Cases marked pending
-cover a part that is not built yet. The figures come from the ``signoff run`` of
-``.ci/run`` on commit 97126e4, the run named in the README.
+cover a part that is not built yet. Where a row names no run, its figures come
+from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
 
 .. list-table::
    :header-rows: 1

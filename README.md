@@ -39,7 +39,7 @@ The vernier stage `tdc_stage` is drawn by `layout/tdc_stage.py` from the kit's P
 
 The two selects and the arbiter fill five band rows below the delay rows. Each of the upper three band rows holds the same group of both selects (tap buffer, enable inverter and transmission gate of line 0, 1 or 2), and the lower two hold the select outputs and the arbiter. Nets inside a band row run on Metal2 and Metal4 tracks, and nets between rows on Metal5 risers. Each line tap runs on an unshielded Metal5 riser from its row down to its select group, and both risers of a slow and fast pair run up to the higher of the two rows, so that the pair sees the same load. Only one line runs in a window, so a tap may run beside a tap of another line but never beside its own pair or beside vbn or vbp. vbn, vbp, clear, vrs, vrf, vdd and vss run vertically on Metal5. `make layout-png` redraws `doc/tdc_stage.png`.
 
-| Figure (`signoff run signoff/tdc_stage.toml -j 2`) | Value |
+| Figure (`signoff run signoff/tdc_stage.toml` in the CI run of commit ad44fc0) | Value |
 |---|---|
 | DRC errors, kit deck | 0 |
 | LVS | match |
