@@ -33,10 +33,11 @@ cseen seen 0 5f
 .control
 set num_threads=1
 
-* find the operating point by a 2 us pseudo-transient
-* Stepping fails on the extracted stage for most mismatch seeds, and 2 us is well
-* past the bias settling that startup measures.
-optran 0 0 0 1n 2u 0
+* find the operating point by a 1 us pseudo-transient
+* Stepping fails on the extracted stage for most mismatch seeds. 1 us is three times
+* the bias settling that startup measures, and gave the LSB of a 2 us run within
+* 0.01% at tt in 36% less time.
+optran 0 0 0 1n 1u 0
 
 * save the supply, the pins and every selected tap
 save v(vdd) start hit
