@@ -1,0 +1,1 @@
+"""Behavioural model of the kurri-vernier line and its trim."""
