@@ -59,10 +59,14 @@ crossings: all
 	@set -- signoff sim benches/crossings/tdc_stage.toml stage --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) \
 	  --out build/crossings/stage; echo "command: $$*" | tee build/crossings/stage.log; \
 	  "$$@" 2>&1 | tee -a build/crossings/stage.log
-	@set -- signoff sim benches/crossings/kurri_vernier.toml cell cond arb startup line --samples 0 \
+	@set -- signoff sim benches/crossings/kurri_vernier.toml cond arb startup line --samples 0 \
 	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/blocks; \
 	  echo "command: $$*" | tee build/crossings/blocks.log; "$$@" 2>&1 | tee -a build/crossings/blocks.log
-	python3 -m scripts.crossings_table build/crossings/stage.log build/crossings/blocks.log --output doc/crossings.md
+	@set -- signoff sim benches/crossings/kurri_vernier.toml cell --schematic --samples 0 \
+	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/cell; \
+	  echo "command: $$*" | tee build/crossings/cell.log; "$$@" 2>&1 | tee -a build/crossings/cell.log
+	python3 -m scripts.crossings_table build/crossings/stage.log build/crossings/blocks.log \
+	  build/crossings/cell.log --output doc/crossings.md
 
 # Transition levels at the arbiter outputs at one mismatch seed, beside the line
 # testbench's tap levels of the same seed, outside CI

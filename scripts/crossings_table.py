@@ -169,8 +169,10 @@ def render(commands, results, corners, commit):
         "The corners of the sign-off runs pair slow transistors with the cold end and fast ones with the hot end "
         "and high supply. The shortest testbench of each block is also run once at the crossings below, which "
         "the specification's ranges allow but the sign-off corners leave out. No row is judged here, so this "
-        f"table is the record. It was collected from the runs listed below, on the schematics of {commit}, and "
-        "`make crossings` runs them all again and rewrites it.",
+        f"table is the record. It was collected from the runs listed below, at {commit}, and "
+        "`make crossings` runs them all again and rewrites it. The `stage` and `line` runs use the drawn and "
+        "extracted `tdc_stage`. `cell` runs the stage schematic (`--schematic`), because it probes nodes inside "
+        "the delay cells, and `cond`, `arb` and `startup` hold blocks that are not drawn.",
         "",
         "| Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors |",
         "|---|---|---|---|---|",
