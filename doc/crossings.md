@@ -1,6 +1,6 @@
 # Crossings
 
-The corners of the sign-off runs pair slow transistors with the cold end and fast ones with the hot end and high supply. The shortest testbench of each block is also run once at the crossings below, which the specification's ranges allow but the sign-off corners leave out. No row is judged here, so this table is the record. It was collected from the runs listed below, on the schematics of commit 97efdf4, and `make crossings` runs them all again and rewrites it.
+The corners of the sign-off runs pair slow transistors with the cold end and fast ones with the hot end and high supply. The shortest testbench of each block is also run once at the crossings below, which the specification's ranges allow but the sign-off corners leave out. No row is judged here, so this table is the record. It was collected from the runs listed below, at commit ca535ff, and `make crossings` runs them all again and rewrites it. The `stage` and `line` runs use the drawn and extracted `tdc_stage`. `cell` runs the stage schematic (`--schematic`), because it probes nodes inside the delay cells, and `cond`, `arb` and `startup` hold blocks that are not drawn.
 
 | Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -11,9 +11,9 @@ The corners of the sign-off runs pair slow transistors with the cold end and fas
 
 The runs were:
 
-    signoff sim benches/crossings/tdc_stage.toml stage --corner ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 1 --out build/crossings/stage
-    signoff sim benches/crossings/kurri_vernier.toml cell cond arb startup line --samples 0 --corner ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 1 --out build/crossings/blocks
-    signoff sim benches/crossings/kurri_vernier.toml cond --corner ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 1 --out build/crossings/cond
+    signoff sim benches/crossings/tdc_stage.toml stage --corner ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 2 --out build/crossings/stage
+    signoff sim benches/crossings/kurri_vernier.toml cell cond arb startup line --samples 0 --corner ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 2 --out build/crossings/blocks
+    signoff sim benches/crossings/kurri_vernier.toml cell --schematic --samples 0 --corner ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 2 --out build/crossings/cell
 
 Where two runs give the same testbench at the same crossing, the table shows the later one.
 
@@ -25,71 +25,70 @@ These runs failed or missed a limit:
 
 | Bench | Crossing | Miss |
 |---|---|---|
-| `stage` | ss_hot | tau_f_ps = 82.55 (tau_f budget: at most 70) |
-| `stage` | ss_cold_bcs | tau_f_ps = 79.94 (tau_f budget: at most 70) |
-| `cell` | ss_hot | tau_f_ps = 82.34 (tau_f budget: at most 70) |
-| `cell` | ss_cold_bcs | tau_f_ps = 79.88 (tau_f budget: at most 70) |
-| `line` | ss_hot | tau_f_ps = 92.94 (tau_f budget: at most 70) |
-| `line` | ss_cold_bcs | tau_f_ps = 90.23 (tau_f budget: at most 70) |
-| `cell` | ss_hot | sat_margin_slow_mv = -106 (starving device saturated through the edge: at least 0) |
-| `cell` | ff_hot_low | sat_margin_slow_mv = -13.77 (starving device saturated through the edge: at least 0) |
-| `cell` | ss_cold_bcs | sat_margin_slow_mv = -53.5 (starving device saturated through the edge: at least 0) |
-| `cell` | ss_hot | sat_margin_fast_mv = -178.9 (starving device saturated through the edge: at least 0) |
-| `cell` | ff_hot_low | sat_margin_fast_mv = -117.8 (starving device saturated through the edge: at least 0) |
-| `cell` | ss_cold_bcs | sat_margin_fast_mv = -126.1 (starving device saturated through the edge: at least 0) |
-| `line` | ss_hot | window_ns = 5.657 (window budget: at most 5) |
-| `line` | ss_cold_bcs | window_ns = 5.554 (window budget: at most 5) |
+| `stage` | ss_hot | tau_f_ps = 80.84 (tau_f budget: at most 70) |
+| `stage` | ss_cold_bcs | tau_f_ps = 80.08 (tau_f budget: at most 70) |
+| `line` | ss_hot | tau_f_ps = 90.02 (tau_f budget: at most 70) |
+| `line` | ss_cold_bcs | tau_f_ps = 89.5 (tau_f budget: at most 70) |
+| `cell` | ss_hot | sat_margin_slow_mv = -137.4 (starving device saturated through the edge: at least 0) |
+| `cell` | ff_hot_low | sat_margin_slow_mv = -81.59 (starving device saturated through the edge: at least 0) |
+| `cell` | ss_cold_bcs | sat_margin_slow_mv = -89.3 (starving device saturated through the edge: at least 0) |
+| `cell` | ss_hot | sat_margin_fast_mv = -218 (starving device saturated through the edge: at least 0) |
+| `cell` | ff_hot_low | sat_margin_fast_mv = -190.3 (starving device saturated through the edge: at least 0) |
+| `cell` | ss_cold_bcs | sat_margin_fast_mv = -167.4 (starving device saturated through the edge: at least 0) |
+| `cell` | ff_hot_wcs | sat_margin_fast_mv = -139.3 (starving device saturated through the edge: at least 0) |
+| `line` | ss_hot | window_ns = 5.801 (window budget: at most 5) |
+| `line` | ss_cold_bcs | window_ns = 5.784 (window budget: at most 5) |
 
 ### stage
 
 | Crossing | tau_s (ps) | tau_f (ps) | LSB (ps) |
 |---|---|---|---|
-| ss_hot | 98.81 | 82.55 | 16.27 |
-| ff_hot_low | 71.09 | 56.22 | 14.87 |
-| ss_cold_bcs | 96.28 | 79.94 | 16.35 |
-| ff_hot_wcs | 62.05 | 45.35 | 16.7 |
+| ss_hot | 94.75 | 80.84 | 13.91 |
+| ff_hot_low | 61.94 | 50.42 | 11.51 |
+| ss_cold_bcs | 93.59 | 80.08 | 13.52 |
+| ff_hot_wcs | 47.95 | 35.85 | 12.1 |
 
 ### cell
 
 | Crossing | tau_s (ps) | tau_f (ps) | LSB (ps) | iref sensitivity | saturation margin, slow (mV) | saturation margin, fast (mV) |
 |---|---|---|---|---|---|---|
-| ss_hot | 98.42 | 82.34 | 16.08 | -0.9183 | -106 | -178.9 |
-| ff_hot_low | 70.55 | 55.97 | 14.58 | -1.009 | -13.77 | -117.8 |
-| ss_cold_bcs | 96.13 | 79.88 | 16.25 | -1.054 | -53.5 | -126.1 |
-| ff_hot_wcs | 61.65 | 45.12 | 16.53 | -0.9323 | 186.6 | 24.75 |
+| ss_hot | 83.91 | 67.83 | 16.07 | -0.8558 | -137.4 | -218 |
+| ff_hot_low | 57.47 | 43.97 | 13.5 | -0.9756 | -81.59 | -190.3 |
+| ss_cold_bcs | 83.23 | 66.97 | 16.26 | -0.9414 | -89.3 | -167.4 |
+| ff_hot_wcs | 46.71 | 31.86 | 14.85 | -1.103 | 66.56 | -139.3 |
 
 ### cond
 
 | Crossing | seen at 0.1 ns | seen at 0.2 ns | extra delay at 0.2 ns (ps) | delay at 0.5 ns (ps) | seen, held Start | out0, held Start |
 |---|---|---|---|---|---|---|
-| ss_hot | 1 | 1 | -0.4371 | 451.6 | 0 | 0 |
-| ff_hot_low | 1 | 1 | -0.3727 | 284.2 | 0 | 0 |
-| ss_cold_bcs | 1 | 1 | 0.2688 | 442.9 | 0 | 0 |
-| ff_hot_wcs | 1 | 1 | 0.0254 | 206.8 | 0 | 0 |
+| ss_hot | 1 | 1 | -2.037 | 439.6 | 0 | 0 |
+| ff_hot_low | 1 | 1 | -0.3727 | 276.1 | 0 | 0 |
+| ss_cold_bcs | 1 | 1 | 0.3037 | 431.6 | 0 | 0 |
+| ff_hot_wcs | 1 | 1 | 0.0248 | 200.9 | 0 | 0 |
 
 ### arb
 
 | Crossing | reset at op (of 21) | offset (ps) | hysteresis (ps) | ck to q (ps) | ck to done (ps) | hold |
 |---|---|---|---|---|---|---|
-| ss_hot | 21 | -62.15 | 0.0313 | 736.2 | 793.4 | 1 |
-| ff_hot_low | 21 | -38.04 | -0.0312 | 401.1 | 428.6 | 1 |
-| ss_cold_bcs | 21 | -62.59 | 0.0313 | 775.6 | 839.7 | 1 |
-| ff_hot_wcs | 21 | -26.09 | 0.0312 | 267.8 | 287.7 | 1 |
+| ss_hot | 21 | -52.36 | -0.0312 | 627.6 | 747.5 | 1 |
+| ff_hot_low | 21 | -32.16 | 0.0313 | 344.3 | 407.7 | 1 |
+| ss_cold_bcs | 21 | -53.23 | -0.0313 | 682.6 | 811.2 | 1 |
+| ff_hot_wcs | 21 | -21.79 | 0.0313 | 223 | 269.4 | 1 |
 
 ### startup
 
 | Crossing | settling (ns) | vbn (V) | vbp (V) |
 |---|---|---|---|
-| ss_hot | 440.8 | 0.7017 | 0.2063 |
-| ff_hot_low | 423.3 | 0.5936 | 0.3118 |
-| ss_cold_bcs | 375.8 | 0.6809 | 0.2321 |
-| ff_hot_wcs | 419.3 | 0.5944 | 0.5482 |
+| ss_hot | 370.4 | 0.6312 | 0.2063 |
+| ff_hot_low | 353.9 | 0.5288 | 0.3118 |
+| ss_cold_bcs | 317.9 | 0.6221 | 0.2321 |
+| ff_hot_wcs | 349.7 | 0.5294 | 0.5482 |
 
 ### line
 
 | Crossing | LSB (ps) | tau_f (ps) | INL (LSB) | window (ns) |
 |---|---|---|---|---|
-| ss_hot | 14.72 | 92.94 | 0.6331 | 5.657 |
-| ff_hot_low | 13.42 | 62.36 | 0.4283 | 4.17 |
-| ss_cold_bcs | 14.54 | 90.23 | 0.6019 | 5.554 |
-| ff_hot_wcs | 15.78 | 49.56 | 0.1379 | 3.642 |
+| ss_hot | 13.35 | 90.02 | 0.6519 | 5.801 |
+| ff_hot_low | 10.89 | 55.84 | 0.7097 | 4.058 |
+| ss_cold_bcs | 12.87 | 89.5 | 0.6728 | 5.784 |
+| ff_hot_wcs | 11.34 | 39.9 | 0.4839 | 3.307 |
