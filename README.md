@@ -37,7 +37,7 @@ At ss_cold the full-scale conversion takes 4.67 ns from the Start pin to the sta
 
 The vernier stage `tdc_stage` is drawn by `layout/tdc_stage.py` from the kit's PCells, and `make all` writes `build/gds/tdc_stage.gds`. Every device size stands in one table at the top of the script. The stage is one column 11.1 um wide. The six delay cells are rows in the order s0 f1 f2 s2 s1 f0 from the bottom, mirrored in turn so that neighbouring rows share a rail. Each row holds its starving device on the left and the switch, restoring and clear devices under the pmos on the right. A line enters on Metal4 at the left edge and leaves at the right edge at the same height, so stages abut left to right and a line output runs about one cell width. Each slow row carries one dummy starving unit tied to vss beside its two units, so every row has a like starving array.
 
-The two selects and the arbiter fill five band rows below the delay rows. Each of the upper three band rows holds the same group of both selects (tap buffer, enable inverter and transmission gate of line 0, 1 or 2), and the lower two hold the select outputs and the arbiter. Nets inside a band row run on Metal2 and Metal4 tracks, and nets between rows on Metal5 risers. Each line tap runs on an unshielded Metal5 riser from its row down to its select group, and both risers of a slow and fast pair run up to the higher of the two rows, so that the pair sees the same load. Only one line runs in a window, so a tap may run beside a tap of another line but never beside its own pair or beside vbn or vbp. vbn, vbp, clear, vrs, vrf, vdd and vss run vertically on Metal5. `make layout-png` redraws `doc/tdc_stage.png`.
+The two selects and the arbiter fill five band rows below the delay rows. Each of the upper three band rows holds the same group of both selects (tap buffer, enable inverter and transmission gate of line 0, 1 or 2), and the lower two hold the select outputs and the arbiter. Nets inside a band row run on Metal2 and Metal4 tracks, and nets between rows on Metal5 risers. Each line tap runs on an unshielded Metal5 riser from its row down to its select group, and both risers of a slow and fast pair run up to the higher of the two rows, so that the pair sees the same load. Only one line runs in a window, so a tap may run beside a tap of another line but never beside its own pair. The s1 riser runs on the track next to the vbn strap, and the f1 and f0 risers on the tracks either side of vbp. vbn, vbp, clear, vrs, vrf, vdd and vss run vertically on Metal5. `make layout-png` redraws `doc/tdc_stage.png`.
 
 | Figure (`signoff run signoff/tdc_stage.toml` in the CI run of commit ad44fc0) | Value |
 |---|---|
@@ -64,39 +64,9 @@ Two commands do all the set-up on a fresh machine of this kind, from the project
 
 The project needs these tools on the machine: the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and `vlnggen`, xschem, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pending`, which CI prints.
 
-## Pins
+## Using the macro
 
-| Pin | Dir | Function |
-|---|---|---|
-| `start`, `stop` | in | Rising edges are timed. Any width from 0.3 ns. |
-| `clk` | in | 100 MHz. High is the conversion window, low is reset. |
-| `iref` | in | 10 uA sunk by the macro. |
-| `rst_n` | in | Engine reset, asserted asynchronously and released on the clock. Clears table-valid but not the table. |
-| `trim_en` | in | High for the trim sweep. Its falling edge computes the table and then sets table-valid. |
-| `line_sel[1:0]` | in | Test override. 0 lets the engine choose, 1 to 3 force main, replica A or replica B, and `code` then equals `code_raw`. |
-| `tbl_shift`, `tbl_din`, `tbl_dout` | in, in, out | 96-bit table shift port on the falling edge of `clk`. A load sets table-valid. |
-| `code_raw[4:0]` | out | Ones count of the thermometer. |
-| `code[4:0]` | out | `code_raw` plus its table entry while table-valid, saturated to 0 to 31. |
-| `valid` | out | Both a Start and a Stop edge were seen in the window (`seen` and `seen_start`). |
-| `vdda`, `vddd`, `vss` | supply | Macro supply, buffer and engine supply, ground. 1.08 to 1.32 V. |
-
-The engine registers on the falling edge of `clk`. A code is therefore on the outputs during the low half that follows its window. The cases are:
-
-| Case | code_raw | valid |
-|---|---|---|
-| Start and Stop seen, `hit` high | ones count | 1 |
-| Start and Stop seen, `hit` low (beyond range) | 31 | 1 |
-| Stop before Start | 0 | 1 |
-| No Stop in the window | 31 | 0 |
-| No Start in the window, or Start before the conditioner is armed | 31 | 0 |
-
-`line_en` resets to the main line, so the first window after `rst_n` is released converts on main. The conditioners are armed within 0.2 ns of the rising edge of `clk` at every corner (`cond` testbench). A Start that arrives before its conditioner is armed sets nothing, so the window reads 31 with `valid` 0 rather than a wrong code.
-
-## Trim table and readback
-
-While `trim_en` is high the engine converts on main, A and B in turn, starting with main in the second window after `trim_en` rises. For each triple with all three codes valid it adds median minus main, clamped to -8..7, to an accumulator for the main code. When `trim_en` falls it writes each entry as floor(sum/count + 1/2) clamped to -4..3, one entry a clock, and sets table-valid after the last (34 clocks in all).
-
-The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1, and so on down to entry 0 bit 0. Each falling edge of `clk` with `tbl_shift` high takes one bit from `tbl_din` and presents the next on `tbl_dout`. To read the table without losing it, you must return `tbl_dout` to `tbl_din` for exactly 96 clocks. A readback with `tbl_din` held low leaves a table of zeros that is still marked valid.
+The datasheet (`doc/datasheet.md`) is the user guide: pins, timing, the output cases, the trim procedure with its readback check, and every row with its figure at each corner.
 
 ## Testbenches
 
@@ -145,4 +115,4 @@ The engine runs under d_cosim from a Verilator build (`scripts/build_cosim.sh`).
 
 ## Open items
 
-Everything not yet built or met is listed in `signoff/pending`, with its figure and reason. The largest open items are the cycle and the function rows at ss_cold, the macro power, the raw INL with mismatch (see `doc/failures/`), the numpy model and its trim rows, the engine's cocotb testbench and Icarus reset test, the engine's OpenROAD flow, and the drawn `tdc_stage`.
+Everything not yet built or met is listed in `signoff/pending`, with its figure and reason, and CI prints it.
