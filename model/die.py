@@ -10,12 +10,18 @@ LINES = 3
 MAIN, REPLICA_A, REPLICA_B = range(LINES)
 
 
+def check_number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, not {value!r}")
+
+
 @dataclasses.dataclass(frozen=True)
 class Parameters:
     """Cell delays and mismatch of one corner, in ps.
 
-    The sigmas are per cell or per stage. The select and arbiter offsets are
-    their means, which shift every level alike.
+    The sigmas are per cell or per stage. tau and the select offset are means
+    over the three lines, and the line deltas give each line's own mean less
+    that (main, A, B). The arbiter offset is the mean aperture.
     """
 
     tau_s_ps: float
@@ -26,25 +32,42 @@ class Parameters:
     sigma_arbiter_ps: float
     select_offset_ps: float = 0.0
     arbiter_offset_ps: float = 0.0
+    line_delta_s_ps: tuple = (0.0, 0.0, 0.0)
+    line_delta_f_ps: tuple = (0.0, 0.0, 0.0)
+    line_delta_select_ps: tuple = (0.0, 0.0, 0.0)
     source: str = ""
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
-            if field.type is str or field.type == "str":
+            if field.type is str:
                 if not isinstance(value, str):
                     raise ValueError(f"{field.name} must be text, not {value!r}")
-                continue
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ValueError(f"{field.name} must be a finite number, not {value!r}")
-            if field.name.startswith("sigma_") and value < 0:
-                raise ValueError(f"{field.name} must not be negative")
-        if not self.tau_s_ps > self.tau_f_ps > 0:
-            raise ValueError(f"need tau_s > tau_f > 0, got {self.tau_s_ps} and {self.tau_f_ps} ps")
+            elif field.type is tuple:
+                if not isinstance(value, (list, tuple)) or len(value) != LINES:
+                    raise ValueError(f"{field.name} needs one value for each of the {LINES} lines")
+                for item in value:
+                    check_number(field.name, item)
+                object.__setattr__(self, field.name, tuple(float(item) for item in value))
+            else:
+                check_number(field.name, value)
+                if field.name.startswith("sigma_") and value < 0:
+                    raise ValueError(f"{field.name} must not be negative")
+        for line in range(LINES):
+            tau_s = self.tau_s_ps + self.line_delta_s_ps[line]
+            tau_f = self.tau_f_ps + self.line_delta_f_ps[line]
+            if not tau_s > tau_f > 0:
+                raise ValueError(f"need tau_s > tau_f > 0 on line {line}, got {tau_s} and {tau_f} ps")
 
     @property
     def lsb_ps(self):
-        return self.tau_s_ps - self.tau_f_ps
+        """LSB of the main line."""
+        return (self.tau_s_ps + self.line_delta_s_ps[MAIN]) - (self.tau_f_ps + self.line_delta_f_ps[MAIN])
+
+    @property
+    def offset_ps(self):
+        """Shift of the main line's nominal levels from k LSB, select and arbiter means."""
+        return self.select_offset_ps + self.line_delta_select_ps[MAIN] + self.arbiter_offset_ps
 
     @property
     def stage_sigma_ps(self):
@@ -84,20 +107,21 @@ class Parameters:
 
 
 # Typical corner
-# tau from the line testbench on the extracted stage (signoff sim line --corner tt at
-# commit 2e0992e). The sigmas are provisional: the stage sigma of 1.3 ps from the cell
-# testbench with two seeds, the select sigma of 2.7 ps from the 31-stage chain deck in
-# the stage mismatch note, and the mean of the two arb seeds at tt.
+# From the model testbench at tt, mismatch seed 1 (signoff sim signoff/kurri_vernier.toml
+# model --corner tt --samples 2).
 NOMINAL = {
-    "tau_s_ps": 69.50,
-    "tau_f_ps": 57.54,
-    "sigma_s_ps": 0.92,
-    "sigma_f_ps": 0.92,
-    "sigma_select_ps": 2.7,
-    "sigma_arbiter_ps": 1.06,
-    "select_offset_ps": 0.0,
-    "arbiter_offset_ps": 0.0,
-    "source": "line, cell and arb testbenches at tt, commit 2e0992e",
+    "tau_s_ps": 68.889,
+    "tau_f_ps": 58.099,
+    "sigma_s_ps": 0.865,
+    "sigma_f_ps": 0.707,
+    "sigma_select_ps": 4.476,
+    "sigma_arbiter_ps": 1.629,
+    "select_offset_ps": -30.907,
+    "arbiter_offset_ps": -42.588,
+    "line_delta_s_ps": (0.409, -0.469, 0.060),
+    "line_delta_f_ps": (-1.127, -1.146, 2.273),
+    "line_delta_select_ps": (4.251, 4.455, -8.705),
+    "source": "model testbench at tt, mismatch seed 1",
 }
 
 
@@ -113,9 +137,12 @@ def draw_dies(parameters, dies, seed, replica_scale=1.0):
     scale = np.array([1.0, replica_scale, replica_scale])[:, None]
 
     # cells, selects, then the shared arbiters
-    tau_s = p.tau_s_ps + scale * p.sigma_s_ps * rng.standard_normal(shape)
-    tau_f = p.tau_f_ps + scale * p.sigma_f_ps * rng.standard_normal(shape)
-    select = p.select_offset_ps + p.sigma_select_ps * rng.standard_normal(shape)
+    delta_s = np.array(p.line_delta_s_ps)[:, None]
+    delta_f = np.array(p.line_delta_f_ps)[:, None]
+    delta_select = np.array(p.line_delta_select_ps)[:, None]
+    tau_s = p.tau_s_ps + delta_s + scale * p.sigma_s_ps * rng.standard_normal(shape)
+    tau_f = p.tau_f_ps + delta_f + scale * p.sigma_f_ps * rng.standard_normal(shape)
+    select = p.select_offset_ps + delta_select + p.sigma_select_ps * rng.standard_normal(shape)
     arbiter = p.arbiter_offset_ps + p.sigma_arbiter_ps * rng.standard_normal((dies, 1, STAGES))
 
     return np.cumsum(tau_s - tau_f, axis=2) + select + arbiter

@@ -8,9 +8,9 @@ FIRST_CODE = 1
 LAST_CODE = TOP_CODE - 1
 
 
-def span(lsb_ps):
+def span(lsb_ps, offset_ps=0.0):
     """Interval range of the uniform spread, that of the trim sweep, in ps."""
-    return -SWEEP_MARGIN_LSB * lsb_ps, (TOP_CODE + SWEEP_MARGIN_LSB) * lsb_ps
+    return -SWEEP_MARGIN_LSB * lsb_ps + offset_ps, (TOP_CODE + SWEEP_MARGIN_LSB) * lsb_ps + offset_ps
 
 
 def raw_widths(levels, low, high):

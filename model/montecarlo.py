@@ -1,9 +1,11 @@
 """INL before and after trim over many dies."""
+import argparse
 import dataclasses
+import sys
 
 import numpy as np
 
-from model.die import MAIN, REPLICA_A, REPLICA_B, convert, draw_dies
+from model.die import MAIN, REPLICA_A, REPLICA_B, Parameters, convert, draw_dies
 from model.inl import code_density, corrected_widths, missing_codes, raw_widths, span
 from model.trim import sweep, trim_tables
 
@@ -65,20 +67,25 @@ class Result:
         return rows
 
 
-def run(parameters, dies=DIES, seed=SEED, repeats=REPEATS, step_lsb=1 / 8, replica_scale=1.0):
-    """Draw the dies, trim each as the engine does, and take code-density INL."""
+def run(parameters, dies=DIES, seed=SEED, repeats=REPEATS, step_lsb=1 / 8, replica_scale=1.0, aligned=True):
+    """Draw the dies, trim each as the engine does, and take code-density INL.
+
+    The sweep and the spread of the INL sit on the main line's nominal levels,
+    offset included, unless aligned is False.
+    """
     lsb = parameters.lsb_ps
+    offset = parameters.offset_ps if aligned else 0.0
     levels = draw_dies(parameters, dies, seed, replica_scale=replica_scale)
 
     # trim sweep on main, A and B
-    intervals = np.array(sweep(lsb, repeats, step_lsb))
+    intervals = np.array(sweep(lsb, repeats, step_lsb, offset))
     main = convert(levels[:, MAIN], intervals)
     a = convert(levels[:, REPLICA_A], intervals)
     b = convert(levels[:, REPLICA_B], intervals)
     tables = trim_tables(main, a, b)
 
     # code density before and after trim
-    low, high = span(lsb)
+    low, high = span(lsb, offset)
     widths = raw_widths(levels[:, MAIN], low, high)
     trimmed = corrected_widths(widths, tables)
     return Result(
@@ -92,3 +99,34 @@ def run(parameters, dies=DIES, seed=SEED, repeats=REPEATS, step_lsb=1 / 8, repli
         widths_trimmed_lsb=trimmed / lsb,
         tables=tables,
     )
+
+
+def main():
+    parser = argparse.ArgumentParser(description="INL before and after trim over many dies")
+    parser.add_argument("parameters", help="parameter file written by the model testbench")
+    parser.add_argument("--dies", type=int, default=DIES)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--repeats", type=int, default=REPEATS)
+    parser.add_argument("--step", type=float, default=1 / 8, help="sweep step in LSB")
+    parser.add_argument("--replica-scale", type=float, default=1.0, help="factor on the replicas' cell sigmas")
+    parser.add_argument("--matched-replicas", action="store_true", help="give A and B the main line's means")
+    parser.add_argument("--from-zero", action="store_true",
+                        help="sweep from 2 LSB below a zero interval, whatever the offset")
+    arguments = parser.parse_args()
+
+    parameters = Parameters.from_json(arguments.parameters)
+    if arguments.matched_replicas:
+        parameters = parameters.replace(
+            line_delta_s_ps=(parameters.line_delta_s_ps[MAIN],) * 3,
+            line_delta_f_ps=(parameters.line_delta_f_ps[MAIN],) * 3,
+            line_delta_select_ps=(parameters.line_delta_select_ps[MAIN],) * 3)
+    print(f"model: {arguments.dies} dies, seed {arguments.seed}, {arguments.repeats} repeats, "
+          f"step {arguments.step:g} LSB, replica scale {arguments.replica_scale:g}", file=sys.stderr)
+    result = run(parameters, arguments.dies, arguments.seed, arguments.repeats, arguments.step,
+                 arguments.replica_scale, aligned=not arguments.from_zero)
+    for name, value in result.summary().items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

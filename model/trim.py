@@ -13,11 +13,13 @@ ENTRY_LIMITS = (-4, 3)
 COUNT_LIMIT = 255
 
 
-def sweep(lsb_ps, repeats, step_lsb=1 / 8):
+def sweep(lsb_ps, repeats, step_lsb=1 / 8, offset_ps=0.0):
     """Intervals in ps in the order the tester presents them.
 
     The ramp runs from 2 LSB below zero to 2 LSB above full scale, and the
     whole ramp is repeated. Each interval is converted on main, A and B in turn.
+    offset_ps moves the ramp onto a converter whose levels sit that far from
+    k LSB.
     """
     if not lsb_ps > 0:
         raise ValueError(f"the LSB must be positive, not {lsb_ps}")
@@ -28,7 +30,7 @@ def sweep(lsb_ps, repeats, step_lsb=1 / 8):
     low = -SWEEP_MARGIN_LSB
     high = TOP_CODE + SWEEP_MARGIN_LSB
     steps = math.ceil((high - low) / step_lsb - 1e-9)
-    ramp = [(low + (high - low) * index / steps) * lsb_ps for index in range(steps + 1)]
+    ramp = [(low + (high - low) * index / steps) * lsb_ps + offset_ps for index in range(steps + 1)]
     return ramp * int(repeats)
 
 

@@ -76,7 +76,25 @@ def test_parameter_file_round_trip(tmp_path):
     original = Parameters.nominal()
     original.to_json(path)
     assert Parameters.from_json(path) == original
-    assert original.lsb_ps == pytest.approx(original.tau_s_ps - original.tau_f_ps)
+    main_s = original.tau_s_ps + original.line_delta_s_ps[0]
+    main_f = original.tau_f_ps + original.line_delta_f_ps[0]
+    assert original.lsb_ps == pytest.approx(main_s - main_f)
+
+
+def test_line_deltas_move_each_line():
+    parameters = quiet(line_delta_s_ps=[0.0, 0.0, 1.0], line_delta_f_ps=(0.0, 2.0, 0.0),
+                       line_delta_select_ps=(-3.0, 0.0, 0.0))
+    assert parameters.line_delta_s_ps == (0.0, 0.0, 1.0)
+    levels = draw_dies(parameters, dies=1, seed=1)[0]
+    stage = np.arange(1, STAGES + 1)
+    assert np.allclose(levels[0], 16.0 * stage - 3.0)
+    assert np.allclose(levels[1], 14.0 * stage)
+    assert np.allclose(levels[2], 17.0 * stage)
+    assert parameters.lsb_ps == pytest.approx(16.0)
+    assert parameters.offset_ps == pytest.approx(-3.0)
+    for bad in ([0.0, 1.0], [0.0, "x", 0.0], (0.0, 0.0, 20.0)):
+        with pytest.raises(ValueError):
+            quiet(line_delta_f_ps=bad)
 
 
 @pytest.mark.parametrize("text", [

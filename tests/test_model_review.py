@@ -45,3 +45,27 @@ def test_replica_offsets_alone_are_trimmed_out():
     parameters = budget_die(0.01).replace(sigma_select_ps=0.0)
     result = montecarlo.run(parameters, dies=200, seed=3)
     assert result.inl_trimmed_p99_lsb < 0.6
+
+
+def test_command_line_reads_a_parameter_file(tmp_path, capsys, monkeypatch):
+    path = tmp_path / "parameters.json"
+    budget_die(0.05).to_json(path)
+    monkeypatch.setattr("sys.argv", ["montecarlo", str(path), "--dies", "200", "--matched-replicas"])
+    montecarlo.main()
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["dies"]) == 200
+    assert 0.2 < float(lines["inl_raw_p99_lsb"]) < 0.4
+    path.write_text("{}")
+    with pytest.raises(ValueError):
+        montecarlo.main()
+
+
+def test_an_offset_converter_is_swept_on_its_own_levels():
+    shifted = budget_die(0.0).replace(select_offset_ps=-30.0, arbiter_offset_ps=-40.0)
+    aligned = montecarlo.run(shifted, dies=3, seed=1)
+    assert np.all(aligned.missing_raw == 0) and np.all(aligned.inl_raw_lsb < 1e-9)
+
+    # from a zero interval the levels of stages 1 and 2 lie below the spread, so code 1 has no width
+    unaligned = montecarlo.run(shifted, dies=3, seed=1, aligned=False)
+    assert np.all(unaligned.missing_raw == 1)
+    assert np.all(unaligned.inl_raw_lsb > 0.5)

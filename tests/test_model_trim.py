@@ -123,3 +123,9 @@ def test_late_replicas_give_a_positive_entry():
     table = trim_table(triples)
     assert table[5] == 1
     assert table[31] == 0
+
+
+def test_sweep_follows_the_offset():
+    intervals = sweep(16.0, repeats=1, offset_ps=-70.0)
+    assert intervals[0] == pytest.approx(-102.0)
+    assert intervals[-1] == pytest.approx(458.0)
