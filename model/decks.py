@@ -13,9 +13,11 @@ cref iref_pin 0 1p
 
 # The extracted stage finds no operating point by stepping for most mismatch seeds,
 # so every deck with drawn stages settles by a 2 us pseudo-transient, as line does.
-# Its 10 ns step takes 65 s on the line against 214 s at the line testbench's 1 ns,
-# and moves the levels at tt by 0.4 ps at most and the LSB by 0.02%.
+# On the line a 10 ns step takes 65 s against 214 s at the line testbench's 1 ns, and
+# moves the levels at tt by 0.4 ps at most and the LSB by 0.02%. The chain failed its
+# pseudo-transient at ff_hot with the 10 ns step, so it keeps 1 ns.
 SETTLE = "optran 0 0 0 10n 2u 0"
+CHAIN_SETTLE = "optran 0 0 0 1n 2u 0"
 
 DONE = "model deck finished"
 LINE_STOP = 10e-9
@@ -163,7 +165,7 @@ def chain_deck(header, netlist, stages=CHAIN_STAGES):
     lines += [f"xcend_{kind}{line} {kind}{line}_{stages} 0 cparasitic C=1.5f" for kind in "sf" for line in range(LINES)]
 
     outputs, taps = chain_nodes(stages)
-    lines += ["", ".control", "set num_threads=1", SETTLE]
+    lines += ["", ".control", "set num_threads=1", CHAIN_SETTLE]
     lines += ["save v(vdd) " + " ".join(f"v({node})" for node in outputs[index:index + 12])
               for index in range(0, len(outputs), 12)]
     lines += ["save " + " ".join(f"v({node})" for node in taps[index:index + 12])
