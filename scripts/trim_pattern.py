@@ -41,7 +41,9 @@ def build_pattern(parameters_path, seed, repeats):
     parameters = load_parameters(parameters_path)
     levels = die_levels(parameters, seed)
     lsb_ps = parameters.lsb_ps
-    intervals = [float(interval) for interval in trim.sweep(lsb_ps, repeats)]
+    # place the ramp on the line's own levels, which sit offset_ps from k LSB
+    intervals = [float(interval) for interval in
+                 trim.sweep(lsb_ps, repeats, offset_ps=parameters.offset_ps)]
     triples = [line_codes(levels, interval) for interval in intervals]
     table = [int(entry) for entry in trim.trim_table(triples)]
     return {
@@ -49,6 +51,7 @@ def build_pattern(parameters_path, seed, repeats):
         "parameters": str(parameters_path) if parameters_path else "nominal",
         "seed": seed,
         "lsb_ps": lsb_ps,
+        "offset_ps": parameters.offset_ps,
         "repeats": repeats,
         "lines": list(LINES),
         "lead_windows": LEAD_WINDOWS,

@@ -132,8 +132,9 @@ def test_read_readback_keeps_the_order():
 
 
 # Pattern of a model die
-def pattern_of(monkeypatch, levels, repeats=1):
-    monkeypatch.setattr(trim_pattern, "load_parameters", lambda path: SimpleNamespace(lsb_ps=LSB))
+def pattern_of(monkeypatch, levels, repeats=1, offset=0.0):
+    monkeypatch.setattr(trim_pattern, "load_parameters",
+                        lambda path: SimpleNamespace(lsb_ps=LSB, offset_ps=offset))
     monkeypatch.setattr(trim_pattern, "die_levels", lambda parameters, seed: levels)
     return trim_pattern.build_pattern(None, 5, repeats)
 
@@ -172,6 +173,15 @@ def test_sweep_covers_two_lsb_beyond_each_end(monkeypatch):
     assert ramp[-1] == pytest.approx((STAGES + 2) * LSB)
     assert np.diff(ramp).max() <= LSB / 8 + 1e-9
     assert pattern["lines"] == ["main", "a", "b"]
+
+
+def test_sweep_follows_the_levels_offset(monkeypatch):
+    offset = -4.5 * LSB
+    pattern = pattern_of(monkeypatch, ideal_levels(0, 0) + offset, offset=offset)
+    intervals = np.array(pattern["intervals_ps"])
+    assert intervals[0] == pytest.approx(-2 * LSB + offset)
+    assert intervals[-1] == pytest.approx((STAGES + 2) * LSB + offset)
+    assert pattern["table"] == [0] * 32
 
 
 def test_nominal_die_pattern_file(tmp_path):
