@@ -109,6 +109,35 @@ def results_table(values, limits_path):
     return "\n".join(lines)
 
 
+def plot_inl(pyplot, run, output, corner="tt"):
+    """Maximum INL of 1000 model dies before and after trim, for each mismatch sample."""
+    from model import montecarlo
+    from model.die import Parameters
+
+    folders = sorted(path for path in os.listdir(os.path.join(run, "spec", "model"))
+                     if path.startswith(f"{corner}_sample_"))
+    if not folders:
+        raise ValueError(f"no model runs at {corner} in {run}")
+    fig, axes = figure(pyplot)
+    bins = np.linspace(0, 3, 61)
+    for folder, style in zip(folders, ("-", "--")):
+        parameters = Parameters.from_json(os.path.join(run, "spec", "model", folder, "parameters.json"))
+        result = montecarlo.run(parameters)
+        sample = folder.split("_")[-1]
+        axes.hist(result.inl_raw_lsb, bins, histtype="step", linestyle=style, color="tab:blue",
+                  label=f"before trim, sample {sample} (p99 {result.inl_raw_p99_lsb:.2f})")
+        axes.hist(result.inl_trimmed_lsb, bins, histtype="step", linestyle=style, color="tab:red",
+                  label=f"after trim, sample {sample} (p99 {result.inl_trimmed_p99_lsb:.2f})")
+        print(f"inl {corner} sample {sample}: p99 {result.inl_raw_p99_lsb:.3f} before, "
+              f"{result.inl_trimmed_p99_lsb:.3f} after trim")
+    axes.set_xlabel(f"Maximum INL of a die at {corner} (LSB, model)")
+    axes.set_ylabel("Dies of 1000")
+    axes.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(output)
+    pyplot.close(fig)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="signoff output folder, for example build/signoff/kurri_vernier")
@@ -133,6 +162,7 @@ def main():
     print(f"reading {arguments.run}")
     plot_staircase(pyplot, arguments.run, os.path.join(arguments.output, "datasheet_staircase.png"))
     plot_lsb(pyplot, values, os.path.join(arguments.output, "datasheet_lsb.png"))
+    plot_inl(pyplot, arguments.run, os.path.join(arguments.output, "datasheet_inl.png"))
     return 0
 
 
