@@ -15,7 +15,7 @@ netlist: $(NETLISTS)
 # Verilator build of the engine for d_cosim
 cosim: build/cosim/tdc_engine_cosim.so
 
-build/cosim/tdc_engine_cosim.so: rtl/tdc_engine.sv rtl/tdc_engine_cosim.sv scripts/build_cosim.sh
+build/cosim/tdc_engine_cosim.so: rtl/tdc_engine.sv rtl/tdc_clock_gate.sv rtl/tdc_engine_cosim.sv scripts/build_cosim.sh
 	scripts/build_cosim.sh
 
 # Kit standard cells at a path the benches can name

@@ -208,23 +208,52 @@ module tdc_engine (
         table_valid <= 1'b1;
     end
 
-  // Sweep accumulators
-  // Every register here sits behind trim_en alone so the flow can gate its clock.
-  always_ff @(negedge clk)
-    if (trim_en) begin
-      if (!trim_q) begin
-        for (int i = 0; i < 32; i++) begin
-          offset_sum[i] <= 12'sd0;
-          hit_count[i]  <= 8'd0;
-        end
-      end else if (triple_ready && read_count != 8'd255) begin
-        offset_sum[main_code] <= read_sum + 12'(offset_clamped);
-        hit_count[main_code]  <= read_count + 8'd1;
-      end
+  // Clock gates for the sweep and the table
+  // Each gate takes the inverted clock, so a gated rising edge is a falling edge of clk
+  // and the registers behind it act on the same edge as the rest of the engine. The
+  // gate's latch follows its enable while clk is high and closes on the falling edge.
+  logic clk_n;
+  logic sweep_clk;
+  logic table_clk;
+
+  assign clk_n = ~clk;
+
+  tdc_clock_gate sweep_gate (.clk(clk_n), .enable(trim_en), .gated_clk(sweep_clk));
+  tdc_clock_gate table_gate (.clk(clk_n), .enable(tbl_shift | writing), .gated_clk(table_clk));
+
+  // Sweep accumulators, clocked only while trim_en is high
+  // Each entry has its own gate behind the sweep gate, so its registers need no hold
+  // multiplexer. The first trim cycle opens every entry to clear it.
+  logic signed [11:0] sum_next;
+  logic [7:0]         count_next;
+  logic               accumulate;
+  logic [31:0]        entry_clk;
+
+  assign sum_next   = trim_q ? read_sum + 12'(offset_clamped) : 12'sd0;
+  assign count_next = trim_q ? read_count + 8'd1 : 8'd0;
+  assign accumulate = triple_ready && read_count != 8'd255;
+
+  for (genvar i = 0; i < 32; i++) begin : sweep_entry
+    tdc_clock_gate entry_gate (
+      .clk      (sweep_clk),
+      .enable   (!trim_q || (accumulate && main_code == 5'(i))),
+      .gated_clk(entry_clk[i])
+    );
+
+    logic signed [11:0] sum;
+    logic [7:0]         count;
+
+    always_ff @(posedge entry_clk[i]) begin
+      sum   <= sum_next;
+      count <= count_next;
     end
 
+    assign offset_sum[i] = sum;
+    assign hit_count[i]  = count;
+  end
+
   // Correction table, not reset
-  always_ff @(negedge clk)
+  always_ff @(posedge table_clk)
     if (tbl_shift) begin
       table_entry[0] <= {table_entry[0][1:0], tbl_din};
       for (int k = 1; k < 32; k++)

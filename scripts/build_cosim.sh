@@ -39,7 +39,7 @@ ln -sf "$root/rtl/tdc_engine_cosim.sv" "$out/tdc_engine_cosim.v"
 echo "building with vlnggen"
 cd "$out"
 ngspice vlnggen -- --top-module tdc_engine_cosim --build-jobs 2 \
-  tdc_engine_cosim.v "$root/rtl/tdc_engine.sv" </dev/null >vlnggen.log 2>&1 || true
+  tdc_engine_cosim.v "$root/rtl/tdc_engine.sv" "$root/rtl/tdc_clock_gate.sv" </dev/null >vlnggen.log 2>&1 || true
 
 if [ ! -s tdc_engine_cosim.so ]; then
   cat vlnggen.log

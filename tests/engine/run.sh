@@ -8,7 +8,7 @@ mkdir -p "$out"
 
 echo "compiling tdc_engine testbench"
 iverilog -g2012 -Wall -Wno-timescale -o "$out/tb_tdc_engine.vvp" \
-  "$root/rtl/tdc_engine.sv" "$root/tests/engine/tb_tdc_engine.sv"
+  "$root/rtl/tdc_engine.sv" "$root/rtl/tdc_clock_gate.sv" "$root/tests/engine/tb_tdc_engine.sv"
 
 echo "running tdc_engine testbench"
 vvp -n "$out/tb_tdc_engine.vvp" | tee "$out/tb_tdc_engine.log"

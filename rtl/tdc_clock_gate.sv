@@ -1,0 +1,22 @@
+// Latch-based clock gate
+
+module tdc_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+`else
+  logic enable_latched;
+
+  // Hold the enable while clk is high
+  always_latch
+    if (!clk)
+      enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule
