@@ -31,5 +31,5 @@ puts "cells $cells"
 puts "fill cells $fill"
 report_design_area
 
-# Report power by group and for the clock gates' registers
+# Report power by group
 report_power -digits 6

@@ -18,10 +18,10 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 # Budget the ports from the mean clock arrival
-# Every register is a rising-edge flop behind an inverter or a clock gate, so
-# at_mean_arrival finds no upright register; the mean goes in as a number. The flow
-# loads both corners, so each bound takes the corner that makes it stricter, and a
-# one-corner session ignores the name.
+# Every register is a rising-edge flop behind an inverter or a clock gate, and
+# at_mean_arrival stops when it finds no upright register. The mean goes in as a number.
+# The flow loads both corners, so each bound takes the corner that makes it stricter.
+# A one-corner session ignores the name.
 source /opt/signoff/sdc.tcl
 set late_arrival  [mean_clock_arrival clk slow]
 set early_arrival [mean_clock_arrival clk fast]
