@@ -10,6 +10,13 @@ from scripts.line_metrics import line_figures, read_log
 ZERO_SIGMA_PS = 1e-6
 
 
+def lsb_error_pct(model_lsb_ps, line_lsb_ps):
+    """Magnitude of the model LSB less the transistor LSB, in percent of the latter's size."""
+    if line_lsb_ps == 0:
+        raise ValueError("the transistor line gives an LSB of zero")
+    return abs(model_lsb_ps - line_lsb_ps) / abs(line_lsb_ps) * 100
+
+
 def block_parameters(folder, header, netlist, root):
     """Parameters of the model from the chain and arbiter runs, with their CPU time."""
     text, chain_seconds = spice.run(folder, "chain", decks.chain_deck(header, netlist), decks.DONE)
@@ -60,7 +67,7 @@ def main():
         print(f"block {name}: {shown}", file=sys.stderr)
 
     # figures against the line
-    lsb_error = abs(parameters.lsb_ps - line["lsb_ps"]) / line["lsb_ps"] * 100
+    lsb_error = lsb_error_pct(parameters.lsb_ps, line["lsb_ps"])
     print(f"line_lsb_ps = {line['lsb_ps']:.6g} (transistors, zero-interval line run)")
     print(f"lsb_ps = {parameters.lsb_ps:.6g} (model, from the chain of drawn stages)")
     print(f"lsb_error_pct = {lsb_error:.6g} (model LSB against the transistor line)")

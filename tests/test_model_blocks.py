@@ -125,3 +125,13 @@ def test_settling_along_the_chain_is_not_mismatch():
     groups = [3.0 - 2.0 * np.exp(-stage / 2.0) + 0.05 * stage ** 2 + rng.standard_normal(10) for _ in range(600)]
     assert blocks.pooled_sigma(groups, 2) == pytest.approx(1.0, rel=0.1)
     assert blocks.pooled_sigma(groups, 0) > 1.3
+
+
+# LSB agreement figure
+def test_lsb_error_is_a_magnitude_in_both_orders():
+    from model.bench import lsb_error_pct
+    assert lsb_error_pct(11.0, 10.0) == pytest.approx(10.0)
+    assert lsb_error_pct(10.0, 11.0) == pytest.approx(100 / 11)
+    assert lsb_error_pct(12.0, -12.0) == pytest.approx(200.0)
+    with pytest.raises(ValueError):
+        lsb_error_pct(12.0, 0.0)
