@@ -23,23 +23,31 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
      - No fix keeps the specified algorithm, and no row is eased. Stage mismatch is
        held small so that the trimmed INL stays near 1 LSB. trim_gain is expected to
        stay unmet.
-     - pending: the model bench (rows inl_trimmed, trim_gain) is not built.
+     - ``model`` (signoff sim at commits f90813c and 4b9e438, samples 1 and 2 at
+       every corner): inl_trimmed 1.31 to 2.99 LSB and trim_gain -24 to -41%, both
+       open, with three attempts in ``doc/failures/model-trim-gain.md``. At a stage
+       sigma of 0.05 LSB the model gives 0.27 and 0.90 LSB against the review's 0.29
+       and 0.89 (``tests/test_model_review.py``).
    * - R2
      - major
      - INL from code centres skips a code that trim leaves missing.
      - INL is taken by code density everywhere. On transistors it comes from the
        transition levels of a zero-interval run, which equals code density for a
        uniform sweep.
-     - ``line`` (inl_raw, 8 seeds): 2.5 to 3.8 LSB, open; the model's missing-code
-       test is pending.
+     - ``line`` (inl_raw, 8 seeds): 0.77 to 1.63 LSB on the extracted stage, met (CI
+       run of commit ad44fc0). The model's known staircase with a missing code
+       (``tests/test_model_inl.py``). The ``model`` bench reports 6.7 and 7.3 missing
+       codes a die after trim at tt (same runs as R1).
    * - R3
      - major
      - The engine was left out of the power budget, and d_cosim draws no current.
      - ``kurri_vernier`` gives the macro its own supply (``vdda``), and the power row
-       reads that supply alone. The engine's accumulators sit behind one enable so
-       that the flow can gate their clock.
-     - ``staircase`` (power): 0.571 mW at tt, met; the engine's routed power is
-       pending with the flow.
+       reads that supply alone. The engine's accumulators and table sit behind
+       ``sg13g2_lgcp_1`` clock gates.
+     - ``staircase`` (power): 1.28 mW at tt on the extracted stage, open (CI run of
+       commit ad44fc0). ``flow``: the engine's run-mode power from the routed
+       netlist is 5.51 mW against its budget of 0.25 mW, open, with both clock gates
+       idle (commit da8e5b5, ``doc/failures/engine-input-timing.md``).
    * - R4
      - major
      - 10 uA charging 15 to 20 pF of starving gates settles in 1.1 to 1.5 us.
@@ -63,7 +71,8 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
        nor shifting, so it is known after reset.
      - ``convert`` (a trimmed entry applied, and read out on ``tbl_dout``); engine
        testbench (96-bit load, recirculating readback, reset keeps the table). The
-       Icarus reset row is pending.
+       Icarus reset test of the ``engine`` bench asserts ``rst_n`` in every phase of
+       trim, table write and shift: 0 unknown output bits (row engine_reset).
    * - R8
      - minor
      - A Stop that has not reached stage 31 looks like a missing Stop.
@@ -93,7 +102,9 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
      - ``tdc_cond`` holds ``seen`` in a latch that is transparent while ``arm`` is
        high and closes before the delayed clear reaches the flip-flop. The input
        delay constraints belong to the engine flow.
-     - ``convert`` (every case reads ``seen`` late); flow constraints pending.
+     - ``convert`` (every case reads ``seen`` late). ``flow`` budgets every engine
+       input 2.0 ns late and 0.1 ns early against the clock (``flow/tdc_engine.sdc``),
+       not from the macro's own arrival times.
    * - S2
      - major
      - ``cycle_ns`` passes although a full-scale conversion does not fit the half
@@ -171,15 +182,18 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
        enabled line.
      - ``line_en`` resets to the main line, so the first window converts on main.
      - Engine testbench (first window, and no ``valid`` without a line in any
-       window); ``convert`` case first_window.
+       window); the ``engine`` bench's Icarus reset test (no ``valid`` with no line
+       enabled after a reset in any phase); ``convert`` case first_window.
    * - R15
      - major
      - ``inl_raw`` leaves out the arbiter's aperture mismatch, which trim cannot
        remove.
      - The figure is taken at the arbiter inputs and says so in the README. The
        arbiter's aperture sigma is measured by its own testbench for the model.
-     - ``arb`` with ``--samples 2``: aperture sigma 0.93 to 1.19 ps at tt. The model
-       and the make target for levels at ``q`` are pending.
+     - ``arb`` with ``--samples 2``: aperture sigma 0.93 to 1.19 ps at tt. The
+       ``model`` bench bisects 21 arbiters at each corner and sample and adds their
+       offsets, common to the three lines, to every die. ``make inl-at-q`` stopped
+       before every level at ``q`` was found (``doc/inl-at-q.md``).
    * - R16
      - minor
      - ``done`` trips while both StrongARM outputs sag together near the aperture,
