@@ -1,0 +1,72 @@
+# kurri-vernier datasheet
+
+kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG13G2 at 1.2 V, with a calibration engine in standard cells beside it. It measures the interval from a Start edge to a Stop edge once in every 10 ns cycle of a 100 MHz clock, with an LSB of 9 to 30 ps over 1.08 to 1.32 V and -10 to 70 C, and returns a raw code and a corrected code from 0 to 31. The code rises with the interval. Two replica line pairs beside the main pair let a production trim remove part of the main line's mismatch by the median of three lines.
+
+## Operation
+
+Each cycle of `clk` is one conversion. While `clk` is high the conditioners are armed, and the first rising edge of `start` launches the slow line while the first rising edge of `stop` launches the fast line. Each of the 31 stages holds an arbiter that is clocked by the Stop tap and samples the Start tap, so stage k reads 1 while Start still leads Stop there. The engine samples the 31 arbiters on the falling edge of `clk`, counts the ones, and presents `code_raw`, `code` and `valid` during the low half that follows. The low half also resets both lines, so a cycle is exactly one conversion and one reset.
+
+In run mode only the main line pair switches. `code` is `code_raw` plus the table entry for that code, saturated to 0 to 31, once the table is valid; before that `code` equals `code_raw`.
+
+| Case in the window | code_raw | valid |
+|---|---|---|
+| Start and Stop seen, Stop within the range | ones count | 1 |
+| Start and Stop seen, Stop beyond the range | 31 | 1 |
+| Stop before Start | 0 | 1 |
+| No Stop | 31 | 0 |
+| No Start, or a Start before the conditioner is armed | 31 | 0 |
+| A Start or Stop still high when the window opens | 31 | 0 |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `start`, `stop` | in | Rising edges are timed. Any width from 0.3 ns. |
+| `clk` | in | 100 MHz, 50% duty. High is the conversion window, low is reset. |
+| `iref` | in | 10 uA sunk by the macro. |
+| `rst_n` | in | Engine reset, asserted asynchronously and released on the clock. Clears table-valid but not the table. |
+| `trim_en` | in | High for the trim sweep. Its falling edge computes the table and then sets table-valid. |
+| `line_sel[1:0]` | in | Test override. 0 lets the engine choose, 1 to 3 force main, replica A or replica B, and `code` then equals `code_raw`. |
+| `tbl_shift`, `tbl_din`, `tbl_dout` | in, in, out | 96-bit table shift port on the falling edge of `clk`. A load sets table-valid. |
+| `code_raw[4:0]` | out | Ones count of the 31 arbiters. |
+| `code[4:0]` | out | `code_raw` plus its table entry while table-valid, saturated to 0 to 31. |
+| `valid` | out | Both a Start and a Stop edge were seen in the window, with a line enabled. |
+| `vdda`, `vddd`, `vss` | supply | Macro supply, buffer and engine supply, ground. 1.08 to 1.32 V. |
+
+## Timing
+
+| Parameter | Value |
+|---|---|
+| Clock | 100 MHz, registers on the falling edge |
+| Conditioner armed after the rising edge of `clk` | within 0.2 ns at every corner (`cond` testbench) |
+| Start after the rising edge of `clk` | from 0.3 ns |
+| Full-scale range | 31 LSB after the zero-interval level |
+| Output latency | the codes of a window are on the outputs from the falling edge that closes it until the next falling edge |
+| First conversion after `rst_n` is released | the third falling edge, on the main line |
+| Table write after `trim_en` falls | 34 clocks, then table-valid is set |
+
+## Trim
+
+The trim measures the main line against the two replica lines and stores a correction for each main code. It runs once in production, and the table is then kept by the system, because the table is volatile.
+
+1. Hold `line_sel` at 0 and raise `trim_en`. The first window after `trim_en` rises clears the accumulators, and from the second window on the engine converts on main, A and B in turn.
+2. Sweep the interval from 2 LSB below the first transition level to 2 LSB above the last, in steps of at most LSB/8, and present each interval in three consecutive windows (main, A, B). Repeat the whole sweep R times. That is 281 intervals and 843 windows for R = 1, whatever the LSB.
+3. Lower `trim_en`. The engine writes the 32 entries in the following 33 windows and then sets table-valid.
+4. Read the table back through the shift port and check it (below).
+
+The transition levels of the main line do not start at a zero interval. At tt the model testbench places them 69 ps (5.6 LSB) below k LSB, from the select offset (-26.7 ps) and the arbiter aperture (-42.6 ps). A sweep that starts 2 LSB below a zero interval never reaches codes 1 to 3. You must therefore place the sweep on the part's own levels, which a zero-interval conversion and a short search for the first code give on the tester.
+
+The model has no noise, so every repeat of the sweep converts each interval to the same codes and the rounded means do not move. R = 1 is therefore used, and R = 8 changed the trimmed INL of the model by at most 0.01 LSB (see `doc/failures/model-trim-gain.md`). A tester whose interval source has jitter comparable to an LSB would need more repeats. The model does not cover that case.
+
+For each triple with all three codes valid, the engine adds median minus main, clamped to -8..7, to an accumulator for the main code and counts it. A count saturates at 255, and that code then stops accumulating. Each entry is floor(sum/count + 1/2) clamped to -4..3, or 0 for a code never seen.
+
+### Pattern and readback check
+
+`scripts/trim_pattern.py` writes the tester's pattern for a die of the model and the table that the engine must return:
+
+    python3 -m scripts.trim_pattern --seed 1 --output die1.json
+    python3 -m scripts.trim_pattern --check die1.json readback.txt
+
+The pattern file holds the intervals in tester order, the line order (main, A, B), R, the lead window, the 33 write windows, the expected table and the expected 96-bit readback. `--check` exits with 0 when the readback equals the expected bits, 1 when it differs, and 2 when the readback is short, long, garbled or missing. It also warns when the expected table is all zero, because a readback stuck low would then pass.
+
+The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1, and so on down to entry 0 bit 0. Each falling edge of `clk` with `tbl_shift` high takes one bit from `tbl_din` and presents the next on `tbl_dout`. To read the table without losing it, return `tbl_dout` to `tbl_din` for exactly 96 clocks. A readback with `tbl_din` held low leaves a table of zeros that is still marked valid. To restore a table after power-up, shift its 96 bits in the same order; the load sets table-valid.
