@@ -34,8 +34,8 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
      - INL is taken by code density everywhere. On transistors it comes from the
        transition levels of a zero-interval run, which equals code density for a
        uniform sweep.
-     - ``line`` (inl_raw, 8 seeds): 0.77 to 1.63 LSB on the extracted stage, met (CI
-       run of commit ad44fc0). The model's known staircase with a missing code
+     - ``line`` (inl_raw, 8 seeds): 0.76 to 1.63 LSB on the extracted stage, met (CI
+       run of commit 2156c77). The model's known staircase with a missing code
        (``tests/test_model_inl.py``). The ``model`` bench reports 6.7 and 7.3 missing
        codes a die after trim at tt (same runs as R1).
    * - R3
@@ -44,10 +44,11 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
      - ``kurri_vernier`` gives the macro its own supply (``vdda``), and the power row
        reads that supply alone. The engine's accumulators and table sit behind
        ``sg13g2_lgcp_1`` clock gates.
-     - ``staircase`` (power): 1.28 mW at tt on the extracted stage, open (CI run of
-       commit ad44fc0). ``flow``: the engine's run-mode power from the routed
-       netlist is 5.51 mW against its budget of 0.25 mW, open, with both clock gates
-       idle (commit da8e5b5, ``doc/failures/engine-input-timing.md``).
+     - ``staircase`` (power): 1.28 mW at tt on the extracted stage, open. ``flow``:
+       the engine's run-mode power from the routed netlist is 5.51 mW against its
+       budget of 0.25 mW, open, with both clock gates idle
+       (``doc/failures/engine-input-timing.md``). Both from the CI run of commit
+       2156c77.
    * - R4
      - major
      - 10 uA charging 15 to 20 pF of starving gates settles in 1.1 to 1.5 us.
@@ -149,9 +150,10 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
        each run at its last sample.
      - CPU time at tt (``signoff sim``): ``convert`` 823 s (3082 s before),
        ``staircase`` 841 s (2090 s before), on the stage schematic. With the
-       extracted stage the clean-clone CI run of commit ad44fc0 took 37.5 min,
-       ``convert`` and ``staircase`` 18 to 20 min a corner, so the 30 min aim is
-       open again (``signoff/pending``).
+       extracted stage, the model, the engine testbenches and the flow, the
+       clean-clone CI run of commit 2156c77 took 67 min, ``convert`` and
+       ``staircase`` 19 to 20 min a corner, so the 30 min aim is open
+       (``signoff/pending``).
    * - R11
      - critical
      - The first-cut delay is set by thresholds, not by the starving current: the LSB
@@ -208,10 +210,10 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
      - The arbiter's set-reset latch is removed and its internal nodes precharge
        while ``ck`` is low. Every run shunts each node with 1 GOhm (``rshunt``).
        On the extracted stage the stepping failed for most seeds, so ``line`` and
-       ``cycle`` find their operating point by a 2 us pseudo-transient in 1 ns
+       ``cycle`` find their operating point by a 1 us pseudo-transient in 1 ns
        steps (see the operating-point note).
      - ``line`` with 8 seeds at tt on the extracted stage (CI run of commit
-       ad44fc0): every seed converges, raw INL 0.77 to 1.63 LSB.
+       2156c77): every seed converges, raw INL 0.76 to 1.63 LSB.
    * - R18
      - minor
      - A failed tap ``meas`` in the ``line`` loop repeats the previous value.
@@ -224,4 +226,4 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
        it.
      - The fault builds and draws the fast cell with the slow cell's two units, and
        ``lsb`` is met at every corner without it.
-     - The faults stage of the CI run of commit ad44fc0, on the extracted stage.
+     - The faults stage of the CI run of commit 2156c77, on the extracted stage.

@@ -19,19 +19,31 @@ Each delay cell is one starved stage and a restoring inverter. The rising (measu
 
 ## Results
 
-Every whole-circuit figure below comes from the drawn and extracted `tdc_stage` in the line, with the conditioners, bias and macro wiring from their schematics, in the clean-clone CI run of commit ad44fc0 (`.ci/run` with an empty HOME, 8 cores). That run ended SIGNOFF OPEN on `signoff/kurri_vernier.toml`: every failed row stands in `signoff/pending`. Rows marked open are missed at the named corner.
+Every figure below comes from the clean-clone CI run of commit 2156c77 (`.ci/run` with an empty HOME, 8 cores), which ended SIGNOFF OPEN on `signoff/kurri_vernier.toml`: every failed row stands in `signoff/pending`. The transistor rows run the drawn and extracted `tdc_stage` in the line, with the conditioners, bias and macro wiring from their schematics. The model rows come from the numpy model on block simulations at the corner, with mismatch samples 1 and 2. The logic rows come from the RTL and the routed engine, at no process corner. Rows marked open are missed where named.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| LSB (`line`) | 9 to 30 ps | 11.96 | 12.88 | 11.34 | met |
-| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 0.77 to 1.63 | | | met, every seed converged |
+| LSB (`line`) | 9 to 30 ps | 11.96 | 12.89 | 11.34 | met |
+| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 0.76 to 1.63 | | | met, every seed converged |
 | Cycle (`cycle`) | at most 10 ns | 8.29 | 11.54 | 6.59 | open at ss_cold |
 | Staircase error (`staircase`) | at most 2 LSB | 0.73 | 12.75 | 0.45 | open at ss_cold |
 | Macro power at 100 MS/s (`staircase`) | at most 1 mW | 1.28 | | | open |
 | Whole-circuit failures (`convert`) | 0 | 0 | 7 | 0 | function_tt met, function open at ss_cold |
 | Bias settling (`startup`) | at most 1000 ns | 329 | 319 | 348 | met |
+| Model LSB against the line (`model`) | at most 10% | 3.85, 4.05 | 1.80, 8.64 | 1.74, 4.17 | met |
+| 99th-percentile INL after trim, 1000 dies (`model`) | at most 1.0 LSB | 1.68, 1.87 | 2.85, 2.99 | 1.31, 1.52 | open |
+| Reduction of that INL by trim (`model`) | at least 20% | -29.2, -23.9 | -31.2, -27.7 | -41.3, -26.0 | open |
+| Engine against the model (`engine`, cocotb on Verilator) | 0 failures | 0 | | | met |
+| Unknown outputs after reset (`engine`, Icarus) | 0 | 0 | | | met |
+| Setup slack of the routed engine (`flow`, slow and fast) | at least 0 ns | -4.753 | | | open |
+| Hold slack of the routed engine (`flow`) | at least 0 ns | 0.150 | | | met |
+| Route violations (`flow`) | 0 | 0 | | | met |
 
-At ss_cold the full-scale conversion takes 4.67 ns from the Start pin to the stage-31 `q`, where 3.9 ns fit the window half, so the cycle, the staircase and the late `convert` cases fail there (see `doc/failures/extracted-stage-ss-cold-window.md`). The extracted wiring also raised the power from 0.86 mW on the schematic to 1.28 mW. On the stage schematic the project's CI run of commit a00b4cc met every transistor row at every corner, and `signoff sim` runs on commit efa9cd4, the same circuit, give tau_f 49.3 ps, a power of 0.86 mW and a staircase error of 0.47 LSB at tt and a cycle of 9.66 ns at ss_cold.
+At ss_cold the full-scale conversion takes 4.67 ns from the Start pin to the stage-31 `q`, where 3.9 ns fit the window half, so the cycle, the staircase and the late `convert` cases fail there (see `doc/failures/extracted-stage-ss-cold-window.md`). The extracted wiring also raised the power from 0.86 mW on the schematic to 1.28 mW (`doc/failures/macro-power-current-set-cells.md`). On the stage schematic the project's CI run of commit a00b4cc met every transistor row at every corner, and `signoff sim` runs on commit efa9cd4, the same circuit, give tau_f 49.3 ps, a power of 0.86 mW and a staircase error of 0.47 LSB at tt and a cycle of 9.66 ns at ss_cold.
+
+The trim makes the model's INL worse at every corner, as the design review expected. The selects' offsets (sigma 4.5 to 10.5 ps) dominate the stage mismatch, and replica B's LSB is 8.6 ps against 12.3 ps on main in the drawn stage, so the table puts whole-LSB steps into the code (`doc/failures/model-trim-gain.md`). The engine misses setup because its inputs reach the falling-edge registers through the whole decode and trim datapath in half a cycle, and its run-mode power from the routed netlist is 5.51 mW against a budget of 0.25 mW with 4,623 cells against 3,000 (`doc/failures/engine-input-timing.md`).
+
+The four planted faults are caught in that run: a fast cell drawn with the slow cell's starving units fails lsb, the same slip in the layout script fails LVS of `tdc_stage`, a median that returns the larger code fails engine_bench, and a fast-line rail header drawn with one finger in the core fails model_lsb.
 
 ## Stage layout
 
@@ -39,7 +51,7 @@ The vernier stage `tdc_stage` is drawn by `layout/tdc_stage.py` from the kit's P
 
 The two selects and the arbiter fill five band rows below the delay rows. Each of the upper three band rows holds the same group of both selects (tap buffer, enable inverter and transmission gate of line 0, 1 or 2), and the lower two hold the select outputs and the arbiter. Nets inside a band row run on Metal2 and Metal4 tracks, and nets between rows on Metal5 risers. Each line tap runs on an unshielded Metal5 riser from its row down to its select group, and both risers of a slow and fast pair run up to the higher of the two rows, so that the pair sees the same load. Only one line runs in a window, so a tap may run beside a tap of another line but never beside its own pair. The s1 riser runs on the track next to the vbn strap, and the f1 and f0 risers on the tracks either side of vbp. vbn, vbp, clear, vrs, vrf, vdd and vss run vertically on Metal5. `make layout-png` redraws `doc/tdc_stage.png`.
 
-| Figure (`signoff run signoff/tdc_stage.toml` in the CI run of commit ad44fc0) | Value |
+| Figure (`signoff run signoff/tdc_stage.toml` in the CI run of commit 2156c77) | Value |
 |---|---|
 | DRC errors, kit deck | 0 |
 | LVS | match |
@@ -62,7 +74,7 @@ Two commands do all the set-up on a fresh machine of this kind, from the project
 | `make crossings` | runs the shortest testbench of each block once at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md` |
 | `make inl-at-q` | sweeps the Stop delay at one mismatch seed to find the transition levels at the arbiter outputs, outside CI (see `doc/inl-at-q.md`) |
 
-The project needs these tools on the machine: the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and `vlnggen`, xschem, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pending`, which CI prints.
+The project needs these tools on the machine: the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and `vlnggen`, xschem, Verilator, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME` with `openroad` and Yosys, Python 3 with numpy, pytest and cocotb (`.ci/run` installs the Python packages), and `signoff`, the sign-off command. The datasheet's plots also need matplotlib (`python3 -m scripts.datasheet_plots build/signoff/kurri_vernier`), which CI does not use. Only the last line SIGNOFF PASS of `signoff run` is a sign-off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pending`, which CI prints.
 
 ## Using the macro
 
@@ -72,17 +84,20 @@ The datasheet (`doc/datasheet.md`) is the user guide: pins, timing, the output c
 
 | Testbench | Circuit | Rows | Run time of one corner (s) |
 |---|---|---|---|
-| `line` | `tdc_macro`, Start and Stop together | lsb, inl_raw | 247 to 265, mismatch seeds 260 to 277 |
-| `cycle` | `tdc_macro` behind standard-cell drivers, a zero-interval window and a full-scale window | cycle | 514 to 884 |
-| `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 1131 to 1214 |
-| `convert` | `kurri_vernier`, 43 windows with 18 cases around one trim | function_tt, function | 1101 to 1126 |
+| `line` | `tdc_macro`, Start and Stop together | lsb, inl_raw | 171 to 198, mismatch seeds 169 to 187 |
+| `cycle` | `tdc_macro` behind standard-cell drivers, a zero-interval window and a full-scale window | cycle | 415 to 703 |
+| `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 1125 to 1157 |
+| `convert` | `kurri_vernier`, 43 windows with 18 cases around one trim | function_tt, function | 1142 to 1229 |
 | `startup` | `tdc_bias` with the starving gates of 186 cells | startup | 1 |
+| `model` | command: a zero-interval line, a chain of 12 extracted stages with each line launched alone, 21 arbiters bisected together, then the numpy model over 1000 dies | model_lsb, inl_trimmed, trim_gain | 345 to 388 for each mismatch sample |
+| `engine` | command: cocotb on Verilator with five model dies, then the Icarus reset test | engine_bench, engine_reset | 21, once |
+| `flow` | command: the OpenROAD flow on `tdc_engine`, then timing at the slow and fast corners and run-mode power | engine_setup_slack, engine_hold_slack, engine_route | 1424 on two threads, once |
 | `arb` | 21 `tdc_arb` on shared tap drivers: operating point, aperture bisection, timing near and far from the aperture, and with `--samples 2` a mismatch sweep of all 21 | none (design testbench) | about 270 without mismatch, about 420 for each sample |
 | `cond` | `tdc_cond` behind the `arm` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | about 55 |
 | `cell` | six `tdc_stage` and 30 separate slow and fast cells, with `tdc_bias` at 10, 9 and 11 uA | none (design testbench): tau, LSB, iref sensitivity, saturation margin, and with `--samples 2` the stage sigma | about 60 |
 | `stage` (configuration `signoff/tdc_stage.toml`) | eight `tdc_stage` biased from mirror diodes fed through 20 MOhm | lsb of `tdc_stage` | about 10 |
 
-Each run is one ngspice thread. The times are the wall time of each run in the CI run of commit ad44fc0, taken from its deck and log files, on an 8-core machine that ran up to eight of them at once, so they include some waiting. The whole-circuit testbenches run the extracted stage. That CI run took 37 min in all, over the 30 min aim (see `signoff/pending`). The `cell`, `arb` and `cond` design testbenches have no row, so `signoff run` does not run them; their figures come from `signoff sim` runs named in the notes in `doc/failures/`.
+Each run is one ngspice thread, and the flow runs on two. The times are the wall time of each run in the CI run of commit 2156c77, taken from its deck and log files, on an 8-core machine that ran up to eight of them at once, so they include some waiting. The whole-circuit testbenches run the extracted stage. That CI run took 67 min in all, over the 30 min aim (see `signoff/pending`). The rows took 46 min, because signoff starts the benches in the order of the rows and the flow, the last, started 21 min in and took 24 min on its two threads. The faults took 20 min, most of it the core fault, which runs the `model` testbench again at three corners, two samples at a time. The `cell`, `arb` and `cond` design testbenches have no row, so `signoff run` does not run them; their figures come from `signoff sim` runs named in the notes in `doc/failures/`.
 
 Every testbench is a plain ngspice deck in `benches/`, run by `signoff` with the kit's models at each corner. The line, staircase and convert figures are computed by the post scripts in `scripts/`, which have their own tests in `tests/`.
 

@@ -12,7 +12,7 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 |---|---|---|
 | Start and Stop seen, Stop within the range | ones count | 1 |
 | Start and Stop seen, Stop beyond the range | 31 | 1 |
-| Stop before Start | 0 | 1 |
+| Stop before Start by more than the range's offset | 0 | 1 |
 | No Stop | 31 | 0 |
 | No Start, or a Start before the conditioner is armed | 31 | 0 |
 | A Start or Stop still high when the window opens | 31 | 0 |
@@ -40,10 +40,45 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 | Clock | 100 MHz, registers on the falling edge |
 | Conditioner armed after the rising edge of `clk` | within 0.2 ns at every corner (`cond` testbench) |
 | Start after the rising edge of `clk` | from 0.3 ns |
-| Full-scale range | 31 LSB after the zero-interval level |
+| Range | 31 LSB, starting about 70 ps before a zero interval at tt, because of the selects' and arbiters' offsets (`model` testbench) |
 | Output latency | the codes of a window are on the outputs from the falling edge that closes it until the next falling edge |
 | First conversion after `rst_n` is released | the third falling edge, on the main line |
-| Table write after `trim_en` falls | 34 clocks, then table-valid is set |
+| Table write after `trim_en` falls | 33 falling edges of `clk`, the last of which sets table-valid |
+
+## Performance
+
+Every figure below comes from the clean-clone CI run of commit 2156c77 (`.ci/run`, `signoff run signoff/kurri_vernier.toml`). The transistor rows (lsb to startup) run the drawn and extracted `tdc_stage` in all 31 stages, with the other blocks from their schematics. inl_raw is taken at the arbiter inputs with 8 mismatch seeds at tt. The model rows come from the numpy model over 1000 dies, on block simulations at each corner with mismatch samples 1 and 2, and a range gives both samples. The engine rows come from the RTL (cocotb on Verilator, Icarus) and from the routed engine timed at its own slow and fast corners. The table is generated from the run's values by `python3 -m scripts.datasheet_plots build/signoff/kurri_vernier --table`.
+
+| Row | Figure | Limit | Unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| lsb | Vernier LSB, mean of the 31 stages of the main line | 9 to 30 | ps | 11.96 | 12.89 | 11.34 |
+| cycle | Conversion at full scale plus reset | at most 10 | ns | 8.291 | 11.54 | 6.587 |
+| staircase | Raw code against its best-fit staircase, 16 intervals across the range, whole circuit | at most 2 | LSB | 0.7253 | 12.75 | 0.4462 |
+| inl_raw | Maximum INL before trim, main line with mismatch | at most 2 | LSB | 0.763 to 1.63 |  |  |
+| power | Macro power at 100 MS/s in run mode | at most 1.0 | mW | 1.283 |  |  |
+| function_tt | Whole circuit with its logic: range ends, missing Stop, rising intervals, one trim triple | at most 0 |  | 0 |  |  |
+| function | Whole circuit with its logic at every corner | at most 0 |  | 0 | 7 | 0 |
+| startup | Bias voltages within 1% of final after the supply ramp | at most 1000 | ns | 329.1 | 319.2 | 348.4 |
+| model_lsb | Model LSB against the transistor line, magnitude of the difference | at most 10 | % | 3.85 to 4.04 | 1.8 to 8.64 | 1.74 to 4.17 |
+| inl_trimmed | 99th-percentile maximum INL after trim over 1000 dies (model) | at most 1.0 | LSB | 1.68 to 1.87 | 2.85 to 2.99 | 1.31 to 1.52 |
+| trim_gain | Reduction of the 99th-percentile maximum INL by trim (model) | at least 20 | % | -29.2 to -23.9 | -31.2 to -27.7 | -41.3 to -26 |
+| engine_bench | Calibration engine against the model, cocotb on Verilator | at most 0 |  | 0 |  |  |
+| engine_reset | Output bits still unknown after reset, Icarus | at most 0 |  | 0 |  |  |
+| engine_setup_slack | Worst setup slack of the routed engine, slow and fast corners, 5% derate | at least 0 | ns | -4.753 |  |  |
+| engine_hold_slack | Worst hold slack of the routed engine, slow and fast corners, 5% derate | at least 0 | ns | 0.15 |  |  |
+| engine_route | Routing and DRC violations of the routed engine | at most 0 |  | 0 |  |  |
+
+These rows are not met: cycle, staircase and function at ss_cold, power, inl_trimmed, trim_gain and engine_setup_slack. `signoff/pending` gives each with its reason. At ss_cold the full-scale conversion takes 4.67 ns where 3.9 ns fit the window half, so a Stop near the top of the range is not resolved there, and the codes above about 17 read 31. The trim raises the INL instead of lowering it, so the corrected `code` is worse than `code_raw` on a typical die of the model. The engine misses setup at its slow corner, and its run-mode power from the routed netlist is 5.51 mW, beside the macro's 1.28 mW.
+
+![Raw code against the interval at each corner, staircase testbench](datasheet_staircase.png)
+
+![LSB at each corner, line testbench, with the limits of 9 and 30 ps](datasheet_lsb.png)
+
+![Maximum INL of 1000 model dies before and after trim at tt](datasheet_inl.png)
+
+![Layout of one vernier stage](tdc_stage.png)
+
+The plots are drawn by `python3 -m scripts.datasheet_plots build/signoff/kurri_vernier` from the same run (matplotlib). The INL plot runs the model again on the parameter files that the `model` testbench wrote at tt.
 
 ## Trim
 
@@ -70,3 +105,14 @@ For each triple with all three codes valid, the engine adds median minus main, c
 The pattern file holds the intervals in tester order, the line order (main, A, B), R, the lead window, the 33 write windows, the expected table and the expected 96-bit readback. `--check` exits with 0 when the readback equals the expected bits, 1 when it differs, and 2 when the readback is short, long, garbled or missing. It also warns when the expected table is all zero, because a readback stuck low would then pass.
 
 The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1, and so on down to entry 0 bit 0. Each falling edge of `clk` with `tbl_shift` high takes one bit from `tbl_din` and presents the next on `tbl_dout`. To read the table without losing it, return `tbl_dout` to `tbl_din` for exactly 96 clocks. A readback with `tbl_din` held low leaves a table of zeros that is still marked valid. To restore a table after power-up, shift its 96 bits in the same order; the load sets table-valid.
+
+## What was run and what was not
+
+Every row of the specification is run by `signoff run signoff/kurri_vernier.toml` in CI at tt, ss_cold and ff_hot, with 8 mismatch seeds for inl_raw and 2 for the model rows. The whole-circuit testbenches run the drawn and extracted `tdc_stage` (six delay cells, two selects and the arbiter with their wiring) in all 31 stages, and the conditioners, the bias, the core, the macro and the top level from their schematics with estimated wire loads. The engine runs in the whole circuit as RTL through d_cosim behind the kit's standard-cell buffers, and it is not simulated at gate level.
+
+These were not run or are not covered:
+- the crossings of the specification's ranges outside the three corners are run once by `make crossings` (`doc/crossings.md`), outside CI, and the misses found there are not mended;
+- the transition levels at the arbiter outputs (`make inl-at-q`) were not found for every stage, so the raw INL is taken at the arbiter inputs and the arbiters' aperture spread enters only through the model;
+- noise and jitter are not simulated, because ngspice's devices are silent in transient, so the model's trim sees no noise and R = 1 rests on that;
+- the engine's timing, power and cell count come from the routed netlist with the flow's own timing at the slow and fast corners, and no gate-level simulation was run;
+- only the stage is drawn, so the macro's wiring between stages, the bias and the conditioners carry estimated loads.
