@@ -42,3 +42,15 @@ The best figure is a reduction of -7.6% (seed 2, attempt 3c), and -23.9% as spec
 ## Placing the sweep
 
 The levels of the main line sit 69 ps (5.6 LSB) below k LSB at tt, from a select offset of -26.7 ps and an arbiter aperture of -42.6 ps. A sweep that starts 2 LSB below a zero interval (`--from-zero`) then never reaches codes 1 to 3, and the same spread for the INL leaves them with no width. That gives 2.50 and 2.62 LSB before trim, 2.82 and 2.91 after. The testbench places both the sweep and the spread on the nominal levels, so you must do the same on the tester and take the offset from the characterised part.
+
+## The model beside the architecture's budget runs
+
+The budget Monte Carlo runs in the Risks section of the architecture gave by code density 0.20 and 0.68 LSB before and after trim at a stage sigma of 0.03 LSB, 0.29 and 0.89 at 0.05, and 0.55 and 1.26 at 0.1. The model, on the budget die of `tests/test_model_review.py` (cells only, no select or arbiter offset) with 1000 dies at each of seeds 1 to 4, gives:
+
+| Stage sigma (LSB) | Before trim (LSB) | After trim (LSB) | Architecture's runs, before and after (LSB) |
+|---|---|---|---|
+| 0.03 | 0.168 (spread 0.005) | 0.58 (spread 0.04) | 0.20, 0.68 |
+| 0.05 | 0.280 (spread 0.008) | 0.91 (spread 0.010) | 0.29, 0.89 |
+| 0.1 | 0.556 (spread 0.013) | 1.25 (spread 0.034) | 0.55, 1.26 |
+
+At 0.05 and 0.1 the two agree within two spreads. At 0.03 the model is about 16% lower, beyond sampling error. The model's raw INL scales with the stage sigma (5.6 times it at all three), as a sum of independent stage errors must, while the 0.20 of those runs at 0.03 lies above that line. The model takes each code's width from the exact transition levels. An INL read from a histogram of a finite sweep adds a quantization and counting error to every width that does not shrink with the sigma, so it weighs most at the smallest sigma, and that is the likely cause. The architecture does not state the runs' method in enough detail to check this, so the difference is recorded here and nothing in the model was changed for it.
