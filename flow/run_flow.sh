@@ -12,14 +12,13 @@ results=$work/results/$base
 lib=$flow_home/platforms/ihp-sg13g2/lib
 sta=$work/sta
 
-# Run the flow to the routed database on every core
-# signoff starts it last, and detailed routing scales with threads.
+# Run the flow to the routed database on two cores
 echo "flow: running ORFS in $work"
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects" "$sta"
 mkdir -p "$sta"
 status=0
 TIMEFORMAT='wall %R s, user %U s, sys %S s'
-{ time make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$(nproc)" \
+{ time make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
     finish >"$work/flow.log" 2>&1 || status=$?; } 2>"$work/flow_time.txt"
 if [ "$status" -ne 0 ] || [ ! -s "$results/6_final.odb" ] || [ ! -s "$results/6_final.spef" ]; then
   tail -n 30 "$work/flow.log"
