@@ -17,10 +17,8 @@ SIZES = {
     "restore_pmos": ("4u", "0.13u", 2),
     "restore_nmos": ("0.4u", "0.13u", 1),
     "clear_nmos": ("0.6u", "0.13u", 1),
-    "sel_en_p": ("0.3u", "0.13u", 1), "sel_en_n": ("0.15u", "0.13u", 1),
-    "sel_tap_p": ("0.3u", "0.13u", 1), "sel_tap_n": ("0.8u", "0.13u", 1),
-    "sel_gate_p": ("0.5u", "0.13u", 1), "sel_gate_n": ("0.5u", "0.13u", 1),
-    "sel_out_p": ("1u", "0.13u", 1), "sel_out_n": ("0.5u", "0.13u", 1),
+    "gate_p": ("0.6u", "0.13u", 2), "gate_n": ("3u", "0.3u", 2),
+    "nand_p": ("1u", "0.13u", 1), "nand_n": ("1u", "0.13u", 1),
     "arb_clock_p": ("0.3u", "0.13u", 1), "arb_latch_p": ("0.5u", "0.13u", 1),
     "arb_reset_p": ("0.15u", "0.13u", 1), "arb_latch_n": ("0.8u", "0.13u", 1),
     "arb_input_n": ("0.8u", "0.13u", 1), "arb_short_n": ("0.15u", "0.13u", 1),
@@ -136,7 +134,7 @@ def pcell(cell, name, params, x, y):
 
 
 # Stage width and delay row geometry (row coordinates: vss rail at 0, vdd rail at ROW)
-WIDTH = 11.1
+WIDTH = 12.9
 ROW = 7.0
 RAIL = 0.39
 LINE_Y, TAP_Y, NMOS_Y = 3.32, 0.9, 0.8
@@ -242,10 +240,9 @@ def delay_row(kind):
     hwire(cell, M2, bridge_x, out_x, 1.5)
     via(cell, 2, out_x, 1.5)
     stack(cell, out_x, 4.5, 3)
-    vwire(cell, M3, out_x, TAP_Y, 4.5)
+    vwire(cell, M3, out_x, 1.5, 4.5)
     via(cell, 3, out_x, LINE_Y)
     hwire(cell, M4, out_x, WIDTH - 0.1, LINE_Y)
-    via(cell, 3, out_x, TAP_Y)
 
     # Wire the gated rail
     rail = "vrs" if kind == "slow" else "vrf"
@@ -260,6 +257,46 @@ def delay_row(kind):
     return cell, out_x
 
 
+# Tap gate geometry (delay row coordinates)
+GATE_N_X, GATE_P_X, GATE_P_Y = 11.0, 11.1, 4.2
+EN_X = 11.5
+NB_X = 12.51
+
+
+def tap_gate():
+    """NAND2 of tap and enable right of the delay cell; the same cell serves every row."""
+    cell = layout.create_cell("tdc_tap_gate")
+
+    # Place the series pull-down (en at vss, tap at nb) and the two pull-ups
+    pull_down = Device(cell, "nmos", "gate_n", GATE_N_X, NMOS_Y)
+    pull_up = Device(cell, "pmos", "gate_p", GATE_P_X, GATE_P_Y)
+    box(cell, PSD, pull_up.x - 0.18, pull_up.y - 0.3, pull_up.right + 0.18, pull_up.top + 0.3)
+    vwire(cell, M1, pull_down.strip(0), 0, NMOS_Y, 0.16)
+    for k in (0, 2):
+        box(cell, M1, pull_up.strip(k) - 0.08, pull_up.top - 0.1, pull_up.strip(k) + 0.08, ROW)
+
+    # Join the enable gates and take them up to the en strap
+    en_y = pull_down.top + 0.33
+    box(cell, POLY, pull_up.gate(0) - 0.065, pull_down.top, pull_up.gate(0) + 0.065, pull_up.y)
+    poly_contact(cell, EN_X, en_y)
+    stack(cell, EN_X, en_y, 5, False)
+
+    # Join the tap gates and contact them under the out bar
+    tap_x = 12.0
+    box(cell, POLY, tap_x + 0.02, pull_down.top, tap_x + 0.15, LINE_Y + 0.15)
+    box(cell, POLY, pull_up.gate(1) - 0.065, LINE_Y - 0.15, pull_up.gate(1) + 0.065, pull_up.y)
+    poly_contact(cell, tap_x, LINE_Y)
+    stack(cell, tap_x, LINE_Y, 4, False)
+
+    # Wire nb from both drains down to the tap wire track
+    via(cell, 1, pull_up.strip(1), pull_up.y + 0.15)
+    via(cell, 1, pull_down.strip(2), 1.55)
+    hwire(cell, M2, pull_up.strip(1), NB_X, pull_up.y + 0.15)
+    vwire(cell, M2, NB_X, TAP_Y, pull_up.y + 0.15)
+    stack(cell, NB_X, TAP_Y, 4, bottom=2)
+    return cell
+
+
 # Band row geometry (row coordinates: vdd rail at 0, vss rail at BAND_ROW)
 BAND_ROW = 5.7
 PMOS_TOP, NMOS_BOTTOM = 2.51, 4.01
@@ -270,22 +307,21 @@ COLUMN_GAP = 0.25
 
 # Track slots (layer, y): low slots suit pmos drains, high slots nmos drains
 LOW = [(M2, 1.75), (M4, 1.75), (M2, 1.25), (M4, 1.25), (M2, 0.75), (M4, 0.75), (M2, 0.25), (M4, 0.25)]
-HIGH = [(M2, 4.75), (M4, 4.75)]
+HIGH = [(M2, 4.8), (M4, 4.75)]
 MIDDLE = [(M4, 2.25), (M4, 2.75), (M4, 3.25), (M4, 3.75), (M4, 4.25)]
 
 
-def sel3_columns(name, out, inputs):
-    """Columns of tdc_sel3: (pmos, nmos, gate mode), each device (size, gate, strip nets)."""
-    columns = []
-    tb, enb, mux = f"{name}.tb", f"{name}.enb", f"{name}.mux"
-    for i in range(3):
-        columns += [
-            (("sel_tap_p", inputs[i], ["vdd", f"{tb}{i}"]), ("sel_tap_n", inputs[i], ["vss", f"{tb}{i}"]), "shared"),
-            (("sel_en_p", f"en{i}", ["vdd", f"{enb}{i}"]), ("sel_en_n", f"en{i}", ["vss", f"{enb}{i}"]), "shared"),
-            (("sel_gate_p", f"{enb}{i}", [f"{tb}{i}", mux]), ("sel_gate_n", f"en{i}", [f"{tb}{i}", mux]), "split"),
-        ]
-    columns.append((("sel_out_p", mux, ["vdd", out]), ("sel_out_n", mux, ["vss", out]), "shared"))
-    return columns
+def nand3_columns(name, out):
+    """Output NAND3 of tdc_sel3 (series stack out, y1, y2, vss), nb2 column first."""
+    y1, y2 = f"{name}.y1", f"{name}.y2"
+    # The middle column has signals on both strips of both devices, so its gates
+    # are contacted beside it; each outer column keeps its gate strip clear of a
+    # second signal that would have to cross the gate contact.
+    return [
+        (("nand_p", f"{name}.nb2", [out, "vdd"]), ("nand_n", f"{name}.nb2", ["vss", y2]), "shared"),
+        (("nand_p", f"{name}.nb1", ["vdd", out]), ("nand_n", f"{name}.nb1", [y1, y2]), "split"),
+        (("nand_p", f"{name}.nb0", ["vdd", out]), ("nand_n", f"{name}.nb0", [y1, out]), "shared"),
+    ]
 
 
 ARB_COLUMNS = [
@@ -436,28 +472,30 @@ class Band:
         box(self.cell, PSD, 0, PMOS_TOP - 1.9, WIDTH, PMOS_TOP + 0.3)
 
 
-# Stack order: band rows at the bottom, then the delay rows in common-centroid order
-LINE_ORDER = ["s0", "f1", "f2", "s2", "s1", "f0"]
-# Tap risers are unshielded, about 0.7 um from their neighbours. Only one line runs
-# in a window, so a tap may sit beside a tap of another line, never beside its own
-# pair; the vss strap fills the narrow slot between vrs and vrf.
-TAP_X = {"s1": 1.86, "s0": 2.78, "s2": 3.7, "f1": 4.62, "f0": 6.55, "f2": 8.73}
-BAND_START = 1.0
-BAND_ROWS = 5
-PORTS = ["en0", "en1", "en2", "q", "done"]
+# Stack order: band rows at the bottom, then the delay rows pair by pair, main nearest
+LINE_ORDER = ["f0", "s0", "s1", "f1", "f2", "s2"]
+# nb risers, each row's nearer the tap gates than those of the rows above, so that no
+# riser crosses the nb wire of a row below its own
+NB_X_SLOT = {"f0": 8.73, "s0": 6.55, "s1": 4.62, "f1": 3.7, "f2": 2.78, "s2": 1.86}
+# The NAND3 row starts so that the main line's gates sit under the main nb risers.
+BAND_STARTS = [1.0, 1.0, 1.0]
+BAND_ROWS = 3
+PORTS = ["q", "done"]
+
+
+def nb_net(line):
+    return f"{'start' if line[0] == 's' else 'stop'}.nb{line[1]}"
 
 
 def band_rows():
-    """Band rows from the bottom: the arbiter core, then one select group of each line per row."""
-    start = sel3_columns("start", "start_tap", ["s_out0", "s_out1", "s_out2"])
-    stop = sel3_columns("stop", "stop_tap", ["f_out0", "f_out1", "f_out2"])
+    """Band rows from the bottom: the arbiter outputs, the arbiter core, the output NAND3s with the rest of the core."""
+    start = nand3_columns("start", "start_tap")
+    stop = nand3_columns("stop", "stop_tap")
     arb = ARB_COLUMNS
     return [
+        [arb[6], arb[5], arb[3], arb[2], arb[4], arb[1], arb[0]],
         [arb[7], arb[8], arb[9], arb[10], arb[11], arb[12]],
-        [start[9], stop[9], arb[13], arb[14], arb[6], arb[5], arb[3], arb[2]],
-        start[6:9] + stop[6:9] + [arb[4]],
-        start[3:6] + stop[3:6] + [arb[1]],
-        start[0:3] + stop[0:3] + [arb[0]],
+        start + stop + [arb[13], arb[14]],
     ]
 
 
@@ -471,21 +509,21 @@ def delay_y(row, y):
     return base + row * ROW + y if row % 2 == 0 else base + (row + 1) * ROW - y
 
 
-TAP_NETS = {f"{line[0]}_out{line[1]}" for line in LINE_ORDER}
+NB_NETS = {nb_net(line): line for line in LINE_ORDER}
 
 
-def tap_top(net, taps):
-    """Top of a tap riser; both lines of a pair run to the higher row, so their taps match."""
-    pair = [name for name in taps if name[2:] == net[2:]]
-    return max(delay_y(taps[name], TAP_Y) for name in pair)
+def nb_top(line):
+    """Top of an nb riser; both lines of a pair run to the higher row, so their loads match."""
+    pair = [index for index, other in enumerate(LINE_ORDER) if other[1] == line[1]]
+    return max(delay_y(index, TAP_Y) for index in pair)
 
 
 def choose_risers(spans, wanted):
     """Pick an x for each riser, clear of the straps and of risers that share its height."""
     chosen = {}
-    for net in sorted(spans, key=lambda n: n not in TAP_NETS):
+    for net in sorted(spans, key=lambda n: n not in NB_NETS):
         y1, y2 = spans[net]
-        if net in TAP_NETS:
+        if net in NB_NETS:
             chosen[net] = wanted[net]
             continue
         for step in range(200):
@@ -512,7 +550,7 @@ def build():
     bands = []
     for index, group in enumerate(band_rows()):
         band = Band(f"tdc_band{index}")
-        end = band.block(BAND_START, group) - COLUMN_GAP
+        end = band.block(BAND_STARTS[index], group) - COLUMN_GAP
         if end > WIDTH - 0.15:
             raise SystemExit(f"band row {index} ends at {end:.2f} um")
         band.rails()
@@ -523,17 +561,15 @@ def build():
     for index, band in enumerate(bands):
         for net, x, y, strip in band.terminals:
             rows_of.setdefault(net, {}).setdefault(index, []).append(x)
-    taps = {f"{line[0]}_out{line[1]}": index for index, line in enumerate(LINE_ORDER)}
     spans, wanted = {}, {}
     for net, rows in rows_of.items():
-        if len(rows) > 1 or net in taps:
+        if len(rows) > 1 or net in NB_NETS:
             low, high = min(rows) * BAND_ROW, (max(rows) + 1) * BAND_ROW
-            if net in taps:
-                high = tap_top(net, taps)
+            if net in NB_NETS:
+                high = nb_top(NB_NETS[net])
             spans[net] = (low, high)
             xs = [x for row in rows.values() for x in row]
-            wanted[net] = TAP_X[[line for line in LINE_ORDER if f"{line[0]}_out{line[1]}" == net][0]] \
-                if net in TAP_NETS else sum(xs) / len(xs)
+            wanted[net] = NB_X_SLOT[NB_NETS[net]] if net in NB_NETS else sum(xs) / len(xs)
     risers = choose_risers(spans, wanted)
 
     # Route and place band rows
@@ -547,24 +583,48 @@ def build():
             if index in rows_of[net]:
                 ends.setdefault(net, []).append(band_y(index, band.tracks[net][1]))
 
-    # Place delay rows and run their taps down to the selects
+    # Place delay rows with their tap gates, and run nb down to the NAND3s
     outs = {}
+    gate = tap_gate()
     for index, line in enumerate(LINE_ORDER):
         kind = "slow" if line[0] == "s" else "fast"
         if kind not in outs:
             outs[kind] = delay_row(kind)
         cell, out_x = outs[kind]
         mirror = pya.DTrans.M0 if index % 2 else pya.DTrans.R0
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(mirror, 0, delay_y(index, 0))))
-        net = f"{line[0]}_out{line[1]}"
+        for placed in (cell, gate):
+            top.insert(pya.DCellInstArray(placed.cell_index(), pya.DTrans(mirror, 0, delay_y(index, 0))))
+        net = nb_net(line)
         y = delay_y(index, TAP_Y)
-        hwire(top, M4, TAP_X[f"s{line[1]}"], out_x, y)
+        hwire(top, M4, risers[net], NB_X, y)
         via(top, 4, risers[net], y)
-        ends[net] += [y, tap_top(net, taps)]
+        ends[net] += [y, nb_top(line)]
         y = delay_y(index, LINE_Y)
         name = f"{line[0]}_{{}}{line[1]}"
         label(top, M4, name.format("in"), 0, y - 0.1, 0.4, y + 0.1)
         label(top, M4, name.format("out"), WIDTH - 0.4, y - 0.1, WIDTH, y + 0.1)
+
+    # Run each enable on a strap over its pair of rows
+    for line in range(3):
+        ys = [delay_y(index, NMOS_Y + 1.5 + 0.33) for index, name in enumerate(LINE_ORDER) if name[1] == str(line)]
+        vwire(top, M5, EN_X, min(ys), max(ys))
+        label(top, M5, f"en{line}", EN_X - 0.1, min(ys) - 0.1, EN_X + 0.1, min(ys) + 0.1)
+
+    # Match the tap wires into the arbiter: the shorter riser runs on down past its last track
+    def wire(net):
+        tracks = sum(band.tracks[net][3] - band.tracks[net][2] for band in bands if net in band.tracks)
+        return tracks + max(ends[net]) - min(ends[net])
+
+    short, long_ = sorted(("start_tap", "stop_tap"), key=wire)
+    low = min(ends[short]) - (wire(long_) - wire(short))
+    for net, x in risers.items():
+        if net != short and abs(x - risers[short]) < 0.5 and min(ends[net]) < min(ends[short]) and max(ends[net]) > low - 0.5:
+            raise SystemExit(f"{short} cannot run down past {net}")
+    if low < 0.5:
+        raise SystemExit(f"{short} would need to run down to {low:.2f} um")
+    ends[short].append(low)
+    for net in ("start_tap", "stop_tap"):
+        print(f"{net}: {wire(net):.2f} um")
 
     # Draw risers
     for net, x in risers.items():
@@ -577,13 +637,6 @@ def build():
                 layer, y, x1, x2 = band.tracks[net]
                 y = band_y(index, y)
                 label(top, layer, net, x1 - 0.1, y - 0.1, x1 + 0.3, y + 0.1)
-
-    # Report the tap wires into the arbiter
-    for net in ("start_tap", "stop_tap"):
-        length = sum(band.tracks[net][3] - band.tracks[net][2] for band in bands if net in band.tracks)
-        if net in risers:
-            length += max(ends[net]) - min(ends[net])
-        print(f"{net}: {length:.2f} um")
 
     # Draw rails and taps, join them by straps
     rails = [band_y(i, 0) for i in range(BAND_ROWS)] + [band_y(i, BAND_ROW) for i in range(BAND_ROWS)]
