@@ -22,6 +22,7 @@ C {opin.sym} -300 -160 0 0 {name=p13 lab=hit}
 C {iopin.sym} -300 -140 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -300 -120 0 0 {name=p15 lab=vss}
 C {ipin.sym} -300 -100 0 0 {name=p16 lab=clear}
+C {ipin.sym} -300 -80 0 0 {name=p17 lab=clr}
 
 C {tdc_stage.sym} 200 0 0 0 {name=xstage[30:0]}
 C {lab_pin.sym} 100 -100 0 0 {name=l1 lab=s0[30:1],start0}
@@ -36,6 +37,7 @@ C {lab_pin.sym} 100 60 0 0 {name=l9 lab=en2}
 C {lab_pin.sym} 100 80 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 100 100 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} 100 120 0 0 {name=l60 lab=clear}
+C {lab_pin.sym} 100 140 0 0 {name=l63 lab=clr}
 C {lab_pin.sym} 300 120 0 0 {name=l61 lab=vrs}
 C {lab_pin.sym} 300 140 0 0 {name=l62 lab=vrf}
 C {lab_pin.sym} 300 -100 0 0 {name=l12 lab=s0[31:1]}

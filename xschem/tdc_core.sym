@@ -27,6 +27,7 @@ B 5 97.5 -82.5 102.5 -77.5 {name=hit dir=out}
 B 5 97.5 77.5 102.5 82.5 {name=vdd dir=inout}
 B 5 97.5 97.5 102.5 102.5 {name=vss dir=inout}
 B 5 -102.5 117.5 -97.5 122.5 {name=clear dir=in}
+B 5 -102.5 137.5 -97.5 142.5 {name=clr dir=in}
 T {@symname} 0 -140 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}
 T {start0} -75 -106 0 0 0.15 0.15 {}
@@ -41,6 +42,7 @@ T {en2} -75 54 0 0 0.15 0.15 {}
 T {vbn} -75 74 0 0 0.15 0.15 {}
 T {vbp} -75 94 0 0 0.15 0.15 {}
 T {clear} -75 114 0 0 0.15 0.15 {}
+T {clr} -75 134 0 0 0.15 0.15 {}
 T {therm[30:0]} 75 -106 0 1 0.15 0.15 {}
 T {hit} 75 -86 0 1 0.15 0.15 {}
 T {vdd} 75 74 0 1 0.15 0.15 {}

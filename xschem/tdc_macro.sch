@@ -67,6 +67,7 @@ C {lab_pin.sym} 400 260 0 0 {name=l36 lab=en2}
 C {lab_pin.sym} 400 280 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 400 300 0 0 {name=l38 lab=vbp}
 C {lab_pin.sym} 400 320 0 0 {name=l60 lab=clear}
+C {lab_pin.sym} 400 340 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 600 100 0 0 {name=l39 lab=therm[30:0]}
 C {lab_pin.sym} 600 120 0 0 {name=l40 lab=hit}
 C {lab_pin.sym} 600 280 0 0 {name=l41 lab=vdd}

@@ -31,6 +31,7 @@ C {iopin.sym} -300 0 0 0 {name=p21 lab=vss}
 C {ipin.sym} -300 20 0 0 {name=p22 lab=clear}
 C {iopin.sym} -300 40 0 0 {name=p23 lab=vrs}
 C {iopin.sym} -300 60 0 0 {name=p24 lab=vrf}
+C {ipin.sym} -300 80 0 0 {name=p25 lab=clr}
 
 T {slow cells, Start lines} 0 -100 0 0 0.2 0.2 {}
 C {tdc_dly_slow.sym} 0 0 0 0 {name=xs0}
@@ -120,3 +121,4 @@ C {lab_pin.sym} 1320 110 0 0 {name=l57 lab=q}
 C {lab_pin.sym} 1320 150 0 0 {name=l58 lab=done}
 C {lab_pin.sym} 1200 50 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1200 250 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 1080 190 0 0 {name=l61 lab=clr}

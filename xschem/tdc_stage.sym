@@ -35,6 +35,7 @@ B 5 97.5 97.5 102.5 102.5 {name=vss dir=inout}
 B 5 -102.5 117.5 -97.5 122.5 {name=clear dir=in}
 B 5 97.5 117.5 102.5 122.5 {name=vrs dir=inout}
 B 5 97.5 137.5 102.5 142.5 {name=vrf dir=inout}
+B 5 -102.5 137.5 -97.5 142.5 {name=clr dir=in}
 L 4 -100 -100 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
@@ -70,6 +71,7 @@ T {en2} -75 54 0 0 0.15 0.15 {}
 T {vbn} -75 74 0 0 0.15 0.15 {}
 T {vbp} -75 94 0 0 0.15 0.15 {}
 T {clear} -75 114 0 0 0.15 0.15 {}
+T {clr} -75 134 0 0 0.15 0.15 {}
 T {vrs} 75 114 0 1 0.15 0.15 {}
 T {vrf} 75 134 0 1 0.15 0.15 {}
 T {s_out0} 75 -106 0 1 0.15 0.15 {}
