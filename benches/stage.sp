@@ -23,15 +23,15 @@ xl2 launchb launch 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2
 xl3 edge launchb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xl4 edge launchb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* eight stages, main line enabled, replicas idle, clear held low, rails at vdd
-xst1 edge 0 0 edge 0 0 s1 s1a s1b f1 f1a f1b vdd 0 0 vbn vbp q1 d1 vdd 0 0 vdd vdd tdc_stage
-xst2 s1 s1a s1b f1 f1a f1b s2 s2a s2b f2 f2a f2b vdd 0 0 vbn vbp q2 d2 vdd 0 0 vdd vdd tdc_stage
-xst3 s2 s2a s2b f2 f2a f2b s3 s3a s3b f3 f3a f3b vdd 0 0 vbn vbp q3 d3 vdd 0 0 vdd vdd tdc_stage
-xst4 s3 s3a s3b f3 f3a f3b s4 s4a s4b f4 f4a f4b vdd 0 0 vbn vbp q4 d4 vdd 0 0 vdd vdd tdc_stage
-xst5 s4 s4a s4b f4 f4a f4b s5 s5a s5b f5 f5a f5b vdd 0 0 vbn vbp q5 d5 vdd 0 0 vdd vdd tdc_stage
-xst6 s5 s5a s5b f5 f5a f5b s6 s6a s6b f6 f6a f6b vdd 0 0 vbn vbp q6 d6 vdd 0 0 vdd vdd tdc_stage
-xst7 s6 s6a s6b f6 f6a f6b s7 s7a s7b f7 f7a f7b vdd 0 0 vbn vbp q7 d7 vdd 0 0 vdd vdd tdc_stage
-xst8 s7 s7a s7b f7 f7a f7b s8 s8a s8b f8 f8a f8b vdd 0 0 vbn vbp q8 d8 vdd 0 0 vdd vdd tdc_stage
+* eight stages, main line enabled, replicas idle, clear and clr held low, rails at vdd
+xst1 edge 0 0 edge 0 0 s1 s1a s1b f1 f1a f1b vdd 0 0 vbn vbp q1 d1 vdd 0 0 vdd vdd 0 tdc_stage
+xst2 s1 s1a s1b f1 f1a f1b s2 s2a s2b f2 f2a f2b vdd 0 0 vbn vbp q2 d2 vdd 0 0 vdd vdd 0 tdc_stage
+xst3 s2 s2a s2b f2 f2a f2b s3 s3a s3b f3 f3a f3b vdd 0 0 vbn vbp q3 d3 vdd 0 0 vdd vdd 0 tdc_stage
+xst4 s3 s3a s3b f3 f3a f3b s4 s4a s4b f4 f4a f4b vdd 0 0 vbn vbp q4 d4 vdd 0 0 vdd vdd 0 tdc_stage
+xst5 s4 s4a s4b f4 f4a f4b s5 s5a s5b f5 f5a f5b vdd 0 0 vbn vbp q5 d5 vdd 0 0 vdd vdd 0 tdc_stage
+xst6 s5 s5a s5b f5 f5a f5b s6 s6a s6b f6 f6a f6b vdd 0 0 vbn vbp q6 d6 vdd 0 0 vdd vdd 0 tdc_stage
+xst7 s6 s6a s6b f6 f6a f6b s7 s7a s7b f7 f7a f7b vdd 0 0 vbn vbp q7 d7 vdd 0 0 vdd vdd 0 tdc_stage
+xst8 s7 s7a s7b f7 f7a f7b s8 s8a s8b f8 f8a f8b vdd 0 0 vbn vbp q8 d8 vdd 0 0 vdd vdd 0 tdc_stage
 cend_s s8 0 5f
 cend_f f8 0 5f
 

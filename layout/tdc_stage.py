@@ -314,22 +314,21 @@ MIDDLE = [(M4, 2.25), (M4, 2.75), (M4, 3.25), (M4, 3.75), (M4, 4.25)]
 def nand3_columns(name, out):
     """Output NAND3 of tdc_sel3 (series stack out, y1, y2, vss), nb2 column first."""
     y1, y2 = f"{name}.y1", f"{name}.y2"
-    # The middle column has signals on both strips of both devices, so its gates
-    # are contacted beside it; each outer column keeps its gate strip clear of a
-    # second signal that would have to cross the gate contact.
+    # Each column keeps its gate strip clear of a second signal that would have to
+    # cross the gate contact.
     return [
         (("nand_p", f"{name}.nb2", [out, "vdd"]), ("nand_n", f"{name}.nb2", ["vss", y2]), "shared"),
-        (("nand_p", f"{name}.nb1", ["vdd", out]), ("nand_n", f"{name}.nb1", [y1, y2]), "split"),
+        (("nand_p", f"{name}.nb1", ["vdd", out]), ("nand_n", f"{name}.nb1", [y1, y2]), "shared"),
         (("nand_p", f"{name}.nb0", ["vdd", out]), ("nand_n", f"{name}.nb0", [y1, out]), "shared"),
     ]
 
 
 ARB_COLUMNS = [
-    (("arb_q_p", "sn", ["vdd", "q"]), ("arb_q_n", "sn", ["vss", "q"]), "shared"),
-    (("arb_done_p", "dp", ["vdd", "done"]), ("arb_done_n", "dp", ["vss", "done"]), "shared"),
+    (("arb_q_p", "qn", ["vdd", "q"]), ("arb_q_n", "qn", ["vss", "q"]), "shared"),
+    (("arb_done_p", "dp", ["vdd", "done"]), ("arb_done_n", "dp", ["dc", "done"]), "shared"),
     (("arb_nor_p", "s", ["dn", "dp"]), ("arb_nor_n", "s", ["vss", "dp"]), "shared"),
     (("arb_nor_p", "r", ["vdd", "dn"]), ("arb_nor_n", "r", ["vss", "dp"]), "shared"),
-    (("arb_inv_p", "s", ["vdd", "sn"]), ("arb_sn_n", "s", ["vss", "sn"]), "shared"),
+    (("arb_inv_p", "s", ["vdd", "qa"]), ("arb_sn_n", "s", ["vss", "qn"]), "shared"),
     (("arb_inv_p", "rb", ["vdd", "r"]), ("arb_s_n", "rb", ["vss", "r"]), "shared"),
     (("arb_inv_p", "sb", ["vdd", "s"]), ("arb_s_n", "sb", ["vss", "s"]), "shared"),
     (("arb_inv_p", "start_tap", ["vdd", "db"]), ("arb_db_n", "start_tap", ["vss", "db"]), "shared"),
@@ -340,6 +339,15 @@ ARB_COLUMNS = [
     (("arb_latch_p", "sb", ["vdd", "rb"]), ("arb_latch_n", "sb", ["xr", "rb"]), "shared"),
     (("arb_clock_p", "stop_tap", ["vdd", "rb"]), ("arb_input_n", "db", ["tail", "xr"]), "split"),
     (("arb_reset_p", "stop_tap", ["vdd", "xr"]), None, "shared"),
+    # q latch
+    (("arb_inv_p", "qh", ["qa", "qn"]), ("arb_short_n", "qh", ["vss", "qn"]), "shared"),
+    (("arb_reset_p", "clr", ["vdd", "qb"]), ("arb_short_n", "clr", ["vss", "qh"]), "shared"),
+    (("arb_reset_p", "r", ["qb", "qc"]), ("arb_short_n", "r", ["vss", "qh"]), "shared"),
+    (("arb_reset_p", "qn", ["qc", "qh"]), ("arb_short_n", "qn", ["vss", "qh"]), "shared"),
+    # done latch
+    (("arb_reset_p", "x", ["vdd", "da"]), ("arb_done_n", "x", ["vss", "dc"]), "shared"),
+    (("arb_reset_p", "clr", ["da", "done"]), ("arb_done_n", "clr", ["vss", "dc"]), "shared"),
+    (("arb_reset_p", "done", ["vdd", "x"]), ("arb_short_n", "done", ["vss", "x"]), "shared"),
 ]
 
 
@@ -433,6 +441,8 @@ class Band:
             points = nets[net]
             xs = [p[0] for p in points] + ([risers[net]] if net in risers else [])
             x1, x2 = min(xs), max(max(xs), min(xs) + 0.6)
+            if x2 > WIDTH - 0.3:
+                x1, x2 = min(x1, max(xs) - 0.6), max(xs)
             ys = [p[1] for p in points]
             if min(ys) >= NMOS_VIA - 0.01:
                 slots = HIGH + MIDDLE + LOW
@@ -478,9 +488,9 @@ LINE_ORDER = ["f0", "s0", "s1", "f1", "f2", "s2"]
 # riser crosses the nb wire of a row below its own
 NB_X_SLOT = {"f0": 8.73, "s0": 6.55, "s1": 4.62, "f1": 3.7, "f2": 2.78, "s2": 1.86}
 # The NAND3 row starts so that the main line's gates sit under the main nb risers.
-BAND_STARTS = [1.0, 1.0, 1.0]
+BAND_STARTS = [0.74, 1.0, 0.94]
 BAND_ROWS = 3
-PORTS = ["q", "done"]
+PORTS = ["q", "done", "clr"]
 
 
 def nb_net(line):
@@ -488,14 +498,15 @@ def nb_net(line):
 
 
 def band_rows():
-    """Band rows from the bottom: the arbiter outputs, the arbiter core, the output NAND3s with the rest of the core."""
+    """Band rows from the bottom: the detectors, d bar inverter and q latch, the StrongARM, the output
+    NAND3s with the done latch."""
     start = nand3_columns("start", "start_tap")
     stop = nand3_columns("stop", "stop_tap")
     arb = ARB_COLUMNS
     return [
-        [arb[6], arb[5], arb[3], arb[2], arb[4], arb[1], arb[0]],
-        [arb[7], arb[8], arb[9], arb[10], arb[11], arb[12]],
-        start + stop + [arb[13], arb[14]],
+        [arb[6], arb[5], arb[3], arb[2], arb[7], arb[4], arb[15], arb[16], arb[17], arb[18], arb[0]],
+        [arb[8], arb[9], arb[10], arb[11], arb[12], arb[13]],
+        start + stop + [arb[14], arb[1], arb[19], arb[20], arb[21]],
     ]
 
 
@@ -630,13 +641,12 @@ def build():
     for net, x in risers.items():
         vwire(top, M5, x, min(ends[net]), max(ends[net]))
 
-    # Label enables and arbiter outputs on their tracks
-    for index, band in enumerate(bands):
-        for net in PORTS:
-            if net in band.tracks and net not in risers:
-                layer, y, x1, x2 = band.tracks[net]
-                y = band_y(index, y)
-                label(top, layer, net, x1 - 0.1, y - 0.1, x1 + 0.3, y + 0.1)
+    # Label arbiter ports on their lowest tracks
+    for net in PORTS:
+        index, band = next((index, band) for index, band in enumerate(bands) if net in band.tracks)
+        layer, y, x1, x2 = band.tracks[net]
+        y = band_y(index, y)
+        label(top, layer, net, x1 - 0.1, y - 0.1, x1 + 0.3, y + 0.1)
 
     # Draw rails and taps, join them by straps
     rails = [band_y(i, 0) for i in range(BAND_ROWS)] + [band_y(i, BAND_ROW) for i in range(BAND_ROWS)]
