@@ -61,18 +61,6 @@ as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -300 0 0 {name=M21 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -800 0 0 {name=M20 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -550 0 0 {name=M22 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 -300 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -300 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {ipin.sym} -1100 -800 0 0 {name=p1 lab=d}
 C {ipin.sym} -1100 -740 0 0 {name=p2 lab=ck}
 C {ipin.sym} -1100 -440 0 0 {name=p7 lab=clr}
@@ -156,22 +144,6 @@ C {lab_pin.sym} 2420 -330 0 1 {name=l73 sig_type=std_logic lab=r}
 C {lab_pin.sym} 2420 -270 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2380 -300 0 0 {name=l75 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 2420 -300 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3820 -830 0 1 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3820 -770 0 1 {name=l94 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 3780 -800 0 0 {name=l95 sig_type=std_logic lab=r}
-C {lab_pin.sym} 3820 -800 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3820 -580 0 1 {name=l97 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 3820 -520 0 1 {name=l98 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 3780 -550 0 0 {name=l99 sig_type=std_logic lab=s}
-C {lab_pin.sym} 3820 -550 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3820 -330 0 1 {name=l101 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 3820 -270 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3780 -300 0 0 {name=l103 sig_type=std_logic lab=s}
-C {lab_pin.sym} 3820 -300 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4220 -330 0 1 {name=l105 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 4220 -270 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4180 -300 0 0 {name=l107 sig_type=std_logic lab=r}
-C {lab_pin.sym} 4220 -300 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {Precharge of sb. Small, as the
 reset half is long} -60 -752 0 0 0.16 0.16 {}
 T {Cross-coupled pull-up. Sized below
@@ -217,14 +189,7 @@ to M15 so that sb and rb carry
 equal loads} 2340 -752 0 0 0.16 0.16 {}
 T {Detector pull-down on rb, matched
 to M17} 2340 -252 0 0 0.16 0.16 {}
-T {done NOR pull-up on r. Only the
-reset edge uses it} 3740 -752 0 0 0.16 0.16 {}
-T {done NOR series pull-up on s} 3740 -502 0 0 0.16 0.16 {}
-T {done NOR pull-down on s, matched
-to M18} 3740 -252 0 0 0.16 0.16 {}
-T {done NOR pull-down on r, matched
-to M27} 4140 -252 0 0 0.16 0.16 {}
-T {q latch} 2900 -1190 0 0 0.4 0.4 {}
+T {q latch} 2900 -1440 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -1050 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -232,7 +197,7 @@ C {lab_pin.sym} 2920 -1080 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2920 -1020 0 1 {name=l201 sig_type=std_logic lab=qa}
 C {lab_pin.sym} 2880 -1050 0 0 {name=l202 sig_type=std_logic lab=s}
 C {lab_pin.sym} 2920 -1050 0 1 {name=l203 sig_type=std_logic lab=vdd}
-T {Set-side pull-up, series with M30.
+T {Pull-up on s, series with M30.
 Only the clear edge uses it} 2840 -1002 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -800 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -241,7 +206,7 @@ C {lab_pin.sym} 2920 -830 0 1 {name=l204 sig_type=std_logic lab=qa}
 C {lab_pin.sym} 2920 -770 0 1 {name=l205 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2880 -800 0 0 {name=l206 sig_type=std_logic lab=qh}
 C {lab_pin.sym} 2920 -800 0 1 {name=l207 sig_type=std_logic lab=vdd}
-T {Feedback pull-up, matched to M16} 2840 -752 0 0 0.16 0.16 {}
+T {Pull-up on qh, matched to M16} 2840 -752 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -300 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -258,19 +223,20 @@ C {lab_pin.sym} 3320 -330 0 1 {name=l212 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 3320 -270 0 1 {name=l213 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3280 -300 0 0 {name=l214 sig_type=std_logic lab=qh}
 C {lab_pin.sym} 3320 -300 0 1 {name=l215 sig_type=std_logic lab=vss}
-T {Keeper that holds qn low
-after s falls in the reset} 3240 -252 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1300 0 0 {name=M32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Holds qn low after s falls
+in the reset} 3240 -252 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1300 0 0 {name=M32 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 3720 -1330 0 1 {name=l216 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3720 -1270 0 1 {name=l217 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 3680 -1300 0 0 {name=l218 sig_type=std_logic lab=clr}
 C {lab_pin.sym} 3720 -1300 0 1 {name=l219 sig_type=std_logic lab=vdd}
-T {Three-high stack of minimum
-devices: qh rises slower than
-qn, so the latch powers up clear} 3640 -1252 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1050 0 0 {name=M33 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Long and minimum width, as are
+M33 and M34. The weak pull-up
+lets qn win at power-up, so the
+latch starts clear} 3640 -1252 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -1050 0 0 {name=M33 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 3720 -1080 0 1 {name=l220 sig_type=std_logic lab=qb}
@@ -278,7 +244,7 @@ C {lab_pin.sym} 3720 -1020 0 1 {name=l221 sig_type=std_logic lab=qc}
 C {lab_pin.sym} 3680 -1050 0 0 {name=l222 sig_type=std_logic lab=r}
 C {lab_pin.sym} 3720 -1050 0 1 {name=l223 sig_type=std_logic lab=vdd}
 T {Series pull-up on r} 3640 -1002 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -800 0 0 {name=M34 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -800 0 0 {name=M34 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {lab_pin.sym} 3720 -830 0 1 {name=l224 sig_type=std_logic lab=qc}
@@ -293,7 +259,8 @@ C {lab_pin.sym} 3720 -330 0 1 {name=l228 sig_type=std_logic lab=qh}
 C {lab_pin.sym} 3720 -270 0 1 {name=l229 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3680 -300 0 0 {name=l230 sig_type=std_logic lab=r}
 C {lab_pin.sym} 3720 -300 0 1 {name=l231 sig_type=std_logic lab=vss}
-T {Reset decision clears the latch} 3640 -252 0 0 0.16 0.16 {}
+T {A reset decision clears
+the latch} 3640 -252 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 -300 0 0 {name=M36 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
@@ -302,14 +269,16 @@ C {lab_pin.sym} 4120 -270 0 1 {name=l233 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4080 -300 0 0 {name=l234 sig_type=std_logic lab=clr}
 C {lab_pin.sym} 4120 -300 0 1 {name=l235 sig_type=std_logic lab=vss}
 T {clr clears the latch} 4040 -252 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -300 0 0 {name=M37 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -300 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {lab_pin.sym} 4520 -330 0 1 {name=l236 sig_type=std_logic lab=qh}
 C {lab_pin.sym} 4520 -270 0 1 {name=l237 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4480 -300 0 0 {name=l238 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 4520 -300 0 1 {name=l239 sig_type=std_logic lab=vss}
-T {Keeper of the cleared state} 4440 -252 0 0 0.16 0.16 {}
+T {Holds qh low while clear. Wide,
+so that qh stays low while
+the supply comes up} 4440 -252 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 -800 0 0 {name=M24 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.544p ad=0.544p ps=3.88u pd=3.88u}
@@ -327,75 +296,113 @@ C {lab_pin.sym} 4880 -300 0 0 {name=l246 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 4920 -300 0 1 {name=l247 sig_type=std_logic lab=vss}
 T {q driver pull-down, for about 23
 fF} 4840 -252 0 0 0.16 0.16 {}
-T {done latch} 5400 -1190 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -800 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {done latch} 5400 -1440 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -1300 0 0 {name=M20 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {lab_pin.sym} 5420 -1330 0 1 {name=l248 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5420 -1270 0 1 {name=l249 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 5380 -1300 0 0 {name=l250 sig_type=std_logic lab=r}
+C {lab_pin.sym} 5420 -1300 0 1 {name=l251 sig_type=std_logic lab=vdd}
+T {Pull-up on r. Only the clear
+edge uses it} 5340 -1252 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -1050 0 0 {name=M22 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {lab_pin.sym} 5420 -1080 0 1 {name=l252 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 5420 -1020 0 1 {name=l253 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 5380 -1050 0 0 {name=l254 sig_type=std_logic lab=s}
+C {lab_pin.sym} 5420 -1050 0 1 {name=l255 sig_type=std_logic lab=vdd}
+T {Series pull-up on s} 5340 -1002 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -800 0 0 {name=M38 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+C {lab_pin.sym} 5420 -830 0 1 {name=l256 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 5420 -770 0 1 {name=l257 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 5380 -800 0 0 {name=l258 sig_type=std_logic lab=dh}
+C {lab_pin.sym} 5420 -800 0 1 {name=l259 sig_type=std_logic lab=vdd}
+T {Series pull-up on dh, as wide as
+M20 and M22 so that dp wins
+at power-up} 5340 -752 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -300 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 5420 -330 0 1 {name=l260 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 5420 -270 0 1 {name=l261 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5380 -300 0 0 {name=l262 sig_type=std_logic lab=s}
+C {lab_pin.sym} 5420 -300 0 1 {name=l263 sig_type=std_logic lab=vss}
+T {Set pull-down on s} 5340 -252 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -300 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 5820 -330 0 1 {name=l264 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 5820 -270 0 1 {name=l265 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5780 -300 0 0 {name=l266 sig_type=std_logic lab=r}
+C {lab_pin.sym} 5820 -300 0 1 {name=l267 sig_type=std_logic lab=vss}
+T {Set pull-down on r, matched
+to M27} 5740 -252 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -300 0 0 {name=M40 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 6220 -330 0 1 {name=l268 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 6220 -270 0 1 {name=l269 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6180 -300 0 0 {name=l270 sig_type=std_logic lab=dh}
+C {lab_pin.sym} 6220 -300 0 1 {name=l271 sig_type=std_logic lab=vss}
+T {Holds dp low after s or r
+falls in the reset} 6140 -252 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 -1050 0 0 {name=M39 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 6620 -1080 0 1 {name=l272 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6620 -1020 0 1 {name=l273 sig_type=std_logic lab=de}
+C {lab_pin.sym} 6580 -1050 0 0 {name=l274 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 6620 -1050 0 1 {name=l275 sig_type=std_logic lab=vdd}
+T {Long and minimum width, as
+is M41, for the power-up
+state} 6540 -1002 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 -800 0 0 {name=M41 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 6620 -830 0 1 {name=l276 sig_type=std_logic lab=de}
+C {lab_pin.sym} 6620 -770 0 1 {name=l277 sig_type=std_logic lab=dh}
+C {lab_pin.sym} 6580 -800 0 0 {name=l278 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 6620 -800 0 1 {name=l279 sig_type=std_logic lab=vdd}
+T {Series pull-up on dp} 6540 -752 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6600 -300 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {lab_pin.sym} 6620 -330 0 1 {name=l280 sig_type=std_logic lab=dh}
+C {lab_pin.sym} 6620 -270 0 1 {name=l281 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6580 -300 0 0 {name=l282 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 6620 -300 0 1 {name=l283 sig_type=std_logic lab=vss}
+T {Holds dh low while clear, wide
+as M37} 6540 -252 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 -300 0 0 {name=M43 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} 7020 -330 0 1 {name=l284 sig_type=std_logic lab=dh}
+C {lab_pin.sym} 7020 -270 0 1 {name=l285 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6980 -300 0 0 {name=l286 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 7020 -300 0 1 {name=l287 sig_type=std_logic lab=vss}
+T {clr clears done} 6940 -252 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7400 -800 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
-C {lab_pin.sym} 5420 -830 0 1 {name=l248 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5420 -770 0 1 {name=l249 sig_type=std_logic lab=done}
-C {lab_pin.sym} 5380 -800 0 0 {name=l250 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 5420 -800 0 1 {name=l251 sig_type=std_logic lab=vdd}
-T {Set pull-up from dp. Drives the
-hit wire in stage 31} 5340 -752 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -1050 0 0 {name=M38 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 5820 -1080 0 1 {name=l252 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 5820 -1020 0 1 {name=l253 sig_type=std_logic lab=da}
-C {lab_pin.sym} 5780 -1050 0 0 {name=l254 sig_type=std_logic lab=x}
-C {lab_pin.sym} 5820 -1050 0 1 {name=l255 sig_type=std_logic lab=vdd}
-T {Hold pull-up, minimum} 5740 -1002 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5800 -800 0 0 {name=M39 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 5820 -830 0 1 {name=l256 sig_type=std_logic lab=da}
-C {lab_pin.sym} 5820 -770 0 1 {name=l257 sig_type=std_logic lab=done}
-C {lab_pin.sym} 5780 -800 0 0 {name=l258 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 5820 -800 0 1 {name=l259 sig_type=std_logic lab=vdd}
-T {Series pull-up on clr} 5740 -752 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -550 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 7420 -830 0 1 {name=l288 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 7420 -770 0 1 {name=l289 sig_type=std_logic lab=done}
+C {lab_pin.sym} 7380 -800 0 0 {name=l290 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 7420 -800 0 1 {name=l291 sig_type=std_logic lab=vdd}
+T {done driver pull-up. Small, as only
+stage 31 uses done (as hit)} 7340 -752 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7400 -300 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 5420 -580 0 1 {name=l260 sig_type=std_logic lab=done}
-C {lab_pin.sym} 5420 -520 0 1 {name=l261 sig_type=std_logic lab=dc}
-C {lab_pin.sym} 5380 -550 0 0 {name=l262 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 5420 -550 0 1 {name=l263 sig_type=std_logic lab=vss}
-T {Clear pull-down, series with M40
-and M41} 5340 -502 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -300 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 5420 -330 0 1 {name=l264 sig_type=std_logic lab=dc}
-C {lab_pin.sym} 5420 -270 0 1 {name=l265 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5380 -300 0 0 {name=l266 sig_type=std_logic lab=x}
-C {lab_pin.sym} 5420 -300 0 1 {name=l267 sig_type=std_logic lab=vss}
-T {Keeper of the cleared state} 5340 -252 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5800 -300 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 5820 -330 0 1 {name=l268 sig_type=std_logic lab=dc}
-C {lab_pin.sym} 5820 -270 0 1 {name=l269 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5780 -300 0 0 {name=l270 sig_type=std_logic lab=clr}
-C {lab_pin.sym} 5820 -300 0 1 {name=l271 sig_type=std_logic lab=vss}
-T {clr clears done} 5740 -252 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6200 -800 0 0 {name=M42 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 6220 -830 0 1 {name=l272 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 6220 -770 0 1 {name=l273 sig_type=std_logic lab=x}
-C {lab_pin.sym} 6180 -800 0 0 {name=l274 sig_type=std_logic lab=done}
-C {lab_pin.sym} 6220 -800 0 1 {name=l275 sig_type=std_logic lab=vdd}
-T {Feedback inverter, minimum.
-A single pull-up, so x rises
-before done at power-up} 6140 -752 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6200 -300 0 0 {name=M43 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {lab_pin.sym} 6220 -330 0 1 {name=l276 sig_type=std_logic lab=x}
-C {lab_pin.sym} 6220 -270 0 1 {name=l277 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 6180 -300 0 0 {name=l278 sig_type=std_logic lab=done}
-C {lab_pin.sym} 6220 -300 0 1 {name=l279 sig_type=std_logic lab=vss}
-T {Feedback inverter pull-down} 6140 -252 0 0 0.16 0.16 {}
+C {lab_pin.sym} 7420 -330 0 1 {name=l292 sig_type=std_logic lab=done}
+C {lab_pin.sym} 7420 -270 0 1 {name=l293 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7380 -300 0 0 {name=l294 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 7420 -300 0 1 {name=l295 sig_type=std_logic lab=vss}
+T {done driver pull-down, half of
+M25} 7340 -252 0 0 0.16 0.16 {}
 T {StrongARM sense amplifier} 0 -940 0 0 0.4 0.4 {}
 T {D bar inverter} -560 -940 0 0 0.4 0.4 {}
 T {Low-threshold detectors} 2000 -940 0 0 0.4 0.4 {}
