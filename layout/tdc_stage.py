@@ -17,10 +17,10 @@ SIZES = {
     "restore_pmos": ("4u", "0.13u", 2),
     "restore_nmos": ("0.4u", "0.13u", 1),
     "clear_nmos": ("0.6u", "0.13u", 1),
-    "gate_p": ("0.6u", "0.13u", 2), "gate_n": ("3u", "0.3u", 2),
-    "nand_p": ("1u", "0.13u", 1), "nand_n": ("1u", "0.13u", 1),
+    "gate_p": ("0.6u", "0.13u", 2), "gate_n": ("4u", "0.26u", 2),
+    "nand_p": ("1.6u", "0.2u", 1), "nand_n": ("1u", "0.13u", 1),
     "arb_clock_p": ("0.3u", "0.13u", 1), "arb_latch_p": ("0.5u", "0.13u", 1),
-    "arb_reset_p": ("0.15u", "0.13u", 1), "arb_latch_n": ("0.8u", "0.13u", 1),
+    "arb_reset_p": ("0.15u", "0.13u", 1), "arb_long_p": ("0.15u", "0.5u", 1), "arb_latch_n": ("0.8u", "0.13u", 1),
     "arb_input_n": ("0.8u", "0.13u", 1), "arb_short_n": ("0.15u", "0.13u", 1),
     "arb_tail_n": ("2u", "0.13u", 4), "arb_inv_p": ("0.3u", "0.13u", 1),
     "arb_db_n": ("0.5u", "0.13u", 1), "arb_s_n": ("0.8u", "0.13u", 1),
@@ -259,8 +259,8 @@ def delay_row(kind):
 
 # Tap gate geometry (delay row coordinates)
 GATE_N_X, GATE_P_X, GATE_P_Y = 11.0, 11.1, 4.2
-EN_X = 11.5
-NB_X = 12.51
+EN_X, EN_Y = 11.47, 2.55
+NB_X = 12.6
 
 
 def tap_gate():
@@ -275,15 +275,17 @@ def tap_gate():
     for k in (0, 2):
         box(cell, M1, pull_up.strip(k) - 0.08, pull_up.top - 0.1, pull_up.strip(k) + 0.08, ROW)
 
-    # Join the enable gates and take them up to the en strap
+    # Join the enable gates and take them down on Metal3 to the en strap, clear of the out bar
     en_y = pull_down.top + 0.33
     box(cell, POLY, pull_up.gate(0) - 0.065, pull_down.top, pull_up.gate(0) + 0.065, pull_up.y)
     poly_contact(cell, EN_X, en_y)
-    stack(cell, EN_X, en_y, 5, False)
+    stack(cell, EN_X, en_y, 3, False)
+    vwire(cell, M3, EN_X, EN_Y, en_y)
+    stack(cell, EN_X, EN_Y, 5, bottom=3)
 
     # Join the tap gates and contact them under the out bar
-    tap_x = 12.0
-    box(cell, POLY, tap_x + 0.02, pull_down.top, tap_x + 0.15, LINE_Y + 0.15)
+    tap_x = pull_down.gate(1)
+    box(cell, POLY, tap_x - pull_down.length / 2, pull_down.top, tap_x + pull_down.length / 2, LINE_Y + 0.15)
     box(cell, POLY, pull_up.gate(1) - 0.065, LINE_Y - 0.15, pull_up.gate(1) + 0.065, pull_up.y)
     poly_contact(cell, tap_x, LINE_Y)
     stack(cell, tap_x, LINE_Y, 4, False)
@@ -291,6 +293,7 @@ def tap_gate():
     # Wire nb from both drains down to the tap wire track
     via(cell, 1, pull_up.strip(1), pull_up.y + 0.15)
     via(cell, 1, pull_down.strip(2), 1.55)
+    hwire(cell, M2, pull_down.strip(2), NB_X, 1.55)
     hwire(cell, M2, pull_up.strip(1), NB_X, pull_up.y + 0.15)
     vwire(cell, M2, NB_X, TAP_Y, pull_up.y + 0.15)
     stack(cell, NB_X, TAP_Y, 4, bottom=2)
@@ -303,7 +306,8 @@ PMOS_TOP, NMOS_BOTTOM = 2.51, 4.01
 PMOS_VIA, NMOS_VIA = 2.36, 4.16
 GATE_Y = {"shared": 3.26, "east": 3.01, "west": 3.51}
 BAND_NWELL = 3.2
-COLUMN_GAP = 0.25
+COLUMN_GAP = 0.21
+SPLIT_GAP = 0.25
 
 # Track slots (layer, y): low slots suit pmos drains, high slots nmos drains
 LOW = [(M2, 1.75), (M4, 1.75), (M2, 1.25), (M4, 1.25), (M2, 0.75), (M4, 0.75), (M2, 0.25), (M4, 0.25)]
@@ -325,8 +329,8 @@ def nand3_columns(name, out):
 
 ARB_COLUMNS = [
     (("arb_q_p", "qn", ["vdd", "q"]), ("arb_q_n", "qn", ["vss", "q"]), "shared"),
-    (("arb_done_p", "dp", ["vdd", "done"]), ("arb_done_n", "dp", ["dc", "done"]), "shared"),
-    (("arb_nor_p", "s", ["dn", "dp"]), ("arb_nor_n", "s", ["vss", "dp"]), "shared"),
+    (("arb_done_p", "dp", ["vdd", "done"]), ("arb_done_n", "dp", ["vss", "done"]), "shared"),
+    (("arb_nor_p", "s", ["dn", "dm"]), ("arb_nor_n", "s", ["vss", "dp"]), "shared"),
     (("arb_nor_p", "r", ["vdd", "dn"]), ("arb_nor_n", "r", ["vss", "dp"]), "shared"),
     (("arb_inv_p", "s", ["vdd", "qa"]), ("arb_sn_n", "s", ["vss", "qn"]), "shared"),
     (("arb_inv_p", "rb", ["vdd", "r"]), ("arb_s_n", "rb", ["vss", "r"]), "shared"),
@@ -341,13 +345,13 @@ ARB_COLUMNS = [
     (("arb_reset_p", "stop_tap", ["vdd", "xr"]), None, "shared"),
     # q latch
     (("arb_inv_p", "qh", ["qa", "qn"]), ("arb_short_n", "qh", ["vss", "qn"]), "shared"),
-    (("arb_reset_p", "clr", ["vdd", "qb"]), ("arb_short_n", "clr", ["vss", "qh"]), "shared"),
-    (("arb_reset_p", "r", ["qb", "qc"]), ("arb_short_n", "r", ["vss", "qh"]), "shared"),
-    (("arb_reset_p", "qn", ["qc", "qh"]), ("arb_short_n", "qn", ["vss", "qh"]), "shared"),
+    (("arb_long_p", "clr", ["vdd", "qb"]), ("arb_short_n", "clr", ["vss", "qh"]), "shared"),
+    (("arb_long_p", "r", ["qb", "qc"]), ("arb_short_n", "r", ["vss", "qh"]), "shared"),
+    (("arb_long_p", "qn", ["qc", "qh"]), ("arb_db_n", "qn", ["vss", "qh"]), "shared"),
     # done latch
-    (("arb_reset_p", "x", ["vdd", "da"]), ("arb_done_n", "x", ["vss", "dc"]), "shared"),
-    (("arb_reset_p", "clr", ["da", "done"]), ("arb_done_n", "clr", ["vss", "dc"]), "shared"),
-    (("arb_reset_p", "done", ["vdd", "x"]), ("arb_short_n", "done", ["vss", "x"]), "shared"),
+    (("arb_nor_p", "dh", ["dm", "dp"]), ("arb_short_n", "dh", ["vss", "dp"]), "shared"),
+    (("arb_long_p", "clr", ["vdd", "de"]), ("arb_short_n", "clr", ["vss", "dh"]), "shared"),
+    (("arb_long_p", "dp", ["de", "dh"]), ("arb_db_n", "dp", ["vss", "dh"]), "shared"),
 ]
 
 
@@ -412,20 +416,33 @@ class Band:
             right = east + 0.15
 
         # Strips off the rails
+        places = {}
         for d, spec, y in ((pmos, pspec, PMOS_VIA), (nmos, nspec, NMOS_VIA)):
             if d:
                 for k, net in enumerate(spec[2]):
-                    # Dogbone strips sit 0.06 um out; the via keeps to the common pitch
-                    # so that the Metal3 of a shared net lines up.
+                    # Near-minimum strips (dogbones, L 0.2) sit up to 0.07 um out; the via keeps to the
+                    # common pitch so that the Metal3 of a shared net lines up.
                     if net not in ("vdd", "vss"):
-                        self.terminal(net, d.x + 0.15 + k * min(d.pitch, 0.51), y)
+                        pitch = min(d.pitch, 0.51) if d.pitch < 0.6 else d.pitch
+                        places.setdefault(net, []).append((d.x + 0.15 + k * pitch, y))
+
+        # A net on a long pmos strip and on a nmos strip beside it meets on one Metal3 run,
+        # so the nmos strip is carried over on Metal1 to avoid a notch between the two.
+        for net, points in places.items():
+            if len(points) == 2 and 0.01 < abs(points[0][0] - points[1][0]) < 0.5 and points[0][1] != points[1][1]:
+                (px, py), (nx, ny) = points
+                box(self.cell, M1, min(px, nx) - 0.08, ny - 0.08, max(px, nx) + 0.08, ny + 0.08)
+                points[1] = (px, ny)
+            for x, y in points:
+                self.terminal(net, x, y)
         return right
 
     def block(self, x, columns):
         for column in columns:
             if column[2] == "split":
                 x += 0.51
-            x = self.column(x, column) + COLUMN_GAP
+            # The east gate contact of a split column needs the wider gap.
+            x = self.column(x, column) + (SPLIT_GAP if column[2] == "split" else COLUMN_GAP)
         return x
 
     def route(self, risers):
@@ -483,12 +500,12 @@ class Band:
 
 
 # Stack order: band rows at the bottom, then the delay rows pair by pair, main nearest
-LINE_ORDER = ["f0", "s0", "s1", "f1", "f2", "s2"]
+LINE_ORDER = ["s0", "f0", "s1", "f1", "s2", "f2"]
 # nb risers, each row's nearer the tap gates than those of the rows above, so that no
 # riser crosses the nb wire of a row below its own
-NB_X_SLOT = {"f0": 8.73, "s0": 6.55, "s1": 4.62, "f1": 3.7, "f2": 2.78, "s2": 1.86}
+NB_X_SLOT = {"s0": 8.73, "f0": 6.55, "s1": 4.62, "f1": 3.7, "s2": 2.78, "f2": 1.86}
 # The NAND3 row starts so that the main line's gates sit under the main nb risers.
-BAND_STARTS = [0.74, 1.0, 0.94]
+BAND_STARTS = [0.74, 0.8, 0.35]
 BAND_ROWS = 3
 PORTS = ["q", "done", "clr"]
 
@@ -498,15 +515,15 @@ def nb_net(line):
 
 
 def band_rows():
-    """Band rows from the bottom: the detectors, d bar inverter and q latch, the StrongARM, the output
-    NAND3s with the done latch."""
+    """Band rows from the bottom: the detectors and q latch, the StrongARM with the d bar inverter and
+    done driver, the output NAND3s with the rest of the StrongARM and the done latch."""
     start = nand3_columns("start", "start_tap")
     stop = nand3_columns("stop", "stop_tap")
     arb = ARB_COLUMNS
     return [
-        [arb[6], arb[5], arb[3], arb[2], arb[7], arb[4], arb[15], arb[16], arb[17], arb[18], arb[0]],
-        [arb[8], arb[9], arb[10], arb[11], arb[12], arb[13]],
-        start + stop + [arb[14], arb[1], arb[19], arb[20], arb[21]],
+        [arb[6], arb[5], arb[3], arb[2], arb[4], arb[15], arb[16], arb[17], arb[18], arb[0]],
+        [arb[7], arb[8], arb[9], arb[10], arb[11], arb[12], arb[14], arb[1]],
+        stop + start + [arb[13], arb[19], arb[20], arb[21]],
     ]
 
 
@@ -521,6 +538,7 @@ def delay_y(row, y):
 
 
 NB_NETS = {nb_net(line): line for line in LINE_ORDER}
+ARBITER_INPUTS = ("start_tap", "stop_tap")
 
 
 def nb_top(line):
@@ -532,7 +550,7 @@ def nb_top(line):
 def choose_risers(spans, wanted):
     """Pick an x for each riser, clear of the straps and of risers that share its height."""
     chosen = {}
-    for net in sorted(spans, key=lambda n: n not in NB_NETS):
+    for net in sorted(spans, key=lambda n: (n not in NB_NETS, n not in ARBITER_INPUTS)):
         y1, y2 = spans[net]
         if net in NB_NETS:
             chosen[net] = wanted[net]
@@ -562,7 +580,7 @@ def build():
     for index, group in enumerate(band_rows()):
         band = Band(f"tdc_band{index}")
         end = band.block(BAND_STARTS[index], group) - COLUMN_GAP
-        if end > WIDTH - 0.15:
+        if end > WIDTH - 0.1:
             raise SystemExit(f"band row {index} ends at {end:.2f} um")
         band.rails()
         bands.append(band)
@@ -617,7 +635,7 @@ def build():
 
     # Run each enable on a strap over its pair of rows
     for line in range(3):
-        ys = [delay_y(index, NMOS_Y + 1.5 + 0.33) for index, name in enumerate(LINE_ORDER) if name[1] == str(line)]
+        ys = [delay_y(index, EN_Y) for index, name in enumerate(LINE_ORDER) if name[1] == str(line)]
         vwire(top, M5, EN_X, min(ys), max(ys))
         label(top, M5, f"en{line}", EN_X - 0.1, min(ys) - 0.1, EN_X + 0.1, min(ys) + 0.1)
 
@@ -626,15 +644,15 @@ def build():
         tracks = sum(band.tracks[net][3] - band.tracks[net][2] for band in bands if net in band.tracks)
         return tracks + max(ends[net]) - min(ends[net])
 
-    short, long_ = sorted(("start_tap", "stop_tap"), key=wire)
+    short, long_ = sorted(ARBITER_INPUTS, key=wire)
     low = min(ends[short]) - (wire(long_) - wire(short))
     for net, x in risers.items():
         if net != short and abs(x - risers[short]) < 0.5 and min(ends[net]) < min(ends[short]) and max(ends[net]) > low - 0.5:
             raise SystemExit(f"{short} cannot run down past {net}")
-    if low < 0.5:
+    if low < 0.1:
         raise SystemExit(f"{short} would need to run down to {low:.2f} um")
     ends[short].append(low)
-    for net in ("start_tap", "stop_tap"):
+    for net in ARBITER_INPUTS:
         print(f"{net}: {wire(net):.2f} um")
 
     # Draw risers

@@ -36,17 +36,17 @@ C {lab_pin.sym} 130 -160 0 0 {name=l6 lab=en0}
 C {lab_pin.sym} 170 -130 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 170 -160 0 0 {name=l8 lab=vdd}
 T {holds nb high while the line is off} 190 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M3 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=M3 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.510p ad=0.510p ps=3.68u pd=3.68u}
+as=0.680p ad=0.680p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 -70 0 0 {name=l9 lab=nb0}
 C {lab_pin.sym} -20 -40 0 0 {name=l10 lab=in0}
 C {lab_pin.sym} 20 -10 0 0 {name=l11 lab=x0}
 C {lab_pin.sym} 20 -40 0 0 {name=l12 lab=vss}
-T {tap pull-down, 1.5/0.3: long enough that length mismatch stays small, wide for area} 40 -80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M4 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {tap pull-down, 2/0.26: twice minimum length so length mismatch stays small, wide for a sharp nb edge} 40 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.510p ad=0.510p ps=3.68u pd=3.68u}
+as=0.680p ad=0.680p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 20 50 0 0 {name=l13 lab=x0}
 C {lab_pin.sym} -20 80 0 0 {name=l14 lab=en0}
 C {lab_pin.sym} 20 110 0 0 {name=l15 lab=vss}
@@ -67,16 +67,16 @@ C {lab_pin.sym} 470 -190 0 0 {name=l21 lab=nb1}
 C {lab_pin.sym} 430 -160 0 0 {name=l22 lab=en1}
 C {lab_pin.sym} 470 -130 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 470 -160 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=M7 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=M7 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.510p ad=0.510p ps=3.68u pd=3.68u}
+as=0.680p ad=0.680p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 320 -70 0 0 {name=l25 lab=nb1}
 C {lab_pin.sym} 280 -40 0 0 {name=l26 lab=in1}
 C {lab_pin.sym} 320 -10 0 0 {name=l27 lab=x1}
 C {lab_pin.sym} 320 -40 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 80 0 0 {name=M8 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 80 0 0 {name=M8 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.510p ad=0.510p ps=3.68u pd=3.68u}
+as=0.680p ad=0.680p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 320 50 0 0 {name=l29 lab=x1}
 C {lab_pin.sym} 280 80 0 0 {name=l30 lab=en1}
 C {lab_pin.sym} 320 110 0 0 {name=l31 lab=vss}
@@ -96,40 +96,40 @@ C {lab_pin.sym} 770 -190 0 0 {name=l37 lab=nb2}
 C {lab_pin.sym} 730 -160 0 0 {name=l38 lab=en2}
 C {lab_pin.sym} 770 -130 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 770 -160 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -40 0 0 {name=M11 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -40 0 0 {name=M11 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.510p ad=0.510p ps=3.68u pd=3.68u}
+as=0.680p ad=0.680p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 620 -70 0 0 {name=l41 lab=nb2}
 C {lab_pin.sym} 580 -40 0 0 {name=l42 lab=in2}
 C {lab_pin.sym} 620 -10 0 0 {name=l43 lab=x2}
 C {lab_pin.sym} 620 -40 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 80 0 0 {name=M12 l=0.3u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 80 0 0 {name=M12 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.510p ad=0.510p ps=3.68u pd=3.68u}
+as=0.680p ad=0.680p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 620 50 0 0 {name=l45 lab=x2}
 C {lab_pin.sym} 580 80 0 0 {name=l46 lab=en2}
 C {lab_pin.sym} 620 110 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 620 80 0 0 {name=l48 lab=vss}
 
 T {output NAND3, rises when the enabled line's nb falls} 0 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=M13 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.340p ad=0.340p ps=2.68u pd=2.68u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {lab_pin.sym} 20 270 0 0 {name=l49 lab=out}
 C {lab_pin.sym} -20 300 0 0 {name=l50 lab=nb0}
 C {lab_pin.sym} 20 330 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l52 lab=vdd}
-T {pull-up, drives the arbiter input and its wire on the measuring edge} 40 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {pull-up, 1.6/0.2: times the measuring edge into the arbiter, so sized for matching on the slow nb edge} 40 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=M14 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.340p ad=0.340p ps=2.68u pd=2.68u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {lab_pin.sym} 320 270 0 0 {name=l53 lab=out}
 C {lab_pin.sym} 280 300 0 0 {name=l54 lab=nb1}
 C {lab_pin.sym} 320 330 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 320 300 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=M15 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.340p ad=0.340p ps=2.68u pd=2.68u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 C {lab_pin.sym} 620 270 0 0 {name=l57 lab=out}
 C {lab_pin.sym} 580 300 0 0 {name=l58 lab=nb2}
 C {lab_pin.sym} 620 330 0 0 {name=l59 lab=vdd}
