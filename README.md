@@ -47,21 +47,32 @@ The four planted faults are caught in that run: a fast cell drawn with the slow 
 
 ## Stage layout
 
-The vernier stage `tdc_stage` is drawn by `layout/tdc_stage.py` from the kit's PCells, and `make all` writes `build/gds/tdc_stage.gds`. Every device size stands in one table at the top of the script. The stage is one column 11.1 um wide. The six delay cells are rows in the order s0 f1 f2 s2 s1 f0 from the bottom, mirrored in turn so that neighbouring rows share a rail. Each row holds its starving device on the left and the switch, restoring and clear devices under the pmos on the right. A line enters on Metal4 at the left edge and leaves at the right edge at the same height, so stages abut left to right and a line output runs about one cell width. Each slow row carries one dummy starving unit tied to vss beside its two units, so every row has a like starving array.
+The vernier stage `tdc_stage` is drawn by `layout/tdc_stage.py` from the kit's PCells, and `make all` writes `build/gds/tdc_stage.gds`. Every device size stands in one table at the top of the script. The stage is one column 12.9 um wide. The six delay cells are rows in the order s0 f0 s1 f1 s2 f2 from the bottom, so each Start and Stop pair sits side by side and the main pair is nearest the arbiter. Rows are mirrored in turn so that neighbouring rows share a rail. Each row holds its starving device on the left and the switch, restoring and clear devices under the pmos on the right. A line enters on Metal4 at the left edge and leaves at the right edge at the same height, so stages abut left to right and a line output runs about one cell width. Each slow row carries one dummy starving unit tied to vss beside its two units, so every row has a like starving array.
 
-The two selects and the arbiter fill five band rows below the delay rows. Each of the upper three band rows holds the same group of both selects (tap buffer, enable inverter and transmission gate of line 0, 1 or 2), and the lower two hold the select outputs and the arbiter. Nets inside a band row run on Metal2 and Metal4 tracks, and nets between rows on Metal5 risers. Each line tap runs on an unshielded Metal5 riser from its row down to its select group, and both risers of a slow and fast pair run up to the higher of the two rows, so that the pair sees the same load. Only one line runs in a window, so a tap may run beside a tap of another line but never beside its own pair. The s1 riser runs on the track next to the vbn strap, and the f1 and f0 risers on the tracks either side of vbp. vbn, vbp, clear, vrs, vrf, vdd and vss run vertically on Metal5. `make layout-png` redraws `doc/tdc_stage.png`.
+`tdc_sel3` is split between the rows and the band. The tap gate of each line, a NAND2 of the tap and the line's enable, is one cell (`tdc_tap_gate`) placed at the right end of every delay row, where the cell's out bar passes over it. The tap therefore carries the same wiring and the same gate on every row, and only the enabled line's NAND2 output (nb) switches. Each nb runs on Metal4 along its row and down a Metal5 riser to the output NAND3 of its select. Each riser sits nearer the tap gates than the risers of the rows above it, so that no riser crosses the nb wire of a lower row, and both risers of a pair run up to the higher row of the pair. The enables run on a short Metal5 strap over their pair of rows.
 
-| Figure (`signoff run signoff/tdc_stage.toml` in the CI run of commit 2156c77) | Value |
+The two output NAND3s and the arbiter fill three band rows below the delay rows: the detectors, the q latch and the q driver at the bottom, the d bar inverter, the StrongARM and the done driver in the middle, and the NAND3s with the rest of the StrongARM and the done latch next to the delay rows. Nets inside a band row run on Metal2 and Metal4 tracks, and nets between rows on Metal5 risers. The Start and Stop tap wires into the arbiter are made the same length: the riser of the shorter one runs on past its last track. vbn, vbp, clear, vrs, vrf, vdd and vss run vertically on Metal5. `make layout-png` redraws `doc/tdc_stage.png`, and `python3 -m scripts.tap_loads` writes the table of extracted tap loads in `doc/tdc_stage-tap-loads.md` after a `signoff run`.
+
+| Figure (`signoff run signoff/tdc_stage.toml` on commit 9063aa5) | Value |
 |---|---|
 | DRC errors, kit deck | 0 |
-| LVS | match |
-| Area | 794.6 um2 (11.1 by 71.5 um), against a budget of 800 um2 |
-| Extracted wiring | 206 fF, of which 8.8 to 11.5 fF on each line tap |
-| Extracted stage LSB, tt, ss_cold, ff_hot | 12.9, 13.5, 12.1 ps |
+| LVS | match, with the held arbiter and its `clr` port |
+| Area | 784.6 um2 (13.05 by 60.12 um, Nwell included), against a budget of 800 um2 |
+| Extracted wiring | 204.8 fF |
+| Wiring on each line tap | 2.38 to 2.40 fF, every Start and Stop pair and every line within 0.02 fF |
+| Start and Stop tap wires into the arbiter | 19.35 um each, with 7.7 and 12.8 fF of wiring |
+| Extracted stage LSB, tt, ss_cold, ff_hot | 12.84, 13.89, 11.75 ps |
+| tau_f in the `stage` testbench, tt, ss_cold, ff_hot | 45.8, 70.6, 31.8 ps |
 
-With the extracted stage the main line's tau_f is 57.5, 89.5 and 39.9 ps at tt, ss_cold and ff_hot (`line` in the same CI run), against 49.3 ps at tt on the schematic.
+The chain of the `model` testbench (twelve extracted stages of commit 9063aa5, each line launched alone) gives the figures below. The line run of that testbench found no operating point with the held arbiter of this merge, so the chain deck was run alone with the testbench's own headers (see `doc/failures/tdc_sel3-tap-gates-beside-cells.md`).
 
-The Start tap wire into the arbiter is 8.6 um and the Stop tap wire 14.8 um, so the two are not yet matched.
+| Chain figure | tt | ss_cold |
+|---|---|---|
+| LSB of main, A and B without mismatch | 12.40, 12.30, 12.34 ps | 13.48, 13.33, 13.44 ps |
+| Select offset sigma, mismatch samples 1 and 2 | 2.11, 1.64 ps | 3.09, 2.56 ps |
+| Stage sigma of the cells, samples 1 and 2 | 0.91, 1.10 ps | 1.23, 1.50 ps |
+
+On a run-mode conversion of the main line, the extracted wiring that switches in a stage is 172 fF: 79 fF of arbiter nets with its two latches, 26 fF of the two gated rails, 20.5 fF of the Start and Stop taps into the arbiter, 12.8 fF of the main cells' inner nodes, 12.3 fF of the two main nb wires, 8.5 fF of the main taps and inputs, 6.9 fF of `clear` and 5.8 fF of `clr`. The select mux nodes (20 fF) and the main tap risers are gone, so the selects and taps switch 21 fF where they switched 46 fF, but the held arbiter added about 30 fF of its own.
 
 ## Set-up
 
