@@ -35,7 +35,7 @@ cend_s s6 0 5f
 cend_f f6 0 5f
 
 * mismatch draws (clear low, vr at vdd): 30 slow and 30 fast cells, each fed by a cell of its own kind through a
-* local buffer and loaded by a next cell and a select input
+* local buffer and loaded by a next cell and the tap gate of a select
 .subckt draw edge s f sin fin vbn vbp vdd vss
 xb1 edgeb edge vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xb2 edgeb edge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -45,16 +45,16 @@ xsd local sin vbn vbp vdd vss vss vdd tdc_dly_slow
 xs sin s vbn vbp vdd vss vss vdd tdc_dly_slow
 xsn s sn vbn vbp vdd vss vss vdd tdc_dly_slow
 xsp ss s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsm ss s vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsm ss s vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfd local fin vbn vbp vdd vss vss vdd tdc_dly_fast
 xf fin f vbn vbp vdd vss vss vdd tdc_dly_fast
 xfn f fn vbn vbp vdd vss vss vdd tdc_dly_fast
 xfp fs f vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfm fs f vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfm fs f vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsdp sds sin vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsdm sds sin vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsdm sds sin vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xfdp fds fin vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xfdm fds fin vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfdm fds fin vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends
 xd0 draw_edge ds0 df0 dsi0 dfi0 vbn vbp vdd 0 draw
 xd1 draw_edge ds1 df1 dsi1 dfi1 vbn vbp vdd 0 draw
