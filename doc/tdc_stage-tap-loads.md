@@ -2,7 +2,7 @@
 
 Each line tap drives the next cell's input and one NAND2 of `tdc_sel3`, drawn beside its cell in the same place on every delay row. The table gives the extracted wiring capacitance on each net in fF, coupling included, without the gate and junction capacitance of the devices.
 
-The figures come from `build/signoff/tdc_stage/netlists/tdc_stage.spice` (`signoff run signoff/tdc_stage.toml`, commit 42f97c7), and `python3 -m scripts.tap_loads` writes this page.
+The figures come from `build/signoff/tdc_stage/netlists/tdc_stage.spice` (`signoff run signoff/tdc_stage.toml`, commit 51fab11), and `python3 -m scripts.tap_loads` writes this page.
 
 | Line | Start tap | Stop tap | Start input | Stop input | Start nb | Stop nb |
 |---|---|---|---|---|---|---|
