@@ -290,7 +290,7 @@ def tap_gate():
     poly_contact(cell, tap_x, LINE_Y)
     stack(cell, tap_x, LINE_Y, 4, False)
 
-    # Wire nb from both drains down to the tap wire track
+    # Wire nb from both drains down to its track
     via(cell, 1, pull_up.strip(1), pull_up.y + 0.15)
     via(cell, 1, pull_down.strip(2), 1.55)
     hwire(cell, M2, pull_down.strip(2), NB_X, 1.55)
@@ -504,7 +504,7 @@ LINE_ORDER = ["s0", "f0", "s1", "f1", "s2", "f2"]
 # nb risers, each row's nearer the tap gates than those of the rows above, so that no
 # riser crosses the nb wire of a row below its own
 NB_X_SLOT = {"s0": 8.73, "f0": 6.55, "s1": 4.62, "f1": 3.7, "s2": 2.78, "f2": 1.86}
-# The NAND3 row starts so that the main line's gates sit under the main nb risers.
+# Start of each band row, so that every row fits the stage width
 BAND_STARTS = [0.74, 0.8, 0.35]
 BAND_ROWS = 3
 PORTS = ["q", "done", "clr"]
@@ -639,7 +639,7 @@ def build():
         vwire(top, M5, EN_X, min(ys), max(ys))
         label(top, M5, f"en{line}", EN_X - 0.1, min(ys) - 0.1, EN_X + 0.1, min(ys) + 0.1)
 
-    # Match the tap wires into the arbiter: the shorter riser runs on down past its last track
+    # Match the tap wires into the arbiter by running the shorter riser on down past its last track
     def wire(net):
         tracks = sum(band.tracks[net][3] - band.tracks[net][2] for band in bands if net in band.tracks)
         return tracks + max(ends[net]) - min(ends[net])
