@@ -3,19 +3,17 @@
 .include $ROOT/build/stdcell/sg13g2_stdcell.spice
 .param start_after=0.5n
 
-* supply and bias reference for the line heads
+* supply and bias reference
 vsupply vsupply 0 {vdd}
 rsupply vsupply vdd 0.5
 iref vdd iref_pin 10u
 rref vdd iref_pin 20Meg
 cref iref_pin 0 1p
-xbias iref_pin vbn vbp vdd 0 tdc_bias
 
-* clk pin through the arm driver of kurri_vernier, loaded by both conditioners and the arm wire
+* clk pin through the clk driver of kurri_vernier; the macro makes arm from it
 vclk clk_src 0 pwl(0 0 0.5n 0 0.55n {vdd} 5.5n {vdd} 5.55n 0)
-rclk clk_src clk 50
-xclk_arm arm clk vdd 0 sg13g2_buf_4
-xw_arm arm 0 cparasitic C=10f
+rclk clk_src clk_pin 50
+xclk clk clk_pin vdd 0 sg13g2_buf_4
 
 * main line enabled through the enable drivers
 ven en_src 0 {vdd}
@@ -28,28 +26,22 @@ vstart start_src 0 pwl(0 0 {0.5n + start_after} 0 {0.55n + start_after} {vdd}
 + {1.5n + start_after} {vdd} {1.55n + start_after} 0)
 rstart start_src start 50
 
-* conditioner under test and its Stop twin, which only loads arm
-xdut start arm en0 en1 en2 out0 out1 out2 seen vdd 0 tdc_cond
-xtwin 0 arm en0 en1 en2 twin0 twin1 twin2 twin_seen vdd 0 tdc_cond
+* Start conditioner in the macro, with the Stop conditioner idle and the line as its load
+xdut start 0 clk en0 en1 en2 iref_pin
++ t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15
++ t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ hit seen_stop seen close vdd 0 tdc_macro
 
-* line heads as in tdc_core
-xhead0 out0 s1_0 vbn vbp vdd 0 0 vdd tdc_dly_slow
-xnext0 s1_0 s2_0 vbn vbp vdd 0 0 vdd tdc_dly_slow
-xhead1 out1 s1_1 vbn vbp vdd 0 0 vdd tdc_dly_slow
-xhead2 out2 s1_2 vbn vbp vdd 0 0 vdd tdc_dly_slow
-xtwin_head0 twin0 t1_0 vbn vbp vdd 0 0 vdd tdc_dly_fast
-xtwin_head1 twin1 t1_1 vbn vbp vdd 0 0 vdd tdc_dly_fast
-xtwin_head2 twin2 t1_2 vbn vbp vdd 0 0 vdd tdc_dly_fast
-
-* seen wire in the macro, wire to the engine and its receiver
-xw_seen_macro seen 0 cparasitic C=5f
+* seen wire to the engine and its receiver
 xw_seen seen 0 cparasitic C=10f
 xrx_seen seen_b seen vdd 0 sg13g2_buf_1
-xw_twin_seen twin_seen 0 cparasitic C=15f
 
 .control
 set num_threads=1
-save v(vdd) clk start out0 seen
+
+* settle the bias as the line testbench does
+optran 0 0 0 1n 1u 0
+save v(vdd) clk_pin start v(xdut.start0) seen
 
 * Start times after clk in ns, the reference first
 let times = vector(7)
@@ -79,11 +71,11 @@ while index lt 7
   let seen_set = seen_level gt half
   echo "seen_0p$&hundredths = $&seen_set"
 
-  * out0 delay, timed only when out0 rose in this run
-  meas tran out_peak max v(out0)
+  * line head delay, timed only when it rose in this run
+  meas tran out_peak max v(xdut.start0)
   if out_peak gt half
     meas tran t_start when v(start)=half rise=1
-    meas tran t_out when v(out0)=half rise=1
+    meas tran t_out when v(xdut.start0)=half rise=1
     let delay_ps = (t_out - t_start) * 1e12
     echo "delay_ps_0p$&hundredths = $&delay_ps"
     if index eq 0
@@ -95,7 +87,7 @@ while index lt 7
       echo "extra_ps_0p$&hundredths = $&extra_ps"
     end
   else
-    echo "out0 did not rise for Start $&after ns after clk"
+    echo "line head did not rise for Start $&after ns after clk"
   end
   let index = index + 1
 end
@@ -107,7 +99,7 @@ echo "Start high across the window opening"
 tran 2p 7n 0 2p
 let half = v(vdd)[0] / 2
 meas tran seen_level find v(seen) at=6.5n
-meas tran out_peak max v(out0)
+meas tran out_peak max v(xdut.start0)
 let seen_held = seen_level gt half
 let out_held = out_peak gt half
 echo "seen_held = $&seen_held"

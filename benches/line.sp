@@ -8,9 +8,9 @@ iref vdd iref_pin 10u
 rref vdd iref_pin 20Meg
 cref iref_pin 0 1p
 
-* window and line enables through their drivers' resistance
-varm arm_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
-rarm arm_src arm 200
+* clock and line enables through their drivers' resistance
+vclk clk_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
+rclk clk_src clk 200
 ven0 en0 0 {vdd}
 ven1 en1 0 0
 ven2 en2 0 0
@@ -21,10 +21,10 @@ rstart start_src start 50
 vstop stop_src 0 pwl(0 0 1.0n 0 1.05n {vdd})
 rstop stop_src stop 50
 
-xdut start stop arm en0 en1 en2 iref_pin
+xdut start stop clk en0 en1 en2 iref_pin
 + t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ hit seen seen_start vdd 0 tdc_macro
++ hit seen seen_start close vdd 0 tdc_macro
 
 * next-stage loads on the outputs
 chit hit 0 5f

@@ -51,9 +51,9 @@ def line_deck(header, netlist, levels):
 .include {levels}
 
 {SUPPLY}
-* window and main-line enables through their drivers' resistance
-varm arm_src 0 pwl(0 0 0.2n 0 0.25n {{vdd}})
-rarm arm_src arm 200
+* clock and main-line enables through their drivers' resistance
+vclk clk_src 0 pwl(0 0 0.2n 0 0.25n {{vdd}})
+rclk clk_src clk 200
 ven0 en0 0 {{vdd}}
 ven1 en1 0 0
 ven2 en2 0 0
@@ -64,7 +64,7 @@ rstart start_src start 50
 vstop stop_src 0 pwl(0 0 1.0n 0 1.05n {{vdd}})
 rstop stop_src stop 50
 
-xdut start stop arm en0 en1 en2 iref_pin {therm} hit seen seen_start vdd 0 tdc_macro
+xdut start stop clk en0 en1 en2 iref_pin {therm} hit seen seen_start close vdd 0 tdc_macro
 chit hit 0 5f
 cseen seen 0 5f
 
@@ -134,6 +134,9 @@ def chain_deck(header, netlist, stages=CHAIN_STAGES):
         "xcvrs vrs 0 cparasitic C=30f",
         "xcvrf vrf 0 cparasitic C=30f",
         "",
+        "* arbiter latches held clear, as only the taps are timed",
+        "vclr clr 0 {vdd}",
+        "",
         "* Start, then Stop a fixed lag later, of each line in its slot, 50 ps edges from 50 Ohm",
     ]
     for line, launch in enumerate(CHAIN_LAUNCH):
@@ -159,7 +162,7 @@ def chain_deck(header, netlist, stages=CHAIN_STAGES):
     for k in range(1, stages + 1):
         inputs = " ".join(f"{kind}{line}_{k - 1}" for kind in "sf" for line in range(LINES))
         outputs = " ".join(f"{kind}{line}_{k}" for kind in "sf" for line in range(LINES))
-        lines.append(f"xst{k} {inputs} {outputs} en0 en1 en2 vbn vbp q{k} done{k} vdd 0 clear vrs vrf tdc_stage")
+        lines.append(f"xst{k} {inputs} {outputs} en0 en1 en2 vbn vbp q{k} done{k} vdd 0 clear vrs vrf clr tdc_stage")
         lines.append(f"cq{k} q{k} 0 5f")
         lines.append(f"cdone{k} done{k} 0 5f")
     lines += [f"xcend_{kind}{line} {kind}{line}_{stages} 0 cparasitic C=1.5f" for kind in "sf" for line in range(LINES)]
@@ -201,6 +204,9 @@ def arbiter_deck(header, netlist, arbiter, count=ARBITERS):
         "",
         "vsupply vdd 0 {vdd}",
         "",
+        "* latches cleared at the operating point, released before the clock",
+        "vclr clr 0 pwl(0 {vdd} {tck/2} {vdd} {tck/2+ramp} 0)",
+        "",
         "* shared clock, one wire to each arbiter",
         "vck ck_src 0 pwl(0 0 {tck} 0 {tck+ramp} {vdd})",
         f"rck ck_src ck_bus {1000 / count:.4g}",
@@ -212,7 +218,7 @@ def arbiter_deck(header, netlist, arbiter, count=ARBITERS):
             f"vd{index} d{index}_src 0 pwl(0 0 {{tck}} 0 {{tck+ramp}} {{vdd}})",
             f"rd{index} d{index}_src d{index} 100",
             f"xcd{index} d{index} 0 cparasitic C=1f",
-            f"xarb{index} d{index} ck{index} q{index} done{index} vdd 0 tdc_arb",
+            f"xarb{index} d{index} ck{index} clr q{index} done{index} vdd 0 tdc_arb",
             f"cq{index} q{index} 0 23f",
             f"cdone{index} done{index} 0 23f",
         ]

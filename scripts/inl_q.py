@@ -13,12 +13,12 @@ from scripts.line_metrics import STAGES, level_fit
 
 GRID = 2e-12
 START_AT = 1.0e-9
-ARM_RISE_AT = 0.2e-9
+CLOCK_RISE_AT = 0.2e-9
 EDGE = 50e-12
 PULSE = 1.0e-9
 FULL_FALL = 5.2e-9
 SETTLE = 1.2e-9
-RESET = 2.0e-9
+RESET = 4.5e-9
 READ_BEFORE_FALL = 50e-12
 CALIBRATION_STEP = 2 * GRID
 CALIBRATION_WINDOWS = 12
@@ -34,7 +34,7 @@ def stage_nodes():
 
 
 def plan_windows(delays, falls):
-    """Window start, arm fall and read time for each Stop delay, in seconds."""
+    """Window start, clk fall and read time for each Stop delay, in seconds."""
     windows = []
     begin = 0.0
     for delay, fall in zip(delays, falls):
@@ -51,23 +51,23 @@ def pwl(points):
 
 
 def source_points(windows):
-    """PWL corners of arm, Start and Stop."""
-    arm = [(0.0, "0")]
+    """PWL corners of clk, Start and Stop."""
+    clock = [(0.0, "0")]
     start = [(0.0, "0")]
     stop = [(0.0, "0")]
     for window in windows:
         begin = window["begin"]
-        arm += [(begin + ARM_RISE_AT, "0"), (begin + ARM_RISE_AT + EDGE, "{vdd}"),
+        clock += [(begin + CLOCK_RISE_AT, "0"), (begin + CLOCK_RISE_AT + EDGE, "{vdd}"),
                 (window["fall"], "{vdd}"), (window["fall"] + EDGE, "0")]
         for points, at in ((start, begin + START_AT), (stop, begin + START_AT + window["delay"])):
             points += [(at, "0"), (at + EDGE, "{vdd}"), (at + EDGE + PULSE, "{vdd}"),
                        (at + 2 * EDGE + PULSE, "0")]
-    return arm, start, stop
+    return clock, start, stop
 
 
 def deck(title, header, netlist, root, windows, stop_time, data_path, taps, nodeset=None, op_path=None):
     """ngspice deck that converts once in each window and writes the saved nodes."""
-    arm, start, stop = source_points(windows)
+    clock, start, stop = source_points(windows)
     outputs, done = stage_nodes()
     saved = ["vdd"] + outputs + done
     if taps:
@@ -87,9 +87,9 @@ def deck(title, header, netlist, root, windows, stop_time, data_path, taps, node
         "rref vdd iref_pin 20Meg",
         "cref iref_pin 0 1p",
         "",
-        "* window, enables, Start and Stop through their drivers' resistance",
-        f"varm arm_src 0 pwl({pwl(arm)})",
-        "rarm arm_src arm 200",
+        "* clock, enables, Start and Stop through their drivers' resistance",
+        f"vclk clk_src 0 pwl({pwl(clock)})",
+        "rclk clk_src clk 200",
         "ven0 en0 0 {vdd}",
         "ven1 en1 0 0",
         "ven2 en2 0 0",
@@ -98,7 +98,7 @@ def deck(title, header, netlist, root, windows, stop_time, data_path, taps, node
         f"vstop stop_src 0 pwl({pwl(stop)})",
         "rstop stop_src stop 50",
         "",
-        f"xdut start stop arm en0 en1 en2 iref_pin {therm} hit seen seen_start vdd 0 tdc_macro",
+        f"xdut start stop clk en0 en1 en2 iref_pin {therm} hit seen seen_start close vdd 0 tdc_macro",
         "chit hit 0 5f",
         "cseen seen 0 5f",
         "",

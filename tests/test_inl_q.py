@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from scripts.inl_q import (GRID, STAGES, brackets, calibration_delays, figures, first_rise, next_delays, plan_windows, read_data,
+from scripts.inl_q import (GRID, STAGES, brackets, calibration_delays, deck, figures, first_rise, next_delays, plan_windows, read_data,
                            read_operating_point, read_windows, resolved, sweep)
 from scripts.line_metrics import level_fit
 
@@ -112,8 +112,8 @@ def test_next_delay_steps_outwards_on_the_grid():
 
 def test_windows_and_readings(tmp_path):
     windows, stop_time = plan_windows([0.0, 10e-12], [5.2e-9, 2.4e-9])
-    assert windows[1]["begin"] == pytest.approx(7.2e-9)
-    assert stop_time == pytest.approx(7.2e-9 + 4.4e-9)
+    assert windows[1]["begin"] == pytest.approx(9.7e-9)
+    assert stop_time == pytest.approx(9.7e-9 + 6.9e-9)
     time = np.linspace(0, stop_time, 2001)
     names = ["time", '"vdd"'] + [f'"t{k}"' for k in range(STAGES)]
     names += [f'"xdut.xcore.done[{k}]"' for k in range(STAGES - 1)] + ['"hit"']
@@ -127,6 +127,20 @@ def test_windows_and_readings(tmp_path):
     readings = read_windows(read_data(path), windows)
     assert readings[0] == (0.0, [0] * 4 + [None] + [0] * (STAGES - 5))
     assert readings[1][1][:5] == [1, 1, 1, 0, None]
+
+
+def test_deck_clocks_the_macro_and_leaves_the_reset_its_time():
+    windows, stop_time = plan_windows([0.0, 10e-12], [5.2e-9, 2.4e-9])
+    text = deck("round", "header.spice", "cells.spice", "/root", windows, stop_time, "round.data", taps=False)
+    print("checking the macro ports and the clk corners of a two-window deck")
+    assert "xdut start stop clk en0 en1 en2 iref_pin" in text
+    assert "hit seen seen_start close vdd 0 tdc_macro" in text
+    assert " arm " not in text
+    corners = [float(word) for word in text.split("vclk clk_src 0 pwl(")[1].split(")")[0].replace("\n+", " ").split()[::2]]
+    assert corners[1] == pytest.approx(0.2e-9)
+    assert corners[3] == pytest.approx(5.2e-9)
+    low_time = corners[5] - corners[4]
+    assert low_time == pytest.approx(4.5e-9 + 0.2e-9 - 50e-12)
 
 
 def test_first_rise_interpolates():

@@ -119,6 +119,20 @@ def test_decks_name_every_node_they_measure():
     assert decks.DONE in arbiters and decks.DONE in deck
 
 
+def test_decks_wire_the_new_ports():
+    print("checking clr on every stage and arbiter, and clk and close on the macro")
+    deck = decks.chain_deck("header.spice", "cells.spice", stages=STAGES)
+    stages = [line for line in deck.splitlines() if line.endswith("tdc_stage")]
+    assert all(line.split()[-2] == "clr" for line in stages)
+    arbiters = decks.arbiter_deck("header.spice", "cells.spice", "tdc_arb.spice", count=3)
+    wired = [line.split() for line in arbiters.splitlines() if line.endswith("tdc_arb")]
+    assert len(wired) == 3 and all(words[3] == "clr" and len(words) == 9 for words in wired)
+    macro = [line.split() for line in decks.line_deck("header.spice", "cells.spice", "levels.spice").splitlines()
+             if line.endswith("tdc_macro")]
+    assert len(macro) == 1
+    assert macro[0][3] == "clk" and macro[0][-4] == "close" and len(macro[0]) == 1 + 7 + 31 + 4 + 3
+
+
 def test_settling_along_the_chain_is_not_mismatch():
     rng = np.random.default_rng(4)
     stage = np.arange(10)

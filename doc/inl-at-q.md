@@ -4,7 +4,7 @@ The `line` testbench takes each transition level as the Start-minus-Stop tap arr
 
 ## How the sweep runs
 
-The circuit is `tdc_macro` (both conditioners, `tdc_bias` and the whole `tdc_core` with its replica lines), driven and loaded as in the `line` testbench. It is run at tt with the kit's mismatch models at seed 1, the same draw as sample 1 of `line`. Each window opens with `arm`, Start arrives 1.0 ns later and Stop one delay after it, and `q` is read 50 ps before `arm` falls. A stage's reading counts only if its `done` is high by then. `arm` is held low for 2 ns between windows, so the lines reset as they do at 100 MS/s.
+The circuit is `tdc_macro` (both conditioners, `tdc_bias` and the whole `tdc_core` with its replica lines), driven and loaded as in the `line` testbench. It is run at tt with the kit's mismatch models at seed 1, the same draw as sample 1 of `line`. Each window opens with `clk`, Start arrives 1.0 ns later and Stop one delay after it, and `q` is read 50 ps before `clk` falls. A stage's reading counts only if its `done` is high by then. `clk` is held low for 4.7 ns between windows, which leaves the close delay and the reset of the lines their time at every corner.
 
 A uniform sweep in 2 ps steps (LSB/8) over the full scale would take about 270 windows, and a window costs 30 to 37 s of CPU with about 400 time points. That is near 2.7 hours, so the sweep only steps where a level can lie. It runs in rounds, each one transient of several windows:
 
