@@ -64,7 +64,7 @@ The two output NAND3s and the arbiter fill three band rows below the delay rows:
 | Extracted stage LSB, tt, ss_cold, ff_hot | 12.84, 13.89, 11.75 ps |
 | tau_f in the `stage` testbench, tt, ss_cold, ff_hot | 45.8, 70.6, 31.8 ps |
 
-The chain of the `model` testbench (twelve extracted stages of commit 9063aa5, each line launched alone) gives the figures below. The line run of that testbench found no operating point with the held arbiter of this merge, so the chain deck was run alone with the testbench's own headers (see `doc/failures/tdc_sel3-tap-gates-beside-cells.md`).
+The chain of the `model` testbench (twelve extracted stages of the drawing of commit 9063aa5, each line launched alone) gives the figures below. The line run that the testbench makes first did not reach its operating point with the held arbiter, so the chain deck of `model/decks.py` was run alone with the testbench's headers, on commit 31ed530 (see `doc/failures/tdc_sel3-tap-gates-beside-cells.md`).
 
 | Chain figure | tt | ss_cold |
 |---|---|---|

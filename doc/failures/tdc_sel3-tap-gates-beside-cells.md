@@ -16,4 +16,4 @@ With the held arbiter of branch `window` drawn in (commit 9063aa5), the chain gi
 
 ## Line testbench with the held arbiter
 
-On the merge of commit f81e374 from branch `window`, the line run of the `model` testbench found no operating point at tt with mismatch sample 1 (singular matrix at `xarb_dm` of stage 12), and with sample 2 the operating point had not converged after 8 minutes of CPU, so the run was stopped. The macro ties `clr` low on that commit. The chain figures in the README were therefore taken from the testbench's own chain deck, run alone by `model.decks.chain_deck` with the headers of `signoff sim` and `clr` tied low in the chain (a local change to `model/decks.py`, which branch `window` owns, not committed).
+On the merge of commit f81e374 from branch `window`, the line run of the `model` testbench found no operating point at tt with mismatch sample 1 (singular matrix at `xarb_dm` of stage 12), and with sample 2 the operating point had not converged after 8 minutes of CPU. On the merge of commit bedeb74, which brings the macro's own `clr` and the decks with the new ports, both samples at tt were still in the operating point after 8 minutes of CPU, where the run used to take 96 s in all. Both runs were stopped. The chain figures in the README therefore come from the testbench's chain deck (`model.decks.chain_deck`) run alone, with the headers that `signoff sim` wrote for tt and ss_cold, mismatch samples 1 and 2 and no mismatch, on commit 31ed530. The same deck on the first merge, with `clr` tied low in a local copy of the deck, gave the same select sigmas within 0.01 ps. The operating point of the line run belongs to branch `window`.
