@@ -25,7 +25,7 @@ cdone done vss 23f
 .param offset=0 prep=0 single=1 ramp=60p
 .param tprep=0.4n tedge=2n tfall=3.6n
 * clr pulses: clrmid between the conditioning and the measured decision, and one at the end
-.param clrmid=1 tclr=1.5n tclr_end=4.4n clrwidth=0.25n
+.param clrmid=1 tclr=1.3n tclr_end=4.4n clrwidth=0.25n
 
 * All 21 arbiters hang on one pair of tap drivers. The sweep gives one decision per
 * cycle with d leading ck by gstep more each cycle, and gstart keeps it out of the
@@ -190,7 +190,7 @@ foreach distance 2 50
     alterparam offset = $trial
     alterparam prep = $start
     reset
-    tran 20p 5n
+    tran 20p 5.6n
     let half = $supply / 2
     let low_level = 0.1 * $supply
     let high_level = 0.9 * $supply
@@ -214,8 +214,9 @@ foreach distance 2 50
     meas tran r_held find v(xref.xarb.r) at=4.3n
     meas tran done_held find v(done) at=4.3n
     meas tran q_held find v(q) at=4.3n
-    meas tran q_cleared find v(q) at=4.95n
-    meas tran done_cleared find v(done) at=4.95n
+    * q takes about 0.35 ns to fall after clr at tt, so the cleared levels are read 1.1 ns later
+    meas tran q_cleared find v(q) at=5.5n
+    meas tran done_cleared find v(done) at=5.5n
     if sb_held lt high_level | rb_held lt high_level | s_held gt low_level | r_held gt low_level
       echo StrongARM not reset before the hold check
       set hold = 0
@@ -256,8 +257,8 @@ foreach distance 2 50
       set energy = "$&energy_fj"
     else
       * the stored 1 of the conditioning decision, held until the first clr
-      meas tran q_stored find v(q) at=1.45n
-      meas tran q_peak max v(q) from=1.9n to=4.9n
+      meas tran q_stored find v(q) at=1.25n
+      meas tran q_peak max v(q) from=2n to=4.4n
       meas tran winner find v(xref.xarb.rb) when v(done)=$&half rise=1 td=1.6n
       if q_stored lt high_level
         echo stored 1 lost before clr

@@ -10,12 +10,14 @@ kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG
           |           +-> fast line A    --+-> [tdc_sel3] -ck>|                 |                  | (d_cosim) --> code_raw, code,
           |           +-> fast line B    --+                 +-----------------+                  |               valid, tbl_dout
           +-- seen, seen_start (one from each tdc_cond) ---------------------------------------->+
- iref -> [tdc_bias] -> vbn, vbp        clk -> arm          en[2:0] <- engine line_en[2:0]
+ iref -> [tdc_bias] -> vbn, vbp   clk -> arm, close, clear, clr   en[2:0] <- engine line_en[2:0]
 ```
 
 The macro (`tdc_macro`) holds two conditioners, the bias and the 31-stage core. The top level (`kurri_vernier`) joins it to the engine through sg13g2 standard-cell buffers from the kit's transistor netlists, so no ideal element sits between the logic and the analog blocks.
 
-Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current. The LSB moved by -1.16, -0.96 and -1.09 per unit of relative `iref` at tt, ss_cold and ff_hot in the `cell` testbench (`signoff sim` runs on the schematic of commit 8ed5db2). The slow cell has two starving units of 4.8/0.6 um and the fast cell four, at about 120 uA each, so the fast ramp lasts about one LSB. The lines reset in parallel: while `clk` is low the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes 0.7 to 1.7 ns over the corners instead of running cell by cell.
+Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current. The LSB moved by -1.16, -0.96 and -1.09 per unit of relative `iref` at tt, ss_cold and ff_hot in the `cell` testbench (`signoff sim` runs on the schematic of commit 8ed5db2). The slow cell has two starving units of 4.8/0.6 um and the fast cell four, at about 120 uA each, so the fast ramp lasts about one LSB. The lines reset in parallel: from the rise of `close` until `clk` rises again the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes 0.5 to 1.2 ns over the corners on the stage schematic instead of running cell by cell.
+
+The macro makes its window timing from `clk`. `arm` rises with `clk` and falls when `close` rises, `close` rises a delay D after `clk` falls (a chain of 26 minimum inverters, about 1.5 ns at ss_cold) and falls when `clk` rises, and `clr` is a pulse after `clk` rises that clears the arbiters. Each arbiter holds its decision in a latch from the decision until that `clr`, so `therm` and `hit` stay valid while the lines reset, and the engine registers them on the rising edge of `close`.
 
 ## Results
 
@@ -93,7 +95,7 @@ The datasheet (`doc/datasheet.md`) is the user guide: pins, timing, the output c
 | `engine` | command: cocotb on Verilator with five model dies, then the Icarus reset test | engine_bench, engine_reset | 21, once |
 | `flow` | command: the OpenROAD flow on `tdc_engine`, then timing at the slow and fast corners and run-mode power | engine_setup_slack, engine_hold_slack, engine_route | 1424 on two threads, once |
 | `arb` | 21 `tdc_arb` on shared tap drivers: operating point, aperture bisection, timing near and far from the aperture, and with `--samples 2` a mismatch sweep of all 21 | none (design testbench) | about 270 without mismatch, about 420 for each sample |
-| `cond` | `tdc_cond` behind the `arm` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | about 55 |
+| `cond` | `tdc_macro` behind the `clk` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | about 55 |
 | `cell` | six `tdc_stage` and 30 separate slow and fast cells, with `tdc_bias` at 10, 9 and 11 uA | none (design testbench): tau, LSB, iref sensitivity, saturation margin, and with `--samples 2` the stage sigma | about 60 |
 | `stage` (configuration `signoff/tdc_stage.toml`) | eight `tdc_stage` biased from mirror diodes fed through 20 MOhm | lsb of `tdc_stage` | about 10 |
 
