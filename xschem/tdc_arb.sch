@@ -25,30 +25,30 @@ as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -50 0 0 {name=M29 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -550 0 0 {name=M4 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -550 0 0 {name=M4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -550 0 0 {name=M5 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -550 0 0 {name=M5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -550 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M2 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M3 l=0.2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.408p ad=0.408p ps=3.08u pd=3.08u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 -50 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -550 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 -300 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=M3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 -50 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.680p ad=0.680p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -550 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 -300 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.170p ad=0.170p ps=1.68u pd=1.68u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -800 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -160,20 +160,18 @@ the tail floats while ck is low
 and the aperture moves with the
 length of the reset} 740 -2 0 0 0.16 0.16 {}
 T {Cross-coupled pull-down. Sets the
-regeneration time constant. 1.2/0.2 um
-for its share of the aperture offset} 240 -502 0 0 0.16 0.16 {}
+regeneration time constant} 240 -502 0 0 0.16 0.16 {}
 T {Cross-coupled pull-down, matched
 to M4} 540 -502 0 0 0.16 0.16 {}
 T {Always-on bridge that holds the
 fallen output low when d moves
 after the decision. Minimum width
 to leave the input signal intact} 940 -502 0 0 0.16 0.16 {}
-T {Input on d. 1.2/0.2 um as M3 to
-M5, for mismatch against the d load} 240 -252 0 0 0.16 0.16 {}
+T {Input on d. Sized for mismatch
+against the d load} 240 -252 0 0 0.16 0.16 {}
 T {Input on d bar, matched to M2} 540 -252 0 0 0.16 0.16 {}
 T {Clocked tail. Wide for a short
-integration window, 3 um for its
-offset share} 390 -2 0 0 0.16 0.16 {}
+integration window} 390 -2 0 0 0.16 0.16 {}
 T {Pull-up of the d bar inverter.
 Weak, as only the falling d bar
 edge is timed} -560 -502 0 0 0.16 0.16 {}
