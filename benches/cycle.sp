@@ -58,9 +58,11 @@ save v(vdd) clk_pin clk start stop hit t30 close v(xdut.arm) v(xdut.clr) v(xdut.
 foreach n $taps
   save v(xdut.xcore.s0[$n]) v(xdut.xcore.f0[$n])
 end
+* The StrongARM nodes carry the names of the extracted stage, so this testbench
+* runs on the drawn stage and not with --schematic.
 foreach k $stages
-  save v(xdut.xcore.xstage[$k].xarb.sb) v(xdut.xcore.xstage[$k].xarb.rb)
-  save v(xdut.xcore.xstage[$k].xarb.s) v(xdut.xcore.xstage[$k].xarb.r)
+  save v(xdut.xcore.xstage[$k].xarb_sb) v(xdut.xcore.xstage[$k].xarb_rb)
+  save v(xdut.xcore.xstage[$k].xarb_s) v(xdut.xcore.xstage[$k].xarb_r)
 end
 
 * find the full scale from the stage-31 transition level at zero interval
@@ -114,16 +116,16 @@ foreach n $taps
   let node = v("xdut.xcore.f0[$n]")
   let tap_worst = tap_worst + (node - tap_worst) * (node gt tap_worst)
 end
-let output_worst = v("xdut.xcore.xstage[0].xarb.sb")
-let detector_worst = v("xdut.xcore.xstage[0].xarb.s")
+let output_worst = v("xdut.xcore.xstage[0].xarb_sb")
+let detector_worst = v("xdut.xcore.xstage[0].xarb_s")
 foreach k $stages
-  let node = v("xdut.xcore.xstage[$k].xarb.sb")
+  let node = v("xdut.xcore.xstage[$k].xarb_sb")
   let output_worst = output_worst + (node - output_worst) * (node lt output_worst)
-  let node = v("xdut.xcore.xstage[$k].xarb.rb")
+  let node = v("xdut.xcore.xstage[$k].xarb_rb")
   let output_worst = output_worst + (node - output_worst) * (node lt output_worst)
-  let node = v("xdut.xcore.xstage[$k].xarb.s")
+  let node = v("xdut.xcore.xstage[$k].xarb_s")
   let detector_worst = detector_worst + (node - detector_worst) * (node gt detector_worst)
-  let node = v("xdut.xcore.xstage[$k].xarb.r")
+  let node = v("xdut.xcore.xstage[$k].xarb_r")
   let detector_worst = detector_worst + (node - detector_worst) * (node gt detector_worst)
 end
 
