@@ -6,17 +6,19 @@ Vrst rst_n 0 PWL(0 0 12n 0 12.01n 1)
 Vone one 0 1
 Vzero zero 0 0
 Vhigh high 0 PWL(0 0 50n 0 50.01n 1)
+Vclose close 0 PULSE(0 1 6.2n 10p 10p 3.78n 10n)
 
 * Input bridges
-Ain [clk rst_n one zero high] [dclk drst done dzero dhigh] to_digital
+Ain [clk rst_n one zero high close] [dclk drst done dzero dhigh dclose] to_digital
 .model to_digital adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 
 * Engine
 * The node lists run from the top bit of each vector down to bit 0.
-* Inputs: therm[30:23] from dhigh, therm[22:7] low, therm[6:0] high, then seen_start,
-* seen, hit, tbl_din, tbl_shift, line_sel[1], line_sel[0], trim_en, rst_n and clk.
+* Inputs: close, therm[30:23] from dhigh, therm[22:7] low, therm[6:0] high, then
+* seen_start, seen, hit, tbl_din, tbl_shift, line_sel[1], line_sel[0], trim_en, rst_n
+* and clk.
 * Outputs: tbl_dout, valid, code[4:0], code_raw[4:0], line_en[2:0].
-Aengine [dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh
+Aengine [dclose dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh
 + dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero dzero
 + done done done done done done done done done done
 + dzero dzero dzero dzero dzero drst dclk]
@@ -40,8 +42,9 @@ option noinit
 tran 10p 70n
 
 * Seven ones, then therm[30:23] as well. The second sample checks the inputs
-* above bit 31 of the input vector.
-foreach at 45n 65n
+* above bit 31 of the input vector. close captures 1.2 ns after clk falls, and the
+* code follows on the next falling edge.
+foreach at 47n 67n
   echo "sample at $at"
   meas tran value find v(line_en) at=$at
   let rounded = floor(value + 0.5)

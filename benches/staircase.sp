@@ -136,14 +136,16 @@ reset
 option method=trap trtol=20 xtrtol=20
 
 * convert the 16 intervals, up to the last sample
-tran 50p 190n 0 2n
+* The engine decodes a window on the falling edge of clk after the one that closes it,
+* so window k is read late in window k + 1.
+tran 50p 200n 0 2n
 let half = v(vdda)[0] / 2
 meas tran supply_current avg i(vsupa) from=30n to=190n
 let power_mw = -supply_current * v(vdda)[0] * 1e3
 echo "power_mw = $&power_mw"
 let interval = $base_text
 foreach k 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-  let at = $k * 10e-9 + 9.5e-9
+  let at = $k * 10e-9 + 19.5e-9
   let code = 0
   let weight = 1
   foreach bit 0 1 2 3 4

@@ -12,6 +12,7 @@ module tdc_engine (
   input  logic        hit,
   input  logic        seen,
   input  logic        seen_start,
+  input  logic        close,
   output logic [2:0]  line_en,
   output logic [4:0]  code_raw,
   output logic [4:0]  code,
@@ -66,6 +67,39 @@ module tdc_engine (
   logic [4:0] a_code;
   logic       a_valid;
 
+  // Capture on close
+  // The macro holds its outputs from before close rises until the next window opens,
+  // so they are registered on close and decoded on the next falling edge of clk.
+  logic [30:0] therm_q;
+  logic        hit_q;
+  logic        seen_q;
+  logic        seen_start_q;
+
+  always_ff @(posedge close) begin
+    therm_q      <= therm;
+    hit_q        <= hit;
+    seen_q       <= seen;
+    seen_start_q <= seen_start;
+  end
+
+  // Window state, one cycle behind
+  // A sample is decoded one falling edge after line_en and trim_q moved on, so the
+  // line, the trim state and the run mode of its window travel with it.
+  logic [2:0] sample_line;
+  logic       sample_trim;
+  logic       sample_run;
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      sample_line <= LineMain;
+      sample_trim <= 1'b0;
+      sample_run  <= 1'b0;
+    end else begin
+      sample_line <= line_en;
+      sample_trim <= trim_q;
+      sample_run  <= line_sel == 2'd0 && line_en == LineMain && !trim_en && !trim_q;
+    end
+
   // Sample decode
   // A window counts only when both conditioners saw their edge. A Start that came
   // before the conditioner was armed leaves the Start line idle, so the thermometer
@@ -73,11 +107,11 @@ module tdc_engine (
   logic       both_seen;
   logic [4:0] sample_code;
 
-  assign both_seen = seen && seen_start;
+  assign both_seen = seen_q && seen_start_q;
 
   always_comb
-    if (both_seen && hit)
-      sample_code = ones_count(therm);
+    if (both_seen && hit_q)
+      sample_code = ones_count(therm_q);
     else
       sample_code = 5'd31;
 
@@ -93,8 +127,7 @@ module tdc_engine (
 
   assign corrected_code = corrected[6] ? 5'd0 : corrected[5] ? 5'd31 : corrected[4:0];
 
-  assign apply_table = table_valid && line_sel == 2'd0 && line_en == LineMain
-                       && !trim_en && !trim_q && !writing;
+  assign apply_table = table_valid && sample_run && !writing;
 
   // Median offset of one triple
   logic [4:0]        median;
@@ -108,7 +141,8 @@ module tdc_engine (
   assign offset_clamped = (offset < -6'sd8) ? -4'sd8
                         : (offset > 6'sd7) ? 4'sd7 : offset[3:0];
 
-  assign triple_ready = trim_q && line_en == LineB && main_valid && a_valid && both_seen;
+  assign triple_ready = sample_trim && sample_line == LineB && main_valid && a_valid
+                        && both_seen;
 
   // Accumulator read port, shared by the sweep and the table write
   logic signed [11:0] offset_sum [32];
@@ -181,18 +215,19 @@ module tdc_engine (
         endcase
       end
 
-      if (trim_q && line_en == LineMain) begin
+      if (sample_trim && sample_line == LineMain) begin
         main_code  <= sample_code;
         main_valid <= both_seen;
       end
-      if (trim_q && line_en == LineA) begin
+      if (sample_trim && sample_line == LineA) begin
         a_code  <= sample_code;
         a_valid <= both_seen;
       end
 
-      if (trim_en) begin
+      // Start the write once the last trim sample is in
+      if (trim_en || trim_q) begin
         writing <= 1'b0;
-      end else if (trim_q) begin
+      end else if (sample_trim) begin
         writing     <= 1'b1;
         write_index <= 5'd0;
         table_valid <= 1'b0;
@@ -218,25 +253,25 @@ module tdc_engine (
 
   assign clk_n = ~clk;
 
-  tdc_clock_gate sweep_gate (.clk(clk_n), .enable(trim_en), .gated_clk(sweep_clk));
+  tdc_clock_gate sweep_gate (.clk(clk_n), .enable(trim_en | sample_trim), .gated_clk(sweep_clk));
   tdc_clock_gate table_gate (.clk(clk_n), .enable(tbl_shift | writing), .gated_clk(table_clk));
 
-  // Sweep accumulators, clocked only while trim_en is high
+  // Sweep accumulators, clocked only while trim_en or a trim sample is in
   // Each entry has its own gate behind the sweep gate, so its registers need no hold
-  // multiplexer. The first trim cycle opens every entry to clear it.
+  // multiplexer. The first two trim cycles open every entry to clear it.
   logic signed [11:0] sum_next;
   logic [7:0]         count_next;
   logic               accumulate;
   logic [31:0]        entry_clk;
 
-  assign sum_next   = trim_q ? read_sum + 12'(offset_clamped) : 12'sd0;
-  assign count_next = trim_q ? read_count + 8'd1 : 8'd0;
+  assign sum_next   = sample_trim ? read_sum + 12'(offset_clamped) : 12'sd0;
+  assign count_next = sample_trim ? read_count + 8'd1 : 8'd0;
   assign accumulate = triple_ready && read_count != 8'd255;
 
   for (genvar i = 0; i < 32; i++) begin : sweep_entry
     tdc_clock_gate entry_gate (
       .clk      (sweep_clk),
-      .enable   (!trim_q || (accumulate && main_code == 5'(i))),
+      .enable   (!sample_trim || (accumulate && main_code == 5'(i))),
       .gated_clk(entry_clk[i])
     );
 

@@ -13,7 +13,7 @@ rm -rf "$out/shim" "$out/tdc_engine_cosim_obj_dir" "$out/tdc_engine_cosim.so"
 
 # Patched shim
 # The stock shim builds its bit masks from an int, which breaks every input above
-# bit 31 of the 41-bit vector. Widen the masks to 64 bits in a private copy and put
+# bit 31 of the 42-bit vector. Widen the masks to 64 bits in a private copy and put
 # it ahead of the installed one on the ngspice source path.
 echo "patching the verilator shim from $scripts/src"
 mkdir -p "$out/shim"

@@ -8,10 +8,11 @@ RISE_NS = 2.0
 FALL_NS = 7.0
 START_NS = 0.5
 EARLY_START_NS = 0.3
+LATE_START_NS = 1.0
 PULSE_NS = 1.0
 SAMPLE_NS = 9.5
 EDGE_NS = 0.05
-TABLE_WRITE_EDGES = 33
+TABLE_WRITE_EDGES = 34
 PINS = ["clk", "start", "stop", "rst_n", "trim_en", "line_sel0", "line_sel1",
         "tbl_shift", "tbl_din"]
 
@@ -49,7 +50,11 @@ class Stimulus:
 
     def convert(self, name, expect, interval_ps=None, stop_high=False,
                 start_ns=START_NS, **details):
-        """One window with its Start and Stop edges, sampled late in the reset half."""
+        """One window with its Start and Stop edges.
+
+        The engine registers the window on close and decodes it on the next falling
+        edge of clk, so the outputs are sampled late in the reset half of the next cycle.
+        """
         start_time = self.opening(self.cycle) + start_ns
         self.pulse("start", start_time)
         if stop_high:
@@ -58,7 +63,7 @@ class Stimulus:
         elif interval_ps is not None:
             self.pulse("stop", start_time + interval_ps * 1e-3)
         self.cases.append({"name": name, "expect": expect, "cycle": self.cycle,
-                           "sample_ns": self.cycle * PERIOD_NS + SAMPLE_NS,
+                           "sample_ns": (self.cycle + 1) * PERIOD_NS + SAMPLE_NS,
                            "start_ns": start_ns, "interval_ps": interval_ps,
                            "stop_high": stop_high, **details})
         self.cycle += 1
@@ -84,8 +89,8 @@ def build():
     for pin in PINS:
         stim.set(0.0, pin, 0)
 
-    # release reset before the first falling edge, so that the engine samples
-    # its first window on the third falling edge
+    # release reset before the first falling edge, so that the engine decodes
+    # its first window on the fourth falling edge
     stim.set(5.0, "rst_n", 1)
     stim.idle(2)
     stim.convert("first_window", "first_window", interval_ps=90,
@@ -101,6 +106,8 @@ def build():
     # convert in run mode while the engine writes its table
     table_valid_cycle = stim.cycle + TABLE_WRITE_EDGES - 1
     stim.convert("stop_3ns_late", "fixed", interval_ps=3000, code_raw=31, valid=1)
+    stim.convert("stop_3ns_late_start_1ns", "fixed", interval_ps=3000, start_ns=LATE_START_NS,
+                 code_raw=31, valid=1)
     stim.convert("no_stop", "fixed", code_raw=31, valid=0)
     stim.convert("stop_high_at_opening", "fixed", stop_high=True, code_raw=31, valid=0)
     for interval in (40, 90, 150, 220):

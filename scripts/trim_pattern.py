@@ -13,10 +13,11 @@ ENTRY_BITS = 3
 TABLE_BITS = ENTRIES * ENTRY_BITS
 LINES = ("main", "a", "b")
 
-# The first window after trim_en rises only clears the sums, and the table is written
-# in the 33 windows after it falls.
+# The first window after trim_en rises only clears the sums. The engine decodes a window
+# one cycle after it closes, so the table is written in the 34 windows after trim_en
+# falls.
 LEAD_WINDOWS = 1
-WRITE_WINDOWS = 33
+WRITE_WINDOWS = 34
 FORMAT = "kurri-vernier trim pattern"
 
 

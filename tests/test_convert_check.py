@@ -15,7 +15,8 @@ VDD = 1.2
 def good_codes():
     """Code_raw, code, valid and tbl_dout that a correct circuit shows for each case."""
     codes = {"first_window": (31, 31, 0, 0), "stop_before_start": (0, 0, 1, 0),
-             "stop_3ns_late": (31, 31, 1, 0), "no_stop": (31, 31, 0, 0),
+             "stop_3ns_late": (31, 31, 1, 0), "stop_3ns_late_start_1ns": (31, 31, 1, 0),
+             "no_stop": (31, 31, 0, 0),
              "stop_high_at_opening": (31, 31, 0, 0),
              "trim_main": (31, 31, 1, 0), "trim_a": (14, 14, 1, 0), "trim_b": (10, 10, 1, 0),
              "dout_while_writing": (31, 31, 0, 0), "readback_1": (31, 31, 0, 1),
@@ -29,18 +30,28 @@ def good_codes():
 
 
 def waveform(codes):
-    """Piecewise-constant pins around each sample time, zero elsewhere."""
-    times = [0.0]
-    rows = [[0.0] * len(PINS)]
+    """Piecewise-constant pins around each sample time, zero elsewhere.
+
+    A converted window is read a cycle after it, in the cycle of the next case, so at a
+    shared sample time the codes come from the converted window and tbl_dout from the
+    readback.
+    """
+    samples = {}
     for case in CHECKS["cases"]:
         raw, code, valid, dout = codes[case["name"]]
-        row = [0.0] * len(PINS)
-        for index in range(5):
-            row[index] = VDD * ((raw >> index) & 1)
-            row[5 + index] = VDD * ((code >> index) & 1)
-        row[10] = VDD * valid
-        row[11] = VDD * dout
-        at = case["sample_ns"]
+        row = samples.setdefault(case["sample_ns"], [0.0] * len(PINS))
+        if case["start_ns"] is not None:
+            for index in range(5):
+                row[index] = VDD * ((raw >> index) & 1)
+                row[5 + index] = VDD * ((code >> index) & 1)
+            row[10] = VDD * valid
+        if case["start_ns"] is None or not any(other["sample_ns"] == case["sample_ns"]
+                                               and other["start_ns"] is None
+                                               for other in CHECKS["cases"]):
+            row[11] = VDD * dout
+    times = [0.0]
+    rows = [[0.0] * len(PINS)]
+    for at, row in sorted(samples.items()):
         for offset, entry in ((-0.4, row), (0.4, row), (0.45, [0.0] * len(PINS))):
             times.append((at + offset) * 1e-9)
             rows.append(entry)
@@ -154,6 +165,24 @@ def test_wrong_range_ends_fail():
     codes["stop_before_start"] = (1, 1, 1, 0)
     codes["stop_3ns_late"] = (30, 30, 1, 0)
     assert failures(codes) == ["stop_before_start", "stop_3ns_late"]
+
+
+def test_latest_conversion_cut_by_close_fails():
+    codes = good_codes()
+    codes["stop_3ns_late_start_1ns"] = (30, 30, 1, 0)
+    assert failures(codes) == ["stop_3ns_late_start_1ns"]
+    codes["stop_3ns_late_start_1ns"] = (31, 31, 0, 0)
+    assert failures(codes) == ["stop_3ns_late_start_1ns"]
+
+
+def test_cases_read_a_cycle_after_their_window():
+    for case in CHECKS["cases"]:
+        window_ns = case["cycle"] * CHECKS["period_ns"]
+        if case["start_ns"] is None:
+            assert window_ns < case["sample_ns"] < window_ns + CHECKS["period_ns"]
+        else:
+            assert window_ns + CHECKS["period_ns"] < case["sample_ns"] \
+                < window_ns + 2 * CHECKS["period_ns"]
 
 
 def test_pin_file_round_trip_and_garbled_input(tmp_path):

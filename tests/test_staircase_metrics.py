@@ -1,4 +1,7 @@
 """Known answers for the staircase error."""
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -47,3 +50,16 @@ def test_log_reading(tmp_path):
     log.write_text("conv 3 1e-12 4 1\n")
     with pytest.raises(ValueError):
         read_log(log)
+
+
+def test_deck_reads_each_window_after_its_decode():
+    deck = Path("benches/staircase.sp").read_text()
+    windows = [int(k) for k in re.search(r"^foreach k ([\d ]+)$", deck, re.M).group(1).split()]
+    offset_ns = float(re.search(r"let at = \$k \* 10e-9 \+ ([\d.]+)e-9", deck).group(1))
+    stop_ns = float(re.findall(r"^tran 50p ([\d.]+)n ", deck, re.M)[-1])
+    assert windows == list(range(3, 19))
+    # clk rises 2 ns and falls 7 ns into each 10 ns window
+    for window in windows:
+        at = 10 * window + offset_ns
+        assert 10 * (window + 1) + 7 < at < 10 * (window + 2) + 2
+        assert at < stop_ns

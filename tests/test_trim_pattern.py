@@ -190,7 +190,7 @@ def test_nominal_die_pattern_file(tmp_path):
     pattern = json.loads(output.read_text())
     assert pattern["readback"] == table_bits(pattern["table"])
     assert pattern["repeats"] >= 1
-    assert pattern["write_windows"] == 33
+    assert pattern["write_windows"] == 34
 
 
 def test_missing_parameters_file_fails(tmp_path):

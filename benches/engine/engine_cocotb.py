@@ -18,6 +18,13 @@ RUN_WINDOWS = 240
 SELECT_WINDOWS = 24
 DETAILS_KEPT = 12
 
+# Macro timing after the falling edge of clk, in ps
+# The outputs settle after the falling edge, as in the latest conversion, so an engine
+# that sampled on that edge would read the cleared outputs.
+SETTLE_PS = 500
+READ_PS = 1000
+CLOSE_PS = 1200
+
 # Windows outside the sweep, as the macro gives them
 # name: (seen_start, seen, hit, thermometer ones, code_raw, valid)
 SPECIAL_WINDOWS = {
@@ -63,15 +70,27 @@ class Die:
 class Bench:
     def __init__(self, dut):
         self.dut = dut
+        self.pending = None
 
     async def start(self):
         dut = self.dut
         for name in ("trim_en", "line_sel", "tbl_shift", "tbl_din", "therm", "hit", "seen",
-                     "seen_start"):
+                     "seen_start", "close"):
             getattr(dut, name).value = 0
         dut.rst_n.value = 0
         cocotb.start_soon(Clock(dut.clk, 10, unit="ns").start())
+        cocotb.start_soon(self.drive_close())
         await self.reset()
+
+    async def drive_close(self):
+        """close rises CLOSE_PS after each falling edge of clk and falls on the rising edge."""
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.clk)
+            await Timer(CLOSE_PS, unit="ps")
+            dut.close.value = 1
+            await RisingEdge(dut.clk)
+            dut.close.value = 0
 
     async def reset(self):
         self.dut.rst_n.value = 0
@@ -84,36 +103,46 @@ class Bench:
     async def idle_window(self):
         await self.window(lambda line: (1, 1, 1, 0))
 
-    async def window(self, macro):
+    async def window(self, macro, check=None):
         """One conversion window: macro(line) gives seen_start, seen, hit and therm for
-        the line that line_en enables. Returns the line and the outputs."""
+        the line that line_en enables. The outputs of a window come out one falling
+        edge later, so check(line, outputs) runs in the next window."""
         dut = self.dut
         await RisingEdge(dut.clk)
         line = LINE_OF_ENABLE.get(int(dut.line_en.value))
         if line is None:
-            seen_start, seen, hit, therm = 1, 1, 0, 0
+            values = (1, 1, 0, 0)
         else:
-            seen_start, seen, hit, therm = macro(line)
-        dut.seen_start.value = seen_start
-        dut.seen.value = seen
-        dut.hit.value = hit
-        dut.therm.value = therm
-        await FallingEdge(dut.clk)
-        await Timer(1, unit="ns")
-        return line, {"code_raw": int(dut.code_raw.value), "code": int(dut.code.value),
-                      "valid": int(dut.valid.value)}
+            values = macro(line)
 
-    async def convert(self, die, interval_ps):
+        # Clear the outputs as the window opens and set them before close
+        for name in ("seen_start", "seen", "hit", "therm"):
+            getattr(dut, name).value = 0
+        await FallingEdge(dut.clk)
+        await Timer(SETTLE_PS, unit="ps")
+        for name, value in zip(("seen_start", "seen", "hit", "therm"), values):
+            getattr(dut, name).value = value
+
+        # Check the window before
+        await Timer(READ_PS - SETTLE_PS, unit="ps")
+        if self.pending is not None:
+            self.pending({"code_raw": int(dut.code_raw.value), "code": int(dut.code.value),
+                          "valid": int(dut.valid.value)})
+        self.pending = None if check is None else lambda outputs: check(line, outputs)
+        await Timer(CLOSE_PS - READ_PS, unit="ps")
+
+    async def convert(self, die, interval_ps, check):
         def macro(line):
             return 1, 1, 1, die.thermometer(line, interval_ps)
-        return await self.window(macro)
+        await self.window(macro, check)
 
-    async def special(self, name):
+    async def special(self, name, check):
         seen_start, seen, hit, ones = SPECIAL_WINDOWS[name][:4]
-        return await self.window(lambda line: (seen_start, seen, hit, (1 << ones) - 1))
+        await self.window(lambda line: (seen_start, seen, hit, (1 << ones) - 1), check)
 
 
 def compare(die, label, line, expected_line, outputs, expected):
+    die.windows += 1
     if line != expected_line:
         die.fail(f"{label}: line {line} enabled, expected {expected_line}")
         return
@@ -122,6 +151,11 @@ def compare(die, label, line, expected_line, outputs, expected):
     if wrong:
         text = ", ".join(f"{name} {got} (model {value})" for name, (got, value) in wrong.items())
         die.fail(f"{label}: {text}")
+
+
+def expect(die, label, expected_line, expected):
+    """A check for Bench.window that compares the line and outputs with the model."""
+    return lambda line, outputs: compare(die, label, line, expected_line, outputs, expected)
 
 
 # Trim sweep
@@ -134,11 +168,10 @@ async def run_trim(bench, die):
 
     for step, interval in enumerate(intervals):
         for line in range(3):
-            enabled, outputs = await bench.convert(die, interval)
             code = die.code(line, interval)
-            compare(die, f"trim step {step} line {line} at {interval:.1f} ps", enabled, line,
-                    outputs, {"code_raw": code, "code": code, "valid": 1})
-            die.windows += 1
+            await bench.convert(die, interval,
+                                expect(die, f"trim step {step} line {line} at {interval:.1f} ps",
+                                       line, {"code_raw": code, "code": code, "valid": 1}))
 
     dut.trim_en.value = 0
     for _ in range(die.pattern["write_windows"]):
@@ -149,6 +182,8 @@ async def run_trim(bench, die):
 # tbl_dout is fed back to tbl_din, so the table is back in place after 96 shifts.
 async def read_table(bench):
     dut = bench.dut
+    if bench.pending is not None:
+        raise RuntimeError("a window is still to be checked before the readback")
     bits = []
     for _ in range(trim_pattern.TABLE_BITS):
         await RisingEdge(dut.clk)
@@ -169,28 +204,28 @@ async def run_mode(bench, die, rng):
     lsb = die.pattern["lsb_ps"]
     intervals = rng.uniform(-2 * lsb, (FULL_CODE + 2) * lsb, RUN_WINDOWS)
     for index, interval in enumerate(intervals):
-        line, outputs = await bench.convert(die, interval)
         raw = die.code(0, interval)
-        compare(die, f"run window {index} at {interval:.1f} ps", line, 0, outputs,
-                {"code_raw": raw, "code": trim.apply_table(raw, die.table), "valid": 1})
-        die.windows += 1
+        await bench.convert(die, interval,
+                            expect(die, f"run window {index} at {interval:.1f} ps", 0,
+                                   {"code_raw": raw, "code": trim.apply_table(raw, die.table),
+                                    "valid": 1}))
 
     for name, (_, _, _, _, raw, valid) in SPECIAL_WINDOWS.items():
-        line, outputs = await bench.special(name)
-        compare(die, f"run window {name}", line, 0, outputs,
-                {"code_raw": raw, "code": trim.apply_table(raw, die.table), "valid": valid})
-        die.windows += 1
+        await bench.special(name, expect(die, f"run window {name}", 0,
+                                         {"code_raw": raw,
+                                          "code": trim.apply_table(raw, die.table),
+                                          "valid": valid}))
 
     # Line select override, with one window for line_en to follow
     for select, line in ((2, 1), (3, 2), (1, 0)):
         dut.line_sel.value = select
         await bench.idle_window()
         for index, interval in enumerate(rng.uniform(0, FULL_CODE * lsb, SELECT_WINDOWS)):
-            enabled, outputs = await bench.convert(die, interval)
             raw = die.code(line, interval)
-            compare(die, f"line_sel {select} window {index} at {interval:.1f} ps", enabled,
-                    line, outputs, {"code_raw": raw, "code": raw, "valid": 1})
-            die.windows += 1
+            await bench.convert(die, interval,
+                                expect(die, f"line_sel {select} window {index} at "
+                                       f"{interval:.1f} ps", line,
+                                       {"code_raw": raw, "code": raw, "valid": 1}))
     dut.line_sel.value = 0
     await bench.idle_window()
 

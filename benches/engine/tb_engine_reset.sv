@@ -13,6 +13,7 @@ module tb_engine_reset;
   // Macro side
   logic [30:0] therm = '0;
   logic        hit = 1'b0, seen = 1'b0, seen_start = 1'b0;
+  logic        close = 1'b0;
 
   // Engine outputs
   logic [2:0]  line_en;
@@ -22,6 +23,15 @@ module tb_engine_reset;
   tdc_engine dut (.*);
 
   always #5 clk = ~clk;
+
+  // Close from the macro, 1.2 ns after clk falls until clk rises
+  always @(negedge clk) begin
+    #1.2;
+    close = 1'b1;
+  end
+
+  always @(posedge clk)
+    close = 1'b0;
 
   int passed = 0;
   int failed = 0;
@@ -41,7 +51,8 @@ module tb_engine_reset;
   int          steps = 0;
   int          load_step;
   logic [95:0] readback;
-  logic [2:0]  window_line;
+  logic [2:0]  window_line = 3'b000;
+  logic [2:0]  decoded_line = 3'b000;
 
   task automatic add_step(input phase_t phase, input int count, input int expected);
     step_phase[steps]  = phase;
@@ -94,7 +105,6 @@ module tb_engine_reset;
   // Both conditioners fire in every window, but only an enabled line converts, so a
   // window without a line gives an empty thermometer and no hit.
   task automatic open_window(input int count);
-    window_line = line_en;
     therm       = (line_en == 3'b000) ? '0 : ones(count);
     hit         = line_en != 3'b000;
     seen_start  = 1'b1;
@@ -102,10 +112,16 @@ module tb_engine_reset;
   endtask
 
   // Watch every window for a valid code from no line or a line_en that is not one-hot
+  // The outputs after a falling edge belong to the window before it.
+  always @(posedge clk) begin
+    decoded_line = window_line;
+    window_line  = line_en;
+  end
+
   always @(negedge clk) begin
     #1;
     windows++;
-    if (valid === 1'b1 && window_line == 3'b000)
+    if (valid === 1'b1 && decoded_line == 3'b000)
       unlit_valid++;
     if (rst_n === 1'b1 && !$onehot(line_en))
       check("line_en one-hot", 1'b0);
@@ -135,7 +151,8 @@ module tb_engine_reset;
 
   // Run the sequence from step first, with rst_n asserted in step reset_step
   // With late set, rst_n falls 2 ns after the falling edge that closes the step,
-  // otherwise 2 ns into its window.
+  // otherwise 2 ns into its window. A step's code is out after the falling edge of
+  // the step that follows it.
   task automatic run_sequence(input int first, input int reset_step, input logic late);
     int last;
     last = (reset_step >= 0) ? reset_step : steps - 1;
@@ -147,9 +164,9 @@ module tb_engine_reset;
       end else begin
         @(negedge clk);
         #1;
-        if (step_expect[i] >= 0)
-          check($sformatf("code %0d after step %0d", step_expect[i], i),
-                code === 5'(step_expect[i]) && code_raw === 5'(step_count[i])
+        if (i > first && step_expect[i - 1] >= 0)
+          check($sformatf("code %0d after step %0d", step_expect[i - 1], i - 1),
+                code === 5'(step_expect[i - 1]) && code_raw === 5'(step_count[i - 1])
                 && valid === 1'b1);
         if (i == reset_step)
           #1;
@@ -184,7 +201,7 @@ module tb_engine_reset;
       #1;
       unknown_bits += unknown_count();
       if (k >= 2) begin
-        check("code raw after reset", code === code_raw && code_raw === 5'(5 + k));
+        check("code raw after reset", code === code_raw && code_raw === 5'(4 + k));
         check("tbl_dout low after reset", tbl_dout === 1'b0);
       end
     end
@@ -215,6 +232,7 @@ module tb_engine_reset;
     add_step(Run, 0, saturate(pattern_entry(0)));
     add_step(Run, 31, saturate(31 + pattern_entry(31)));
     add_step(Run, 13, saturate(13 + pattern_entry(13)));
+    add_step(Run, 7, -1);
     $display("sequence of %0d steps: trim, table write, run, load, read, run", steps);
 
     // Power-up reset

@@ -15,6 +15,7 @@ module tb_tdc_engine;
   logic        hit = 1'b0;
   logic        seen = 1'b0;
   logic        seen_start = 1'b0;
+  logic        close = 1'b0;
   logic [2:0]  line_en;
   logic [4:0]  code_raw;
   logic [4:0]  code;
@@ -28,6 +29,7 @@ module tb_tdc_engine;
   logic [95:0] pattern;
 
   logic [2:0]  window_line;
+  logic [2:0]  decoded_line;
   int          unlit_valid = 0;
   int          windows = 0;
 
@@ -35,14 +37,26 @@ module tb_tdc_engine;
 
   always #5 clk = ~clk;
 
-  // Watch every window for a valid code with no line enabled
+  // Close from the macro, 1.2 ns after clk falls until clk rises
+  always @(negedge clk) begin
+    #1.2;
+    close = 1'b1;
+  end
+
   always @(posedge clk)
-    window_line = line_en;
+    close = 1'b0;
+
+  // Watch every window for a valid code with no line enabled
+  // The outputs after a falling edge belong to the window before it.
+  always @(posedge clk) begin
+    decoded_line = window_line;
+    window_line  = line_en;
+  end
 
   always @(negedge clk) begin
     #1;
     windows++;
-    if (valid === 1'b1 && window_line == 3'b000)
+    if (valid === 1'b1 && decoded_line == 3'b000)
       unlit_valid++;
   end
 
@@ -60,39 +74,71 @@ module tb_tdc_engine;
     end
   endtask
 
-  // Inputs change on the rising edge and outputs are read just after the falling edge.
-  task automatic convert_edges(input logic [30:0] bits, input logic hit_in,
-                               input logic start_in, input logic stop_in);
+  // Clear the macro outputs as the window opens
+  task automatic open_window;
     @(posedge clk);
+    therm      = '0;
+    hit        = 1'b0;
+    seen_start = 1'b0;
+    seen       = 1'b0;
+  endtask
+
+  // One window
+  // The inputs settle 0.6 ns after clk falls, the latest a conversion ends before
+  // close, so a capture on the falling edge would read the cleared outputs. The task
+  // returns just after close rises, when line_en has moved on and the outputs hold
+  // the window before.
+  task automatic window_edges(input logic [30:0] bits, input logic hit_in,
+                              input logic start_in, input logic stop_in);
+    open_window;
+    @(negedge clk);
+    #0.6;
     therm      = bits;
     hit        = hit_in;
     seen_start = start_in;
     seen       = stop_in;
-    @(negedge clk);
-    #2;
+    #1.4;
+  endtask
+
+  task automatic window(input logic [30:0] bits, input logic hit_in, input logic seen_in);
+    window_edges(bits, hit_in, seen_in, seen_in);
+  endtask
+
+  task automatic window_code(input int count);
+    window(ones(count), 1'b1, 1'b1);
+  endtask
+
+  task automatic idle(input int cycles);
+    repeat (cycles) window('0, 1'b0, 1'b0);
+  endtask
+
+  // One window and an idle one after it, so that the outputs hold this window
+  task automatic convert_edges(input logic [30:0] bits, input logic hit_in,
+                               input logic start_in, input logic stop_in);
+    window_edges(bits, hit_in, start_in, stop_in);
+    idle(1);
   endtask
 
   task automatic convert(input logic [30:0] bits, input logic hit_in, input logic seen_in);
     convert_edges(bits, hit_in, seen_in, seen_in);
   endtask
 
-  // Model the macro: both conditioners fire, but only an enabled line converts.
-  task automatic convert_macro(input int count);
-    @(posedge clk);
-    therm      = (line_en == 3'b000) ? '0 : ones(count);
-    hit        = line_en != 3'b000;
-    seen_start = 1'b1;
-    seen       = 1'b1;
-    @(negedge clk);
-    #2;
-  endtask
-
   task automatic convert_code(input int count);
     convert(ones(count), 1'b1, 1'b1);
   endtask
 
-  task automatic idle(input int cycles);
-    repeat (cycles) convert('0, 1'b0, 1'b0);
+  // Model the macro: both conditioners fire, but only an enabled line converts.
+  task automatic window_macro(input int count);
+    logic [2:0] line;
+    open_window;
+    line = line_en;
+    @(negedge clk);
+    #0.6;
+    therm      = (line == 3'b000) ? '0 : ones(count);
+    hit        = line != 3'b000;
+    seen_start = 1'b1;
+    seen       = 1'b1;
+    #1.4;
   endtask
 
   task automatic check_decode(input int count);
@@ -110,22 +156,39 @@ module tb_tdc_engine;
 
   task automatic trim_triple(input int main_count, input int a_count, input int b_count,
                              input logic a_seen);
-    convert(ones(main_count), 1'b1, 1'b1);
+    window(ones(main_count), 1'b1, 1'b1);
     check("rotation to A", line_en == 3'b010);
-    convert(ones(a_count), 1'b1, a_seen);
+    window(ones(a_count), 1'b1, a_seen);
     check("rotation to B", line_en == 3'b100);
-    convert(ones(b_count), 1'b1, 1'b1);
+    window(ones(b_count), 1'b1, 1'b1);
     check("rotation to main", line_en == 3'b001);
   endtask
 
   task automatic trim_triple_start_lost(input int main_count, input int a_count,
                                         input int b_count);
-    convert(ones(main_count), 1'b1, 1'b1);
+    window(ones(main_count), 1'b1, 1'b1);
     check("rotation to A", line_en == 3'b010);
-    convert_edges(ones(a_count), 1'b1, 1'b0, 1'b1);
+    window_edges(ones(a_count), 1'b1, 1'b0, 1'b1);
     check("rotation to B", line_en == 3'b100);
-    convert(ones(b_count), 1'b1, 1'b1);
+    window(ones(b_count), 1'b1, 1'b1);
     check("rotation to main", line_en == 3'b001);
+  endtask
+
+  // Triple whose last window ends the trim, so that its sample is decoded in write mode
+  task automatic trim_triple_ending(input int main_count, input int a_count, input int b_count);
+    window_code(main_count);
+    window_code(a_count);
+    check("last window on B", line_en == 3'b100);
+    open_window;
+    trim_en = 1'b0;
+    @(negedge clk);
+    #0.6;
+    therm      = ones(b_count);
+    hit        = 1'b1;
+    seen_start = 1'b1;
+    seen       = 1'b1;
+    #1.4;
+    idle(40);
   endtask
 
   task automatic start_trim;
@@ -187,11 +250,13 @@ module tb_tdc_engine;
     $display("first windows after reset release");
     @(posedge clk);
     rst_n = 1'b1;
-    convert_macro(7);
+    window_macro(7);
     check("no valid while the release synchronises", valid === 1'b0);
-    convert_macro(7);
+    window_macro(9);
     check("first window after release converts on main",
-          window_line == 3'b001 && code_raw == 5'd7 && valid === 1'b1);
+          decoded_line == 3'b001 && code_raw == 5'd7 && valid === 1'b1);
+    idle(1);
+    check("second window decoded a cycle later", code_raw == 5'd9 && valid === 1'b1);
     idle(3);
     check("tbl_dout known after reset", tbl_dout === 1'b0);
     check("run mode selects main", line_en == 3'b001);
@@ -206,6 +271,18 @@ module tb_tdc_engine;
     check_decode(31);
     convert(31'b1010_0000_0000_0001_0000_0100_0000_101, 1'b1, 1'b1);
     check("bubbled code counts ones", code_raw == 5'd6 && valid);
+
+    // Back-to-back windows
+    $display("back-to-back windows");
+    window_code(4);
+    window_code(23);
+    check("first of two windows out a cycle later", code_raw == 5'd4 && valid);
+    window(ones(11), 1'b1, 1'b0);
+    check("second of three windows", code_raw == 5'd23 && valid);
+    window_code(2);
+    check("third window without a stop", code_raw == 5'd31 && !valid);
+    idle(1);
+    check("fourth window", code_raw == 5'd2 && valid);
 
     // Output cases
     $display("output cases");
@@ -240,6 +317,14 @@ module tb_tdc_engine;
     convert_code(5);
     check("empty code gets entry 0", code == 5'd5);
 
+    // Trim ended in the window of B
+    $display("trim ended in the last window of a triple");
+    start_trim;
+    trim_triple(20, 20, 20, 1'b1);
+    trim_triple_ending(20, 23, 23);
+    convert_code(20);
+    check("last triple counted with the one before", code == 5'd22);
+
     // Rounding over several triples
     $display("trim sweep with rounding");
     start_trim;
@@ -269,14 +354,14 @@ module tb_tdc_engine;
     $display("count saturation on code 3");
     start_trim;
     repeat (128) begin
-      convert_code(3);
-      convert_code(4);
-      convert_code(4);
+      window_code(3);
+      window_code(4);
+      window_code(4);
     end
     repeat (127) begin
-      convert_code(3);
-      convert_code(3);
-      convert_code(3);
+      window_code(3);
+      window_code(3);
+      window_code(3);
     end
     trim_triple(3, 0, 0, 1'b1);
     finish_trim;
