@@ -11,6 +11,7 @@ module run_mode_tb;
   logic [30:0] therm = '0;
   logic        hit = 1'b0;
   logic        seen = 1'b0;
+  logic        close = 1'b0;
   logic [2:0]  line_en;
   logic [4:0]  code_raw, code;
   logic        valid, tbl_dout;
@@ -25,10 +26,19 @@ module run_mode_tb;
   // Hold trim_en low and line_sel at 0, and fire both conditioners together
   tdc_engine dut (
     .clk, .rst_n, .trim_en(1'b0), .line_sel(2'd0), .tbl_shift, .tbl_din, .tbl_dout,
-    .therm, .hit, .seen, .seen_start(seen), .line_en, .code_raw, .code, .valid
+    .therm, .hit, .seen, .seen_start(seen), .close, .line_en, .code_raw, .code, .valid
   );
 
   always #5 clk = ~clk;
+
+  // Close from the macro, 1.2 ns after clk falls until clk rises
+  always @(negedge clk) begin
+    #1.2;
+    close = 1'b1;
+  end
+
+  always @(posedge clk)
+    close = 1'b0;
 
   function automatic logic [30:0] ones(input int number);
     return (number <= 0) ? 31'd0 : ({31{1'b1}} >> (31 - number));
@@ -55,8 +65,9 @@ module run_mode_tb;
     repeat (4) @(posedge clk);
 
     // Record the run-mode windows only
-    // Each window converts a random code on the main line; the arbiters and
-    // conditioners hold their outputs until 1 ns after the falling edge.
+    // Each window converts a random code on the main line. The arbiters and
+    // conditioners hold their outputs until clr, 0.3 ns after the next rising edge,
+    // and the engine shows each window's code after the falling edge that follows.
     $display("run_mode_tb: %0d run-mode windows into %s", Windows, vcd_path);
     $dumpfile(vcd_path);
     $dumpvars(1, dut);
@@ -64,7 +75,11 @@ module run_mode_tb;
       @(posedge clk);
       count = $urandom(seed) % 32;
       seed  = seed + 1;
-      #3;
+      #0.3;
+      therm      = '0;
+      hit        = 1'b0;
+      seen       = 1'b0;
+      #2.7;
       therm      = ones(count);
       hit        = count < 31;
       seen       = 1'b1;
@@ -72,9 +87,6 @@ module run_mode_tb;
       #1;
       if (valid && line_en == 3'b001)
         valid_count++;
-      therm      = '0;
-      hit        = 1'b0;
-      seen       = 1'b0;
     end
     @(posedge clk);
     $dumpflush;

@@ -1,11 +1,16 @@
 # tdc_engine timing constraints
 
 set clk_period 10.0
+set close_delay 1.2
 
-# Clock
+# Clocks
+# The macro raises close close_delay after clk falls and drops it as clk rises again.
+# The delay is taken as 1.2 ns, inside the macro's 1.0 to 1.5 ns.
 create_clock -name clk -period $clk_period [get_ports clk]
-set_clock_uncertainty -setup 0.2 [get_clocks clk]
-set_clock_uncertainty -hold 0.05 [get_clocks clk]
+create_clock -name close -period $clk_period \
+  -waveform [list [expr {$clk_period / 2 + $close_delay}] $clk_period] [get_ports close]
+set_clock_uncertainty -setup 0.2 [get_clocks {clk close}]
+set_clock_uncertainty -hold 0.05 [get_clocks {clk close}]
 
 # Port drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
@@ -25,8 +30,16 @@ set_timing_derate -late 1.05 -net_delay
 source /opt/signoff/sdc.tcl
 set late_arrival  [mean_clock_arrival clk slow]
 set early_arrival [mean_clock_arrival clk fast]
-set data_in [all_inputs -no_clocks]
-set_input_delay  -max [expr {2.0 + $late_arrival}]  -clock clk $data_in
-set_input_delay  -min [expr {0.1 + $early_arrival}] -clock clk $data_in
+set macro_in [get_ports {therm[*] hit seen seen_start}]
+set tester_in [get_ports {rst_n trim_en line_sel[*] tbl_shift tbl_din}]
+set_input_delay  -max [expr {2.0 + $late_arrival}]  -clock clk $tester_in
+set_input_delay  -min [expr {0.1 + $early_arrival}] -clock clk $tester_in
 set_output_delay -max [expr {2.0 - $early_arrival}] -clock clk [all_outputs]
 set_output_delay -min [expr {0.0 - $late_arrival}]  -clock clk [all_outputs]
+
+# Macro outputs, launched by close
+# The macro holds them from 0.5 ns before close rises until clr, after the next rising
+# edge of clk. They reach the engine beside close, so they are timed from the close
+# port and not from the mean arrival of its tree.
+set_input_delay -max [expr {$clk_period - 0.5}] -clock close $macro_in
+set_input_delay -min [expr {$clk_period / 2 - $close_delay}] -clock close $macro_in
