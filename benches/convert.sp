@@ -56,7 +56,7 @@ option method=trap trtol=20 xtrtol=20
 
 save v(vdd) code_raw0 code_raw1 code_raw2 code_raw3 code_raw4
 + code0 code1 code2 code3 code4 valid tbl_dout
-tran 50p 440n 0 2n
+tran 50p 430n 0 2n
 echo "convert transient done"
 wrdata convert_pins.txt v(vdd) code_raw0 code_raw1 code_raw2 code_raw3 code_raw4
 + code0 code1 code2 code3 code4 valid tbl_dout

@@ -90,9 +90,9 @@ def build():
         stim.set(0.0, pin, 0)
 
     # release reset before the first falling edge, so that the engine decodes
-    # its first window on the fourth falling edge
+    # the second window, its first, on the third falling edge
     stim.set(5.0, "rst_n", 1)
-    stim.idle(2)
+    stim.idle(1)
     stim.convert("first_window", "first_window", interval_ps=90,
                  reference="interval_90ps")
 

@@ -41,9 +41,9 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 | Conditioner armed after the rising edge of `clk` | within 0.2 ns at every corner (`cond` testbench) |
 | Start after the rising edge of `clk` | from 0.3 ns |
 | Range | 31 LSB, starting about 70 ps before a zero interval at tt, because of the selects' and arbiters' offsets (`model` testbench) |
-| Output latency | the codes of a window are on the outputs from the falling edge that closes it until the next falling edge |
-| First conversion after `rst_n` is released | the third falling edge, on the main line |
-| Table write after `trim_en` falls | 33 falling edges of `clk`, the last of which sets table-valid |
+| Output latency | the engine registers a window on `close` and shows its codes from the next falling edge of `clk` for one cycle |
+| First conversion after `rst_n` is released | the window closed by the second falling edge, out on the third, on the main line |
+| Table write after `trim_en` falls | 34 falling edges of `clk`, the last of which sets table-valid |
 
 ## Performance
 
@@ -86,7 +86,7 @@ The trim measures the main line against the two replica lines and stores a corre
 
 1. Hold `line_sel` at 0 and raise `trim_en`. The first window after `trim_en` rises clears the accumulators, and from the second window on the engine converts on main, A and B in turn.
 2. Sweep the interval from 2 LSB below the first transition level to 2 LSB above the last, in steps of at most LSB/8, and present each interval in three consecutive windows (main, A, B). Repeat the whole sweep R times. That is 281 intervals and 843 windows for R = 1, whatever the LSB.
-3. Lower `trim_en`. The engine writes the 32 entries in the following 33 windows and then sets table-valid.
+3. Lower `trim_en`. The engine writes the 32 entries in the following 34 windows and then sets table-valid.
 4. Read the table back through the shift port and check it (below).
 
 The transition levels of the main line do not start at a zero interval. At tt the model testbench places them 69 ps (5.6 LSB) below k LSB, from the select offset (-26.7 ps) and the arbiter aperture (-42.6 ps). A sweep that starts 2 LSB below a zero interval never reaches codes 1 to 3. You must therefore place the sweep on the part's own levels, which a zero-interval conversion and a short search for the first code give on the tester.
@@ -102,7 +102,7 @@ For each triple with all three codes valid, the engine adds median minus main, c
     python3 -m scripts.trim_pattern --seed 1 --output die1.json
     python3 -m scripts.trim_pattern --check die1.json readback.txt
 
-The pattern file holds the intervals in tester order, the line order (main, A, B), R, the lead window, the 33 write windows, the expected table and the expected 96-bit readback. `--check` exits with 0 when the readback equals the expected bits, 1 when it differs, and 2 when the readback is short, long, garbled or missing. It also warns when the expected table is all zero, because a readback stuck low would then pass.
+The pattern file holds the intervals in tester order, the line order (main, A, B), R, the lead window, the 34 write windows, the expected table and the expected 96-bit readback. `--check` exits with 0 when the readback equals the expected bits, 1 when it differs, and 2 when the readback is short, long, garbled or missing. It also warns when the expected table is all zero, because a readback stuck low would then pass.
 
 The table shifts out most significant bit first: entry 31 bit 2, entry 31 bit 1, and so on down to entry 0 bit 0. Each falling edge of `clk` with `tbl_shift` high takes one bit from `tbl_din` and presents the next on `tbl_dout`. To read the table without losing it, return `tbl_dout` to `tbl_din` for exactly 96 clocks. A readback with `tbl_din` held low leaves a table of zeros that is still marked valid. To restore a table after power-up, shift its 96 bits in the same order; the load sets table-valid.
 
