@@ -37,7 +37,7 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 
 | Parameter | Value |
 |---|---|
-| Clock | 100 MHz, registers on the falling edge |
+| Clock | 100 MHz, registers on the falling edge of `clk`, and the macro outputs on the rising edge of `close` |
 | Conditioner armed after the rising edge of `clk` | within 0.2 ns at every corner (`cond` testbench) |
 | Start after the rising edge of `clk` | from 0.3 ns |
 | Range | 31 LSB, starting about 70 ps before a zero interval at tt, because of the selects' and arbiters' offsets (`model` testbench) |
