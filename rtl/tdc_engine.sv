@@ -67,9 +67,11 @@ module tdc_engine (
   logic [4:0] a_code;
   logic       a_valid;
 
-  // Capture on close
+  // Capture on close, not reset
   // The macro holds its outputs from before close rises until the next window opens,
-  // so they are registered on close and decoded on the next falling edge of clk.
+  // so they are registered on close and decoded on the next falling edge of clk. The
+  // macro raises close in every cycle of clk, so these registers are known before the
+  // reset synchroniser releases the decode.
   logic [30:0] therm_q;
   logic        hit_q;
   logic        seen_q;
