@@ -1,11 +1,13 @@
 # tdc_engine timing constraints
 
 set clk_period 10.0
-set close_delay 1.2
+set close_delay 1.55
 
 # Clocks
 # The macro raises close close_delay after clk falls and drops it as clk rises again.
-# The delay is taken as 1.2 ns, inside the macro's 1.0 to 1.5 ns.
+# Its delay is 0.66, 0.95 and 1.55 ns at ff_hot, tt and ss_cold (cycle testbench), and
+# the longest is taken, because it leaves the least time to the decode and the least
+# hold on the macro outputs.
 create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name close -period $clk_period \
   -waveform [list [expr {$clk_period / 2 + $close_delay}] $clk_period] [get_ports close]
