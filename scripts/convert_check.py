@@ -11,7 +11,7 @@ from scripts.convert_stimulus import table_bits
 PINS = ["code_raw0", "code_raw1", "code_raw2", "code_raw3", "code_raw4",
         "code0", "code1", "code2", "code3", "code4", "valid", "tbl_dout"]
 FULL_CODE = 31
-HEADING = (f"{'case':<22}{'start':>8}{'interval':>11}{'code_raw':>10}{'code':>6}"
+HEADING = (f"{'case':<25}{'start':>8}{'interval':>11}{'code_raw':>10}{'code':>6}"
            f"{'valid':>7}{'dout':>6}  expected")
 
 
@@ -76,7 +76,7 @@ def describe(case, got):
             interval = f"{case['interval_ps']} ps"
     values = [""] * 4 if got is None else [got["code_raw"], got["code"], got["valid"],
                                            got["dout"]]
-    return (f"{case['name']:<22}{start:>8}{interval:>11}{values[0]:>10}{values[1]:>6}"
+    return (f"{case['name']:<25}{start:>8}{interval:>11}{values[0]:>10}{values[1]:>6}"
             f"{values[2]:>7}{values[3]:>6}")
 
 
