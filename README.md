@@ -15,7 +15,7 @@ kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG
 
 The macro (`tdc_macro`) holds two conditioners, the bias and the 31-stage core. The top level (`kurri_vernier`) joins it to the engine through sg13g2 standard-cell buffers from the kit's transistor netlists, so no ideal element sits between the logic and the analog blocks.
 
-Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current. The LSB moved by -1.16, -0.96 and -1.09 per unit of relative `iref` at tt, ss_cold and ff_hot in the `cell` testbench (`signoff sim` runs on the schematic of commit 8ed5db2). The slow cell has two starving units of 4.8/0.6 um and the fast cell four, at about 120 uA each, so the fast ramp lasts about one LSB. The lines reset in parallel: from the rise of `close` until `clk` rises again the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes 0.5 to 1.2 ns over the corners on the stage schematic instead of running cell by cell.
+Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current. The LSB moved by -1.16, -0.96 and -1.09 per unit of relative `iref` at tt, ss_cold and ff_hot in the `cell` testbench (`signoff sim` runs on the schematic of commit 8ed5db2). The slow cell has two starving units of 4.8/0.6 um and the fast cell four, at about 120 uA each, so the fast ramp lasts about one LSB. The lines reset in parallel: from the rise of `close` until `clk` rises again the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes 0.5 to 1.2 ns over the corners on the stage schematic (see `doc/failures/macro-window-timing.md`) instead of running cell by cell.
 
 The macro makes its window timing from `clk`. `arm` rises with `clk` and falls when `close` rises, `close` rises a delay D after `clk` falls (a chain of 26 minimum inverters, about 1.5 ns at ss_cold) and falls when `clk` rises, and `clr` is a pulse after `clk` rises that clears the arbiters. Each arbiter holds its decision in a latch from the decision until that `clr`, so `therm` and `hit` stay valid while the lines reset, and the engine registers them on the rising edge of `close`.
 

@@ -16,11 +16,15 @@ The chain is built from minimum inverters because a chain deck of 24 of them gav
 
 ## Result
 
-| `cycle`, stage schematic, after the first two fixes (arm as in the second cut) | tt | ss_cold |
-|---|---|---|
-| D (ns) | 0.945 | 1.547 |
-| Window need (ns) | 3.673 | 4.846 |
-| Reset need (ns) | 0.711 | 1.151 |
-| `arm` after the `clk` pin (ns) | 0.171 | 0.262 |
-| `clr` ends after the `clk` pin (ns) | 0.457 | 0.698 |
-| cycle_ns | 5.45 | 6.60 |
+The runs below are `signoff sim signoff/kurri_vernier.toml cycle --corner C --schematic --samples 0`. The tt and ss_cold columns come from the macro after the first two fixes, with the first `arm` gate (not committed), and the ff_hot column from commit bedeb74, which has all three.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| D (ns) | 0.945 | 1.547 | 0.659 |
+| Window need (ns) | 3.673 | 4.846 | 3.042 |
+| Reset need (ns) | 0.711 | 1.151 | 0.492 |
+| Window margin at 100 MHz (ns) | 2.27 | 1.70 | 2.62 |
+| Reset margin at 100 MHz (ns) | 3.34 | 2.30 | 3.85 |
+| `arm` after the `clk` pin (ns) | 0.171 | 0.262 | 0.107 |
+| `clr` ends after the `clk` pin (ns) | 0.457 | 0.698 | 0.348 |
+| cycle_ns | 5.45 | 6.60 | 4.77 |
