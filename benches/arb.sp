@@ -100,9 +100,10 @@ x20 d_tap ck_tap clr q20 done20 vdd 0 arb_site
 set num_threads=1
 set group = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 )
 
-* Find the starting state by a pseudo-transient from 0 V, as at power-up. Newton's
-* own start can leave a latch set, which the first clr of the macro clears.
-optran 0 0 0 10p 20n 0
+* Find the starting state by a pseudo-transient with a 20 ns supply ramp, as at
+* power-up. Newton's own start can leave a latch set, which the first clr of the
+* macro clears.
+optran 0 0 0 10p 40n 20n
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -214,7 +215,8 @@ foreach distance 2 50
     meas tran r_held find v(xref.xarb.r) at=4.3n
     meas tran done_held find v(done) at=4.3n
     meas tran q_held find v(q) at=4.3n
-    * q takes about 0.35 ns to fall after clr at tt, so the cleared levels are read 1.1 ns later
+    * q takes about 0.35 ns to fall after clr at tt and longer at ss_cold, so the cleared
+    * levels are read 1.1 ns after clr, and a reset decision is checked from 1 ns after it
     meas tran q_cleared find v(q) at=5.5n
     meas tran done_cleared find v(done) at=5.5n
     if sb_held lt high_level | rb_held lt high_level | s_held gt low_level | r_held gt low_level
@@ -258,7 +260,7 @@ foreach distance 2 50
     else
       * the stored 1 of the conditioning decision, held until the first clr
       meas tran q_stored find v(q) at=1.25n
-      meas tran q_peak max v(q) from=2n to=4.4n
+      meas tran q_peak max v(q) from=2.3n to=4.4n
       meas tran winner find v(xref.xarb.rb) when v(done)=$&half rise=1 td=1.6n
       if q_stored lt high_level
         echo stored 1 lost before clr

@@ -12,9 +12,13 @@ The `q` latch is a pair of NOR gates, and in the first cut the two sides had pul
 
 Both latches are now NOR pairs set by the active-high detector outputs, which the precharged StrongARM holds low while the supply comes up. The side that is high when clear (`qn`, `dp`) has the stronger pull-up, and the side that is high when set (`qh`, `dh`) has a stack of 0.15/0.5 um PMOS and a 0.5 um pull-down gated by the other side. In the deck above, a pseudo-transient from 0 V and one with a 200 ns supply ramp both left every `q` and `done` low in all 21 arbiters at tt, ss_cold and ff_hot, mismatch seeds 1 to 3.
 
-Newton's own operating point from a zero guess still lands some latches set (between 0 and 21 of 21 over the same corners and seeds), because the solution it reaches depends on the guess and not on the circuit. The macro clears every latch with `clr` when `clk` first rises, so a whole-circuit testbench converts correctly from either state. The `arb` testbench finds its operating point by a pseudo-transient of 20 ns from 0 V (`optran`), as the `line` and `cycle` testbenches already do, and prints `op_settled`.
+Newton's own operating point from a zero guess still lands some latches set (between 0 and 21 of 21 over the same corners and seeds), because the solution it reaches depends on the guess and not on the circuit. The macro clears every latch with `clr` when `clk` first rises, so a whole-circuit testbench converts correctly from either state. The `arb` testbench finds its first operating point by a pseudo-transient with a 20 ns supply ramp (`optran`), as the `line` and `cycle` testbenches find theirs by a pseudo-transient, and prints `op_settled`.
 
 | `arb`, tt, `--samples 2`, `clr` low at the operating point | seed 1 | seed 2 |
 |---|---|---|
 | First cut, Newton operating point (`op_settled` of 21) | 5 | 2 |
 | Now, pseudo-transient operating point (commit f81e374) | 21 | 21 |
+
+## Still open
+
+With the StrongARM of commit 81a9f73 (M2 to M5 1.2/0.2 um, tail 3 um) the latches no longer power up clear at ss_cold. The `arb` testbench with the supply ramp gave `op_settled` 0 for seed 2 at ss_cold and 21 for seed 1 at ff_hot (`signoff sim signoff/kurri_vernier.toml arb --corner C --schematic --samples 2` on the commit after e1a27ed), and a pseudo-transient from 0 V without the ramp gave 1 and 0 at ss_cold. The larger drains on `sb` and `rb` slow their precharge while the supply comes up, so `s` or `r` rises for long enough to set a latch. Every operating point still converged, and `clr` clears every latch at the first rising edge of `clk`, so no testbench is left without an operating point, but the starting state is only defined after that first `clr`. A wider precharge (M8, M9) or a set side that stays off until `sb` and `rb` are up is the next step.
