@@ -21,4 +21,4 @@ Newton's own operating point from a zero guess still lands some latches set (bet
 
 ## Still open
 
-With the StrongARM of commit 81a9f73 (M2 to M5 1.2/0.2 um, tail 3 um) the latches no longer power up clear at ss_cold. The `arb` testbench with the supply ramp gave `op_settled` 0 for seed 2 at ss_cold and 21 for seed 1 at ff_hot (`signoff sim signoff/kurri_vernier.toml arb --corner C --schematic --samples 2` on the commit after e1a27ed), and a pseudo-transient from 0 V without the ramp gave 1 and 0 at ss_cold. The larger drains on `sb` and `rb` slow their precharge while the supply comes up, so `s` or `r` rises for long enough to set a latch. Every operating point still converged, and `clr` clears every latch at the first rising edge of `clk`, so no testbench is left without an operating point, but the starting state is only defined after that first `clr`. A wider precharge (M8, M9) or a set side that stays off until `sb` and `rb` are up is the next step.
+With the StrongARM of commit 81a9f73 (M2 to M5 1.2/0.2 um, tail 3 um) the latches no longer power up clear at ss_cold. The `arb` testbench with the supply ramp gave `op_settled` 1 and 0 for seeds 1 and 2 at ss_cold and 21 for both at ff_hot (`signoff sim signoff/kurri_vernier.toml arb --corner C --schematic --samples 2` on commit fcd90fe), and a pseudo-transient from 0 V without the ramp gave the same 1 and 0 on the commit before. The larger drains on `sb` and `rb` slow their precharge while the supply comes up, so `s` or `r` rises for long enough to set a latch. Every operating point still converged, and `clr` clears every latch at the first rising edge of `clk`, so no testbench is left without an operating point, but the starting state is only defined after that first `clr`. A wider precharge (M8, M9) or a set side that stays off until `sb` and `rb` are up is the next step.
