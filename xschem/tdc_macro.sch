@@ -259,45 +259,45 @@ C {lab_pin.sym} 2220 170 0 0 {name=l272 lab=rd[3:1]}
 C {lab_pin.sym} 2220 230 0 0 {name=l273 lab=vss}
 C {lab_pin.sym} 2180 200 0 0 {name=l274 lab=rd[2:1],clk}
 C {lab_pin.sym} 2220 200 0 0 {name=l275 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 100 0 0 {name=MPPA l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 100 0 0 {name=MPPA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2520 70 0 0 {name=l276 lab=vdd}
 C {lab_pin.sym} 2520 130 0 0 {name=l277 lab=clrb}
 C {lab_pin.sym} 2480 100 0 0 {name=l278 lab=clk}
 C {lab_pin.sym} 2520 100 0 0 {name=l279 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 100 0 0 {name=MPPB l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 100 0 0 {name=MPPB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2720 70 0 0 {name=l280 lab=vdd}
 C {lab_pin.sym} 2720 130 0 0 {name=l281 lab=clrb}
 C {lab_pin.sym} 2680 100 0 0 {name=l282 lab=rd[3]}
 C {lab_pin.sym} 2720 100 0 0 {name=l283 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MPNA l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MPNA l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 2520 170 0 0 {name=l284 lab=clrb}
 C {lab_pin.sym} 2520 230 0 0 {name=l285 lab=mp_mid}
 C {lab_pin.sym} 2480 200 0 0 {name=l286 lab=clk}
 C {lab_pin.sym} 2520 200 0 0 {name=l287 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 300 0 0 {name=MPNB l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 300 0 0 {name=MPNB l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 2520 270 0 0 {name=l288 lab=mp_mid}
 C {lab_pin.sym} 2520 330 0 0 {name=l289 lab=vss}
 C {lab_pin.sym} 2480 300 0 0 {name=l290 lab=rd[3]}
 C {lab_pin.sym} 2520 300 0 0 {name=l291 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 100 0 0 {name=MQP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 100 0 0 {name=MQP l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=6.80p ad=6.80p ps=40.68u pd=40.68u}
 C {lab_pin.sym} 3020 70 0 0 {name=l292 lab=vdd}
 C {lab_pin.sym} 3020 130 0 0 {name=l293 lab=clr}
 C {lab_pin.sym} 2980 100 0 0 {name=l294 lab=clrb}
 C {lab_pin.sym} 3020 100 0 0 {name=l295 lab=vdd}
-T {31 arbiters, about 100 fF with the wire} 3040 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MQN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {31 arbiters, about 250 fF with the extracted wire, charged within the pulse} 3040 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MQN l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=3.40p ad=3.40p ps=20.68u pd=20.68u}
 C {lab_pin.sym} 3020 170 0 0 {name=l296 lab=clr}
 C {lab_pin.sym} 3020 230 0 0 {name=l297 lab=vss}
 C {lab_pin.sym} 2980 200 0 0 {name=l298 lab=clrb}
