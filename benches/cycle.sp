@@ -77,8 +77,11 @@ echo "full scale at zero interval: $&scale"
 alterparam full_scale = $&scale
 reset
 
+* reset drops the pseudo-transient setting, and the ss_cold operating point then fails
+optran 0 0 0 1n 1u 0
+
 * convert at full scale, then reset
-tran 10p 32n 0 1n
+tran 10p 33n 0 1n
 let supply = v(vdd)[0]
 let half = supply / 2
 let low = supply / 10
