@@ -12,11 +12,11 @@ cref iref_pin 0 1p
 """
 
 # The extracted stage finds no operating point by stepping for most mismatch seeds,
-# so every deck with drawn stages settles by a 2 us pseudo-transient, as line does.
-# On the line a 10 ns step takes 65 s against 214 s at the line testbench's 1 ns, and
-# moves the levels at tt by 0.4 ps at most and the LSB by 0.02%. The chain failed its
-# pseudo-transient at ff_hot with the 10 ns step, so it keeps 1 ns.
-SETTLE = "optran 0 0 0 10n 2u 0"
+# so every deck with drawn stages settles by a pseudo-transient. The line takes the
+# line testbench's 1 ns step over 1 us, because with the held arbiter a 10 ns step
+# stalled at tt for over 8 minutes. The chain failed its pseudo-transient at
+# ff_hot with a 10 ns step, so it keeps 1 ns as well.
+SETTLE = "optran 0 0 0 1n 1u 0"
 CHAIN_SETTLE = "optran 0 0 0 1n 2u 0"
 
 DONE = "model deck finished"
