@@ -2,7 +2,7 @@
 
 ## Symptom
 
-On the extracted stage with the new macro, `cycle` at ss_cold stopped with "Transient op failed, timestep too small" before its timed run (`signoff sim` on the merge of commit 1f4780e). The first, zero-interval run of the same deck had reached its operating point.
+On the extracted stage with the new macro, `cycle` at ss_cold stopped with "Transient op failed, timestep too small" before its timed run (`signoff sim` on the merged branches, before commit a71d780). The first, zero-interval run of the same deck had reached its operating point.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-With the held arbiter and the close after the falling edge, `cycle` on the drawn and extracted stage could not find the fall of the stage-31 `q` after the next window opened, at tt and ff_hot (`signoff sim signoff/kurri_vernier.toml cycle` on the merge of commit 1f4780e). The schematic runs of the window branch had cleared it about 0.35 ns after `clr`.
+With the held arbiter and the close after the falling edge, `cycle` on the drawn and extracted stage could not find the fall of the stage-31 `q` after the next window opened, at tt and ff_hot (`signoff sim signoff/kurri_vernier.toml cycle` on the merged branches, before commit 1303ebe). The schematic runs of the window branch had cleared it about 0.35 ns after `clr`.
 
 ## Cause
 
