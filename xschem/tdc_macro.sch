@@ -93,17 +93,17 @@ C {lab_pin.sym} 1000 270 0 0 {name=l51 lab=en2}
 C {lab_pin.sym} 1000 330 0 0 {name=l52 lab=vss}
 
 T {line clear, high from close until clk rises} 800 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=M1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.68p ps=9.36u pd=4.34u}
-T {drives 31 headers and 186 clear gates, about 0.8 pF} 840 460 0 0 0.15 0.15 {}
+as=2.04p ad=1.36p ps=13.70u pd=8.68u}
+T {drives 31 headers and 186 clear gates, about 0.8 pF; the 24 um pull-down releases the lines before a Start 0.3 ns after clk} 840 460 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 470 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 780 500 0 0 {name=l62 lab=closeb}
 C {lab_pin.sym} 820 530 0 0 {name=l63 lab=clear}
 C {lab_pin.sym} 820 500 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M2 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.34p ps=5.36u pd=2.34u}
+as=2.72p ad=2.04p ps=18.04u pd=13.02u}
 C {lab_pin.sym} 820 570 0 0 {name=l65 lab=clear}
 C {lab_pin.sym} 780 600 0 0 {name=l66 lab=closeb}
 C {lab_pin.sym} 820 630 0 0 {name=l67 lab=vss}
@@ -115,16 +115,16 @@ C {lab_pin.sym} 1000 630 0 0 {name=l70 lab=vss}
 
 T {window timing} 1400 -500 0 0 0.4 0.4 {}
 T {clk inverted once for the close delay and close itself} 1400 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -360 0 0 {name=MKP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -360 0 0 {name=MKP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1420 -390 0 0 {name=l200 lab=vdd}
 C {lab_pin.sym} 1420 -330 0 0 {name=l201 lab=clkb}
 C {lab_pin.sym} 1380 -360 0 0 {name=l202 lab=clk}
 C {lab_pin.sym} 1420 -360 0 0 {name=l203 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -260 0 0 {name=MKN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -260 0 0 {name=MKN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1420 -290 0 0 {name=l204 lab=clkb}
 C {lab_pin.sym} 1420 -230 0 0 {name=l205 lab=vss}
 C {lab_pin.sym} 1380 -260 0 0 {name=l206 lab=clk}
@@ -153,24 +153,24 @@ C {lab_pin.sym} 2220 -390 0 0 {name=l216 lab=vdd}
 C {lab_pin.sym} 2220 -330 0 0 {name=l217 lab=closeb}
 C {lab_pin.sym} 2180 -360 0 0 {name=l218 lab=dl[26]}
 C {lab_pin.sym} 2220 -360 0 0 {name=l219 lab=vdd}
-T {drives the clear and close inverters} 2240 -400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -360 0 0 {name=MCPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {drives the clear and close inverters; the wide clkb pull-up sets how fast clear falls} 2240 -400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -360 0 0 {name=MCPB l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 2420 -390 0 0 {name=l220 lab=vdd}
 C {lab_pin.sym} 2420 -330 0 0 {name=l221 lab=closeb}
 C {lab_pin.sym} 2380 -360 0 0 {name=l222 lab=clkb}
 C {lab_pin.sym} 2420 -360 0 0 {name=l223 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -260 0 0 {name=MCNA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -260 0 0 {name=MCNA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2220 -290 0 0 {name=l224 lab=closeb}
 C {lab_pin.sym} 2220 -230 0 0 {name=l225 lab=mc_mid}
 C {lab_pin.sym} 2180 -260 0 0 {name=l226 lab=dl[26]}
 C {lab_pin.sym} 2220 -260 0 0 {name=l227 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -160 0 0 {name=MCNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -160 0 0 {name=MCNB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 2220 -190 0 0 {name=l228 lab=mc_mid}
 C {lab_pin.sym} 2220 -130 0 0 {name=l229 lab=vss}
 C {lab_pin.sym} 2180 -160 0 0 {name=l230 lab=clkb}
