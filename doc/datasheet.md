@@ -4,7 +4,9 @@ kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG
 
 ## Operation
 
-Each cycle of `clk` is one conversion. While `clk` is high the conditioners are armed, and the first rising edge of `start` launches the slow line while the first rising edge of `stop` launches the fast line. Each of the 31 stages holds an arbiter that is clocked by the Stop tap and samples the Start tap, so stage k reads 1 while Start still leads Stop there. The engine samples the 31 arbiters on the falling edge of `clk`, counts the ones, and presents `code_raw`, `code` and `valid` during the low half that follows. The low half also resets both lines, so a cycle is exactly one conversion and one reset.
+Each cycle of `clk` is one conversion. The rising edge of `clk` opens the window: the conditioners are armed, and the first rising edge of `start` launches the slow line while the first rising edge of `stop` launches the fast line. Each of the 31 stages holds an arbiter that is clocked by the Stop tap and samples the Start tap, so stage k reads 1 while Start still leads Stop there. The arbiter keeps its decision in a latch until a short `clr` pulse after the next rising edge of `clk`.
+
+The macro closes the window itself. Its `close` output rises a delay D after the falling edge of `clk` (a chain of inverters, so D follows the line over the corners) and falls when `clk` rises. The lines and the arbiters' sense stages reset from the rise of `close`, while the latches hold `therm`, `hit` and both `seen`. The engine registers them on the rising edge of `close`, counts the ones on the next falling edge of `clk`, and presents `code_raw`, `code` and `valid` for one cycle from there. Conversion and reset therefore share the period instead of taking half of it each.
 
 In run mode only the main line pair switches. `code` is `code_raw` plus the table entry for that code, saturated to 0 to 31, once the table is valid; before that `code` equals `code_raw`.
 
@@ -22,7 +24,7 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 | Pin | Direction | Function |
 |---|---|---|
 | `start`, `stop` | in | Rising edges are timed. Any width from 0.3 ns. |
-| `clk` | in | 100 MHz, 50% duty. High is the conversion window, low is reset. |
+| `clk` | in | 100 MHz, 50% duty. The rising edge opens the window, and the macro closes it D after the falling edge. |
 | `iref` | in | 10 uA sunk by the macro. |
 | `rst_n` | in | Engine reset, asserted asynchronously and released on the clock. Clears table-valid but not the table. |
 | `trim_en` | in | High for the trim sweep. Its falling edge computes the table and then sets table-valid. |
@@ -37,8 +39,10 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 
 | Parameter | Value |
 |---|---|
-| Clock | 100 MHz, registers on the falling edge of `clk`, and the macro outputs on the rising edge of `close` |
-| Conditioner armed after the rising edge of `clk` | within 0.2 ns at every corner (`cond` testbench) |
+| Clock | 100 MHz, engine registers on the falling edge of `clk`, the macro outputs registered on the rising edge of `close` |
+| `close` after the falling edge of `clk` (D) | DNS_TT ns at tt, DNS_SS ns at ss_cold, DNS_FF ns at ff_hot (`cycle` testbench) |
+| Duty of `clk` over which both margins of 0.5 ns hold at 100 MHz | DUTY_RANGE (`cycle` testbench, all three corners) |
+| `arm` of the conditioners after the rising edge of `clk` | ARM_RANGE (`cycle` testbench); the `cond` testbench, which times the conditioners' own arming, was not rerun on this macro |
 | Start after the rising edge of `clk` | from 0.3 ns |
 | Range | 31 LSB, starting about 70 ps before a zero interval at tt, because of the selects' and arbiters' offsets (`model` testbench) |
 | Output latency | the engine registers a window on `close` and shows its codes from the next falling edge of `clk` for one cycle |

@@ -10,4 +10,4 @@ The lines are held in reset by `clear`, which now follows `close` and falls only
 
 ## Fix
 
-`clear` is driven by a 16/24 um inverter, the `clkb` side of the close NAND by a 6 um pull-up and 4 um pull-downs, and the `clk` inverter is 4/2 um. With it (`signoff sim` on the working tree of commit 7d0ffc6): `convert` fails nothing at tt, `staircase` at ss_cold is 1.86 LSB with a fitted LSB of 13.9 ps, and `cycle` at ss_cold is 7.18 ns. At ss_cold `convert` still fails three cases: stop_before_start reads 1, start_0p3ns reads 21 against 23 plus or minus 1, and interval_220ps reads 31, because the levels there now start about 230 ps below a zero interval. The release is faster but the early stages are still not free of it at ss_cold, and `function` stays on the pending list. A release of the lines from `clk` itself, ahead of `close`, or rails that do not fall in the reset (see the power note) are the next candidates.
+`clear` is driven by a 16/24 um inverter, the `clkb` side of the close NAND by a 6 um pull-up and 4 um pull-downs, and the `clk` inverter is 4/2 um. With it (`signoff sim` on the working tree that became commit 6b4aa9d): `convert` fails nothing at tt, `staircase` at ss_cold is 1.86 LSB with a fitted LSB of 13.9 ps, and `cycle` at ss_cold is 7.18 ns. At ss_cold `convert` still fails three cases: stop_before_start reads 1, start_0p3ns reads 21 against 23 plus or minus 1, and interval_220ps reads 31, because the levels there now start about 230 ps below a zero interval. The release is faster but the early stages are still not free of it at ss_cold, and `function` stays on the pending list. A release of the lines from `clk` itself, ahead of `close`, or rails that do not fall in the reset (see the power note) are the next candidates.
