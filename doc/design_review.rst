@@ -227,3 +227,65 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
      - The fault builds and draws the fast cell with the slow cell's two units, and
        ``lsb`` is met at every corner without it.
      - The faults stage of the CI run of commit 2156c77, on the extracted stage.
+   * - R21
+     - critical
+     - ``tdc_arb`` holds nothing once its clock falls, and the engine samples on the
+       same falling edge of ``clk`` that starts the reset, so the capture is a race.
+     - The arbiter is a sense-amplifier flip-flop: a NOR latch fed from the
+       StrongARM's output detectors holds ``q``, a second latch holds ``done``, and
+       both are cleared by ``clr`` after the next rising edge of ``clk``. The engine
+       registers the macro's outputs on ``close``, and its SDC launches them from
+       ``close``.
+     - ``cycle`` prints ``held`` (``q`` and ``hit`` of stage 31 held from the
+       decision until the next ``clr``): 1 at tt, ss_cold and ff_hot (``signoff sim`` on commit 6b4aa9d). ``arb`` on the schematic prints the
+       hold and the hysteresis (``doc/failures/tdc_arb-hysteresis-ss-cold.md``);
+       ``convert`` at every corner: 0 failures at tt, 3 at ss_cold and 0 at ff_hot (``signoff sim`` on commit 6b4aa9d), function open at ss_cold.
+   * - R22
+     - critical
+     - The window is half a clock, so ``cycle`` is 11.54 ns at ss_cold while the
+       reset uses only 2.82 ns of its half.
+     - ``close`` rises D after the falling edge of ``clk`` from a chain of 26
+       inverters, the lines reset from ``close``, and ``cycle_ns`` is
+       max(2 (window need - D), 2 (reset need + D)).
+     - ``cycle`` (``cycle_ns`` 5.69, 7.18 and 4.82 ns at tt, ss_cold and ff_hot, D 0.71 to 1.67 ns, window and reset margins at least 1.41 and 1.69 ns at 100 MHz, ``signoff sim`` on commit 6b4aa9d).
+   * - R23
+     - major
+     - The select's tap buffers hang on the line through 8.8 to 11.5 fF risers, so
+       wiring becomes a gain error between lines and the largest stage mismatch.
+     - Each tap gate (a NAND2 of tap and enable, 2/0.26 um pull-downs) sits beside
+       its delay cell in the same place on every row, and a NAND3 beside the
+       arbiter joins the three lines.
+     - ``doc/tdc_stage-tap-loads.md``: every tap 2.38 to 2.40 fF, pairs and lines
+       within 0.01 fF. The model's chain of extracted stages (commit 31ed530): LSB of
+       main, A and B 12.40, 12.30 and 12.34 ps at tt, select sigma 2.11 and 1.64 ps
+       at tt (limit 2.0) and 3.09 and 2.56 ps at ss_cold; listed as
+       ``stage_tap_wires``.
+   * - R24
+     - major
+     - Macro power 1.28 mW at tt against 1 mW.
+     - Open. The redrawn selects cut the switched select wiring from 46 to 21 fF a
+       stage, but the held arbiter adds about 30 fF, the gated rails still fall in
+       every reset and the bias keeps 4 x iref after start-up.
+     - ``staircase`` power at tt: 1.51 mW (``signoff sim`` on commit 6b4aa9d), 1.48 mW in the CI run of commit 99eeed3; listed as ``power``,
+       ``power_breakdown`` and ``bias_startup_current``.
+   * - R25
+     - major
+     - The engine misses setup by 4.75 ns at its slow corner and burns 5.51 mW.
+     - The macro outputs are registered on ``close`` and decoded on the next
+       falling edge of ``clk``. The adder tree, the idle trim datapath and the
+       clock tree are not done yet.
+     - ``flow``: setup slack 0.171 ns, hold slack 0.108 ns, no route violation (CI run of commit 99eeed3); the run-mode power estimate is 8.76 mW with
+       4,452 cells (``doc/failures/engine-power-propagated-activity.md``).
+   * - R26
+     - critical
+     - ``inl_raw`` ran its seeds at tt only, and reached 3.47 LSB at ss_cold.
+     - The lock runs 8 seeds at every corner, and the redrawn selects bring the
+       select offset down.
+     - ``line`` with 8 seeds at every corner: 0.37 to 0.77, 0.88 to 1.24 and 0.38 to 0.62 LSB at tt, ss_cold and ff_hot, every seed converged (CI run of commit 99eeed3).
+   * - R27
+     - minor
+     - Without mismatch the extracted line has 0.65 LSB of INL in its first stages.
+     - Not fixed. The cause is the arbiter's input load once Stop has fired it,
+       which slows the Start select in the stages where Stop arrives first in a
+       zero-interval run (``doc/failures/line-head-select-interaction.md``).
+     - ``line`` without mismatch: 0.53 LSB at tt and 0.88 at ss_cold (``signoff sim`` on commit da31dde); listed as ``line_head_inl``.

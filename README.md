@@ -21,31 +21,31 @@ The macro makes its window timing from `clk`. `arm` rises with `clk` and falls w
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2156c77 (`.ci/run` with an empty HOME, 8 cores), which ended SIGNOFF OPEN on `signoff/kurri_vernier.toml`: every failed row stands in `signoff/pending`. The transistor rows run the drawn and extracted `tdc_stage` in the line, with the conditioners, bias and macro wiring from their schematics. The model rows come from the numpy model on block simulations at the corner, with mismatch samples 1 and 2. The logic rows come from the RTL and the routed engine, at no process corner. Rows marked open are missed where named.
+The figures come from two sets of runs. The clean-clone CI run of commit 99eeed3 (`.ci/run` with an empty HOME, 8 cores, 59 min for the rows and the faults) ran every row. It ended SIGNOFF FAIL on `signoff/kurri_vernier.toml`, because convert, staircase and power missed where the pending list did not expect them, and it stopped before `signoff/tdc_stage.toml`. The clear driver was then strengthened (commit 6b4aa9d), and the rows that it moves were run again by `signoff sim` on that commit: convert, staircase and cycle at the corners named below. The line, model, startup and engine rows come from the CI run, because that change touches only the release of the lines' reset after a Start 1.0 ns into the window. No full CI run was made on the last commit. The transistor rows run the drawn and extracted `tdc_stage`, with the conditioners, bias and macro from their schematics.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| LSB (`line`) | 9 to 30 ps | 11.96 | 12.89 | 11.34 | met |
-| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8 at tt) | at most 2 LSB | 0.76 to 1.63 | | | met, every seed converged |
-| Cycle (`cycle`) | at most 10 ns | 8.29 | 11.54 | 6.59 | open at ss_cold |
-| Staircase error (`staircase`) | at most 2 LSB | 0.73 | 12.75 | 0.45 | open at ss_cold |
-| Macro power at 100 MS/s (`staircase`) | at most 1 mW | 1.28 | | | open |
-| Whole-circuit failures (`convert`) | 0 | 0 | 7 | 0 | function_tt met, function open at ss_cold |
-| Bias settling (`startup`) | at most 1000 ns | 329 | 319 | 348 | met |
-| Model LSB against the line (`model`) | at most 10% | 3.85, 4.05 | 1.80, 8.64 | 1.74, 4.17 | met |
-| 99th-percentile INL after trim, 1000 dies (`model`) | at most 1.0 LSB | 1.68, 1.87 | 2.85, 2.99 | 1.31, 1.52 | open |
-| Reduction of that INL by trim (`model`) | at least 20% | -29.2, -23.9 | -31.2, -27.7 | -41.3, -26.0 | open |
-| Engine against the model (`engine`, cocotb on Verilator) | 0 failures | 0 | | | met |
-| Unknown outputs after reset (`engine`, Icarus) | 0 | 0 | | | met |
-| Setup slack of the routed engine (`flow`, slow and fast) | at least 0 ns | -4.753 | | | open |
-| Hold slack of the routed engine (`flow`) | at least 0 ns | 0.150 | | | met |
-| Route violations (`flow`) | 0 | 0 | | | met |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| LSB (`line`) | 9 to 30 ps | 12.52 | 14.06 | 11.44 | CI 99eeed3 | met |
+| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8) | at most 2 LSB | 0.37 to 0.77 | 0.88 to 1.24 | 0.38 to 0.62 | CI 99eeed3 | met, every seed converged |
+| Cycle (`cycle`) | at most 10 ns | 5.69 | 7.18 | 4.82 | sim 6b4aa9d | met |
+| Staircase error (`staircase`) | at most 2 LSB | 1.00 | 1.86 | 0.705 | sim 6b4aa9d | met |
+| Macro power at 100 MS/s (`staircase`) | at most 1 mW | 1.51 | | | sim 6b4aa9d | open |
+| Whole-circuit failures (`convert`) | 0 | 0 | 3 | 0 | sim 6b4aa9d | function_tt met, function open at ss_cold |
+| Bias settling (`startup`) | at most 1000 ns | 329 | 319 | 348 | CI 99eeed3 | met |
+| Model LSB against the line (`model`) | at most 10% | 4.15, 5.41 | 6.69, 8.21 | 3.37, 3.52 | CI 99eeed3 | met |
+| 99th-percentile INL after trim, 1000 dies (`model`) | at most 1.0 LSB | 1.24, 1.20 | 1.53, 1.39 | 1.14, 1.12 | CI 99eeed3 | open |
+| Reduction of that INL by trim (`model`) | at least 20% | -51.7, -50.1 | -39.4, -29.2 | -76.2, -65.8 | CI 99eeed3 | open, out of reach |
+| Engine against the model (`engine`, cocotb on Verilator) | 0 failures | 0 | | | CI 99eeed3 | met |
+| Unknown outputs after reset (`engine`, Icarus) | 0 | 0 | | | CI 99eeed3 | met |
+| Setup slack of the routed engine (`flow`, slow and fast) | at least 0 ns | 0.171 | | | CI 99eeed3 | met |
+| Hold slack of the routed engine (`flow`) | at least 0 ns | 0.108 | | | CI 99eeed3 | met |
+| Route violations (`flow`) | 0 | 0 | | | CI 99eeed3 | met |
 
-At ss_cold the full-scale conversion takes 4.67 ns from the Start pin to the stage-31 `q`, where 3.9 ns fit the window half, so the cycle, the staircase and the late `convert` cases fail there (see `doc/failures/extracted-stage-ss-cold-window.md`). The extracted wiring also raised the power from 0.86 mW on the schematic to 1.28 mW (`doc/failures/macro-power-current-set-cells.md`). On the stage schematic the project's CI run of commit a00b4cc met every transistor row at every corner, and `signoff sim` runs on commit efa9cd4, the same circuit, give tau_f 49.3 ps, a power of 0.86 mW and a staircase error of 0.47 LSB at tt and a cycle of 9.66 ns at ss_cold.
+The window now closes D after the falling edge of `clk` (0.71 to 1.67 ns over the corners), and each arbiter holds its decision until the next window, so conversion and reset share the period: the full-scale window needs 5.26 ns at ss_cold and the reset 1.63 ns, with margins of 1.41 and 1.69 ns at 100 MHz. The selects' tap gates beside the delay cells brought the raw INL at ss_cold from 1.58 to 3.47 LSB down to 0.88 to 1.24 LSB. At ss_cold `convert` still fails three cases whose edges come early in the window or whose interval lies near the top of the range, because the lines leave their reset late there (`doc/failures/tdc_macro-clear-release.md`). The macro power rose, mostly from the held arbiters, the wider clear and clr drivers and the rails that still fall in every reset (`doc/failures/macro-power-current-set-cells.md`). The engine now meets setup, because it registers the macro's outputs on `close` and decodes them a cycle later, but its run-mode power estimate and its cell count are over budget (`doc/failures/engine-power-propagated-activity.md`).
 
-The trim makes the model's INL worse at every corner, as the design review expected. The selects' offsets (sigma 4.5 to 10.5 ps) dominate the stage mismatch, and replica B's LSB is 8.6 ps against 12.3 ps on main in the drawn stage, so the table puts whole-LSB steps into the code (`doc/failures/model-trim-gain.md`). The engine misses setup because its inputs reach the falling-edge registers through the whole decode and trim datapath in half a cycle, and its run-mode power from the routed netlist is 5.51 mW against a budget of 0.25 mW with 4,623 cells against 3,000 (`doc/failures/engine-input-timing.md`).
+The trim still makes the model's INL worse at every corner, as the design review expected: the table moves codes by whole LSB, which costs more than the small raw INL it corrects (`doc/failures/model-trim-gain.md`).
 
-The four planted faults are caught in that run: a fast cell drawn with the slow cell's starving units fails lsb, the same slip in the layout script fails LVS of `tdc_stage`, a median that returns the larger code fails engine_bench, and a fast-line rail header drawn with one finger in the core fails model_lsb.
+The three planted faults of this configuration are caught in the CI run of commit 99eeed3: a fast cell drawn with the slow cell's starving units fails lsb, a median that returns the larger code fails engine_bench, and a fast-line rail header drawn with one finger in the core fails model_lsb. The layout fault, the same slip as the first in the layout script, fails LVS of `tdc_stage` in `signoff run signoff/tdc_stage.toml` on commit 0f59339, which ended SIGNOFF PASS.
 
 ## Stage layout
 
@@ -66,7 +66,7 @@ The two output NAND3s and the arbiter fill three band rows below the delay rows:
 | Extracted stage LSB, tt, ss_cold, ff_hot | 12.84, 13.89, 11.75 ps |
 | tau_f in the `stage` testbench, tt, ss_cold, ff_hot | 45.8, 70.6, 31.8 ps |
 
-The chain of the `model` testbench (twelve extracted stages of the drawing of commit 9063aa5, each line launched alone) gives the figures below. The line run that the testbench makes first did not reach its operating point with the held arbiter, so the chain deck of `model/decks.py` was run alone with the testbench's headers, on commit 31ed530 (see `doc/failures/tdc_sel3-tap-gates-beside-cells.md`).
+The chain of the `model` testbench (twelve extracted stages of the drawing of commit 9063aa5, each line launched alone) gives the figures below. The line run that the testbench makes first did not then reach its operating point with the held arbiter, so the chain deck of `model/decks.py` was run alone with the testbench's headers, on commit 31ed530 (see `doc/failures/tdc_sel3-tap-gates-beside-cells.md`). The line deck now settles with a 1 ns step and the whole testbench runs (`doc/failures/cycle-reset-operating-point.md`).
 
 | Chain figure | tt | ss_cold |
 |---|---|---|
