@@ -23,7 +23,7 @@ C {iopin.sym} -300 -200 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p12 lab=vss}
 
 C {tdc_cond.sym} 0 0 0 0 {name=xcond_start}
-C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=start}
+C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=start_d}
 C {lab_pin.sym} -80 -40 0 0 {name=l2 lab=arm}
 C {lab_pin.sym} -80 -20 0 0 {name=l3 lab=en0}
 C {lab_pin.sym} -80 0 0 0 {name=l4 lab=en1}
@@ -305,3 +305,20 @@ C {lab_pin.sym} 3020 200 0 0 {name=l299 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3200 160 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 3200 130 0 0 {name=l301 lab=clr}
 C {lab_pin.sym} 3200 190 0 0 {name=l302 lab=vss}
+T {Start offset delay. The selects and StrongARMs read Start first until Stop leads by about
+125 ps at tt, 210 ps at ss_cold and 90 ps at ff_hot, so Start waits two minimum inverters,
+which track that offset over the corners and leave about 2 LSB of it} -300 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -620 0 0 {name=MS_P[1:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} -280 -650 0 0 {name=l900 lab=vdd}
+C {lab_pin.sym} -280 -590 0 0 {name=l901 lab=start_d,sd}
+C {lab_pin.sym} -320 -620 0 0 {name=l902 lab=sd,start}
+C {lab_pin.sym} -280 -620 0 0 {name=l903 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -540 0 0 {name=MS_N[1:0] l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {lab_pin.sym} -280 -570 0 0 {name=l904 lab=start_d,sd}
+C {lab_pin.sym} -280 -510 0 0 {name=l905 lab=vss}
+C {lab_pin.sym} -320 -540 0 0 {name=l906 lab=sd,start}
+C {lab_pin.sym} -280 -540 0 0 {name=l907 lab=vss}
