@@ -239,7 +239,9 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
      - ``cycle`` prints ``held`` (``q`` and ``hit`` of stage 31 held from the
        decision until the next ``clr``): 1 at tt, ss_cold and ff_hot (``signoff sim`` on commit 6b4aa9d). ``arb`` on the schematic prints the
        hold and the hysteresis (``doc/failures/tdc_arb-hysteresis-ss-cold.md``);
-       ``convert`` at every corner: 0 failures at tt, 3 at ss_cold and 0 at ff_hot (``signoff sim`` on commit 6b4aa9d), function open at ss_cold.
+       ``convert`` at every corner: 0 failures at tt, ss_cold and ff_hot (``signoff sim`` on commit
+       9453bd6, after Start was delayed to cancel the selects' and StrongARMs' offset,
+       ``doc/failures/tdc_macro-start-offset.md``).
    * - R22
      - critical
      - The window is half a clock, so ``cycle`` is 11.54 ns at ss_cold while the

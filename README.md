@@ -13,7 +13,7 @@ kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG
  iref -> [tdc_bias] -> vbn, vbp   clk -> arm, close, clear, clr   en[2:0] <- engine line_en[2:0]
 ```
 
-The macro (`tdc_macro`) holds two conditioners, the bias and the 31-stage core. The top level (`kurri_vernier`) joins it to the engine through sg13g2 standard-cell buffers from the kit's transistor netlists, so no ideal element sits between the logic and the analog blocks.
+The macro (`tdc_macro`) holds two conditioners, the bias and the 31-stage core. Start passes two inverters before its conditioner, which cancel most of the arbiters' offset. The top level (`kurri_vernier`) joins it to the engine through sg13g2 standard-cell buffers from the kit's transistor netlists, so no ideal element sits between the logic and the analog blocks.
 
 Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current. The LSB moved by -1.16, -0.96 and -1.09 per unit of relative `iref` at tt, ss_cold and ff_hot in the `cell` testbench (`signoff sim` runs on the schematic of commit 8ed5db2). The slow cell has two starving units of 4.8/0.6 um and the fast cell four, at about 120 uA each, so the fast ramp lasts about one LSB. The lines reset in parallel: from the rise of `close` until `clk` rises again the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes 0.5 to 1.2 ns over the corners on the stage schematic (see `doc/failures/macro-window-timing.md`) instead of running cell by cell.
 
@@ -41,7 +41,7 @@ The figures come from two sets of runs. The clean-clone CI run of commit 99eeed3
 | Hold slack of the routed engine (`flow`) | at least 0 ns | 0.108 | | | CI 99eeed3 | met |
 | Route violations (`flow`) | 0 | 0 | | | CI 99eeed3 | met |
 
-The window now closes D after the falling edge of `clk` (0.71 to 1.67 ns over the corners), and each arbiter holds its decision until the next window, so conversion and reset share the period: the full-scale window needs 5.26 ns at ss_cold and the reset 1.63 ns, with margins of 1.41 and 1.69 ns at 100 MHz. The selects' tap gates beside the delay cells brought the raw INL at ss_cold from 1.58 to 3.47 LSB down to 0.88 to 1.24 LSB. At ss_cold `convert` still fails three cases whose edges come early in the window or whose interval lies near the top of the range, because the lines leave their reset late there (`doc/failures/tdc_macro-clear-release.md`). The macro power rose, mostly from the held arbiters, the wider clear and clr drivers and the rails that still fall in every reset (`doc/failures/macro-power-current-set-cells.md`). The engine now meets setup, because it registers the macro's outputs on `close` and decodes them a cycle later, but its run-mode power estimate and its cell count are over budget (`doc/failures/engine-power-propagated-activity.md`).
+The window now closes D after the falling edge of `clk` (0.71 to 1.67 ns over the corners), and each arbiter holds its decision until the next window, so conversion and reset share the period: the full-scale window needs 5.26 ns at ss_cold and the reset 1.63 ns, with margins of 1.41 and 1.69 ns at 100 MHz. The selects' tap gates beside the delay cells brought the raw INL at ss_cold from 1.58 to 3.47 LSB down to 0.88 to 1.24 LSB. The selects and StrongARMs read Start first until Stop leads by 125 to 210 ps over the corners, which made `convert` fail at ss_cold, so Start now waits two minimum inverters ahead of its conditioner and a 40 ps interval reads 3 to 5 (`doc/failures/tdc_macro-start-offset.md`). The macro power rose, mostly from the held arbiters, the wider clear and clr drivers and the rails that still fall in every reset (`doc/failures/macro-power-current-set-cells.md`). The engine now meets setup, because it registers the macro's outputs on `close` and decodes them a cycle later, but its run-mode power estimate and its cell count are over budget (`doc/failures/engine-power-propagated-activity.md`).
 
 The trim still makes the model's INL worse at every corner, as the design review expected: the table moves codes by whole LSB, which costs more than the small raw INL it corrects (`doc/failures/model-trim-gain.md`).
 

@@ -44,7 +44,7 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 | Duty of `clk` over which both margins of 0.5 ns hold at 100 MHz | 41% to 62%, set by ss_cold (34% to 74% at tt, 29% to 81% at ff_hot) (`cycle` testbench, all three corners) |
 | `arm` of the conditioners after the rising edge of `clk` | 0.12 ns at ff_hot, 0.16 ns at tt and 0.24 ns at ss_cold (`cycle` testbench); the `cond` testbench, which times the conditioners' own arming, was not rerun on this macro |
 | Start after the rising edge of `clk` | from 0.3 ns |
-| Range | 31 LSB, starting about 70 ps before a zero interval at tt, because of the selects' and arbiters' offsets (`model` testbench) |
+| Range | 31 LSB. Start waits two inverters ahead of its conditioner, which cancel most of the selects' and arbiters' offset, so a 40 ps interval reads 5, 3 and 4 at tt, ss_cold and ff_hot (`convert` testbench, `signoff sim` on commit 9453bd6) |
 | Output latency | the engine registers a window on `close` and shows its codes from the next falling edge of `clk` for one cycle |
 | First conversion after `rst_n` is released | the window closed by the second falling edge, out on the third, on the main line |
 | Table write after `trim_en` falls | 34 falling edges of `clk`, the last of which sets table-valid |
@@ -104,7 +104,7 @@ The trim measures the main line against the two replica lines and stores a corre
 3. Lower `trim_en`. The engine writes the 32 entries in the following 34 windows and then sets table-valid.
 4. Read the table back through the shift port and check it (below).
 
-The transition levels of the main line do not start at a zero interval. At tt the model testbench places them 69 ps (5.6 LSB) below k LSB, from the select offset (-26.7 ps) and the arbiter aperture (-42.6 ps). A sweep that starts 2 LSB below a zero interval never reaches codes 1 to 3. You must therefore place the sweep on the part's own levels, which a zero-interval conversion and a short search for the first code give on the tester.
+The transition levels of the main line do not start exactly at a zero interval. The whole circuit reads a 40 ps interval as code 3 to 5 over the corners (`convert` testbench on commit 9453bd6), so the first level lies within about 2 LSB of zero, and its place moves with the corner and the die. You must therefore place the sweep on the part's own levels, which a zero-interval conversion and a short search for the first code give on the tester.
 
 The model has no noise, so every repeat of the sweep converts each interval to the same codes and the rounded means do not move. R = 1 is therefore used, and R = 8 changed the trimmed INL of the model by at most 0.01 LSB (see `doc/failures/model-trim-gain.md`). A tester whose interval source has jitter comparable to an LSB would need more repeats. The model does not cover that case.
 

@@ -27,3 +27,7 @@ A decision is made while Start and Stop reach the arbiter together, so a real tr
 ## Fix
 
 Not fixed yet. A select output that is strong against the arbiter's input, or an input stage whose load does not change once the arbiter has fired, shrinks the error in proportion. The stage is being redrawn with its selects beside the lines, and this note is to be read again against that drawing.
+
+## After the Start offset delay
+
+Start now waits two minimum inverters ahead of its conditioner (`doc/failures/tdc_macro-start-offset.md`). In the zero-interval run of `line` the Stop edge therefore reaches every arbiter first, so every Start select drives the same fired arbiter and the head steps are gone. Without mismatch the INL is 0.21, 0.27 and 0.10 LSB at tt, ss_cold and ff_hot, with an LSB of 12.28, 13.53 and 11.35 ps (`signoff sim signoff/kurri_vernier.toml line --corner tt,ss_cold,ff_hot --samples 0` on commit 9453bd6). The select output is as weak as before, so a decision in which Start and Stop arrive together still sees a lighter load than the measured levels assume, and ss_cold stays over 0.25 LSB.
