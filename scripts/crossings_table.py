@@ -6,7 +6,7 @@ import subprocess
 import sys
 import tomllib
 
-BENCHES = ("stage", "cell", "cond", "arb", "startup", "line")
+BENCHES = ("stage", "cell", "cond", "arb", "startup", "line", "cycle")
 
 COLUMNS = {
     "stage": [("tau_s_ps", "tau_s (ps)"), ("tau_f_ps", "tau_f (ps)"), ("lsb_ps", "LSB (ps)")],
@@ -41,6 +41,14 @@ COLUMNS = {
         ("inl_lsb", "INL (LSB)"),
         ("window_ns", "window (ns)"),
     ],
+    "cycle": [
+        ("d_ns", "D (ns)"),
+        ("window_need_ns", "window need (ns)"),
+        ("reset_need_ns", "reset need (ns)"),
+        ("window_margin_ns", "window margin (ns)"),
+        ("reset_margin_ns", "reset margin (ns)"),
+        ("cycle_ns", "cycle (ns)"),
+    ],
 }
 
 # Limits held at the crossings: bench, figure, least, greatest, name of the limit
@@ -58,7 +66,9 @@ CHECKS = [
     ("cond", "out_held", 0, 0, "a held Start sets nothing"),
     ("arb", "op_settled", 21, 21, "every arbiter reset at the operating point"),
     ("arb", "hold_ok", 1, 1, "arbiter holds and resets its decision"),
-    ("line", "window_ns", None, 5.0, "window budget"),
+    ("cycle", "cycle_ns", None, 10, "cycle budget"),
+    ("cycle", "window_margin_ns", 0.5, None, "window margin"),
+    ("cycle", "reset_margin_ns", 0.5, None, "reset margin"),
     ("startup", "settle_ns", None, 1000, "startup row"),
 ]
 
@@ -66,17 +76,29 @@ RESULT = re.compile(r"^([A-Za-z_]\w*) ([A-Za-z_]\w*): (.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|[-+]?inf"
 FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER}))?$")
 
+# What the testbenches read, compared between the commits of the runs
+INPUTS = ("xschem", "layout", "benches", "scripts/line_metrics.py")
+
 
 def read_logs(paths):
-    """Return the commands and, for each bench and corner, its figures or its error."""
-    commands = []
+    """Return the runs, each bench and corner's figures or error, and the commit each was made on."""
+    runs = []
     results = {}
+    commits = {}
     for path in paths:
+        run = None
+        commit = None
         with open(path) as log:
             for line in log:
                 line = line.rstrip("\n")
                 if line.startswith("command: "):
-                    commands.append(line[len("command: "):])
+                    run = {"command": line[len("command: "):], "commit": None, "reported": []}
+                    runs.append(run)
+                    continue
+                if line.startswith("commit: "):
+                    commit = line[len("commit: "):].strip()
+                    if run and run["commit"] is None:
+                        run["commit"] = commit
                     continue
                 match = RESULT.match(line)
                 if not match or match.group(1) not in BENCHES:
@@ -88,9 +110,12 @@ def read_logs(paths):
                     results[bench, corner] = {pair.group(1): figure_value(pair) for pair in pairs}
                 else:
                     results[bench, corner] = text.strip()
+                commits[bench, corner] = commit
+                if run:
+                    run["reported"].append((bench, corner))
     if not results:
         raise ValueError(f"no bench results in {', '.join(map(str, paths))}")
-    return commands, results
+    return runs, results, commits
 
 
 def figure_value(match):
@@ -149,18 +174,50 @@ def read_corners(path):
         return tomllib.load(file)["corner"]
 
 
-def commit_text():
+def commit_name(commit):
+    return f"commit {commit}" if commit else "an unknown commit"
+
+
+def changed_between(old, new):
+    """Files that the testbenches read and that differ between two commits, or None."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "xschem", "benches"],
-                               capture_output=True, text=True, check=True)
+        diff = subprocess.run(["git", "diff", "--name-only", old.split()[0], new.split()[0], "--", *INPUTS],
+                              capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    text = f"commit {head.stdout.strip()}"
-    return text + " with uncommitted changes to schematics or benches" if dirty.stdout.strip() else text
+        return None
+    return diff.stdout.split()
 
 
-def render(commands, results, corners, commit):
+def quoted_list(names):
+    names = [f"`{name}`" for name in names]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def commit_sentences(commits):
+    """Say which commit the runs were made on, and what differs when there are several."""
+    made_on = {}
+    for (bench, _), commit in commits.items():
+        made_on.setdefault(commit, [])
+        if bench not in made_on[commit]:
+            made_on[commit].append(bench)
+    if len(made_on) == 1:
+        return f"The figures below were collected at {commit_name(next(iter(made_on)))}."
+    count = {2: "two", 3: "three"}.get(len(made_on), str(len(made_on)))
+    groups = [f"the {quoted_list(sorted(benches, key=BENCHES.index))} runs on {commit_name(commit)}"
+              for commit, benches in made_on.items()]
+    groups[0] = "T" + groups[0][1:].replace(" runs on ", " runs were made on ", 1)
+    text = f"The figures below come from runs on {count} commits. " + ", and ".join(groups) + "."
+    if len(made_on) == 2 and None not in made_on:
+        changed = changed_between(*made_on)
+        if changed == []:
+            text += " The schematics, the layout script and the testbenches are the same at both."
+        elif changed:
+            text += f" Of the schematics, the layout script and the testbenches, only {quoted_list(changed)} " \
+                    f"{'differs' if len(changed) == 1 else 'differ'} between the two."
+    return text
+
+
+def render(runs, results, commits, corners):
     names = [corner["name"] for corner in corners]
     found = misses(results, names)
     lines = [
@@ -169,10 +226,10 @@ def render(commands, results, corners, commit):
         "The corners of the sign-off runs pair slow transistors with the cold end and fast ones with the hot end "
         "and high supply. The shortest testbench of each block is also run once at the crossings below, which "
         "the specification's ranges allow but the sign-off corners leave out. No row is judged here, so this "
-        f"table is the record. It was collected from the runs listed below, at {commit}, and "
-        "`make crossings` runs them all again and rewrites it. The `stage` and `line` runs use the drawn and "
-        "extracted `tdc_stage`. `cell` runs the stage schematic (`--schematic`), because it probes nodes inside "
-        "the delay cells, and `cond`, `arb` and `startup` hold blocks that are not drawn.",
+        "table is the record. It is generated by `make crossings` (`scripts/crossings_table.py`), which runs "
+        "every testbench again and rewrites it. " + commit_sentences(commits) + " The `stage`, `line` and `cycle` runs use the drawn and extracted `tdc_stage`. `cell` runs "
+        "the stage schematic (`--schematic`), because it probes nodes inside the delay cells, and `cond`, `arb` "
+        "and `startup` hold blocks that are not drawn.",
         "",
         "| Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -180,32 +237,42 @@ def render(commands, results, corners, commit):
     for corner in corners:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} | "
                      f"{corner.get('res', 'typ')} |")
-    lines += ["", "The runs were:", ""]
-    lines += [f"    {command}" for command in commands]
-    if len(commands) > 2:
+    lines += ["", "The runs were:", "", "| Commit | Command |", "|---|---|"]
+    lines += [f"| {run['commit'] or 'unknown'} | `{run['command']}` |" for run in runs]
+    reported = [pair for run in runs for pair in run["reported"]]
+    if len(reported) > len(set(reported)):
         lines += ["", "Where two runs give the same testbench at the same crossing, the table shows the later one."]
     lines += ["", "## Results", ""]
-    lines.append("Each block is held to these budgets: tau_f at most 70 ps, an LSB of 10.5 to 26 ps, "
-                 "the conditioner armed within 0.2 ns of `clk`, and the window sum within the 5 ns half cycle. Each is also held to its own function, which for the delay cells "
-                 "includes a starving device that stays saturated through the edge. The bias is also held "
-                 "to the start-up row of 1000 ns.")
+    lines.append("Each block is held to these budgets: tau_f at most 70 ps, an LSB of 10.5 to 26 ps, the "
+                 "conditioner armed within 0.2 ns of `clk`, and a conversion cycle of at most 10 ns with at least "
+                 "0.5 ns of margin for the window and for the reset. Each is also held to its own function, which "
+                 "for the delay cells includes a starving device that stays saturated through the edge. The bias "
+                 "is also held to the start-up row of 1000 ns.")
+    lines.append("")
+    lines.append("The window closes a delay D after the falling edge of `clk`. `cycle` converts a full-scale "
+                 "interval with Start 1.0 ns after `clk`, and holds the window need against 5 ns plus D and the "
+                 "reset need against 5 ns minus D at 100 MHz. Its cycle is the shortest period with equal halves "
+                 "that meets both. The window sum of `line` is therefore given without a limit.")
     lines.append("")
     if found:
         lines.append("These runs failed or missed a limit:")
         lines.append("")
-        lines.append("| Bench | Crossing | Miss |")
-        lines.append("|---|---|---|")
-        lines += [f"| `{bench}` | {corner} | {text} |" for bench, corner, text in found]
+        lines.append("| Bench | Crossing | Commit | Miss |")
+        lines.append("|---|---|---|---|")
+        lines += [f"| `{bench}` | {corner} | {commits.get((bench, corner)) or 'unknown'} | {text} |"
+                  for bench, corner, text in found]
     else:
         lines.append("Every bench ran and every figure held its limit at every crossing.")
     for bench in BENCHES:
         columns = COLUMNS[bench]
         lines += ["", f"### {bench}", ""]
-        lines.append("| Crossing | " + " | ".join(title for _, title in columns) + " |")
-        lines.append("|---" * (len(columns) + 1) + "|")
+        lines.append("| Crossing | Commit | " + " | ".join(title for _, title in columns) + " |")
+        lines.append("|---" * (len(columns) + 2) + "|")
         for name in names:
             result = results.get((bench, name))
-            lines.append(f"| {name} | " + " | ".join(cell_text(result, figure) for figure, _ in columns) + " |")
+            commit = commits.get((bench, name)) or ("unknown" if result is not None else "")
+            lines.append(f"| {name} | {commit} | "
+                         + " | ".join(cell_text(result, figure) for figure, _ in columns) + " |")
     return "\n".join(lines) + "\n", found
 
 
@@ -217,9 +284,11 @@ def main():
     arguments = parser.parse_args()
 
     print(f"reading {len(arguments.logs)} logs", file=sys.stderr)
-    commands, results = read_logs(arguments.logs)
+    runs, results, commits = read_logs(arguments.logs)
     corners = read_corners(arguments.corners)
-    text, found = render(commands, results, corners, commit_text())
+    for commit in dict.fromkeys(commits.values()):
+        print(f"results from {commit_name(commit)}", file=sys.stderr)
+    text, found = render(runs, results, commits, corners)
     with open(arguments.output, "w") as output:
         output.write(text)
     print(f"wrote {arguments.output} with {len(found)} misses", file=sys.stderr)

@@ -14,12 +14,16 @@ GOOD = {
     "arb": "op_settled=21, offset_ps=-1.5, hysteresis_ps=0.1, ck_q_ps=200, ck_done_ps=250, hold_ok=1",
     "startup": "settle_ns=440, vbn_v=0.7, vbp_v=0.2",
     "line": "lsb_ps=15.5, tau_f_ps=64, inl_lsb=0.3, window_ns=4.3",
+    "cycle": "start_after_clk_ns=1, conversion_ns=4.1, d_ns=1.2, window_need_ns=5.2, reset_need_ns=1.6, "
+             "reset_taps_ns=1.1, reset_outputs_ns=1.6, reset_detectors_ns=0.9, window_margin_ns=1, "
+             "reset_margin_ns=2.2, arm_ns=0.12, clr_end_ns=0.6, held=1, cycle_ns=8",
 }
 
 
-def write_log(path, replace=None, drop=()):
-    lines = ["command: signoff sim benches/crossings/kurri_vernier.toml cell --corner ss_hot,ff_hot_low"]
-    for bench in BENCHES:
+def write_log(path, replace=None, drop=(), commit="0000000", benches=BENCHES):
+    lines = ["command: signoff sim benches/crossings/kurri_vernier.toml cell --corner ss_hot,ff_hot_low",
+             f"commit: {commit}"]
+    for bench in benches:
         for corner in CORNERS:
             if (bench, corner) in drop:
                 continue
@@ -31,7 +35,7 @@ def write_log(path, replace=None, drop=()):
 
 
 def found_for(tmp_path, **options):
-    commands, results = read_logs([write_log(tmp_path / "run.log", **options)])
+    _, results, _ = read_logs([write_log(tmp_path / "run.log", **options)])
     return misses(results, CORNERS)
 
 
@@ -89,14 +93,18 @@ def test_empty_and_absent_logs_fail(tmp_path):
         read_logs([tmp_path / "absent.log"])
 
 
+def table_corners():
+    return [{"name": name, "process": name[:2], "vdd": 1.08, "temp": 70, "res": "wcs"} for name in CORNERS]
+
+
 def test_table_quotes_the_command_and_the_misses(tmp_path):
     slow = GOOD["line"].replace("tau_f_ps=64", "tau_f_ps=91")
-    commands, results = read_logs([write_log(tmp_path / "run.log", replace={("line", "ff_hot_low"): slow})])
-    corners = [{"name": name, "process": name[:2], "vdd": 1.08, "temp": 70, "res": "wcs"} for name in CORNERS]
-    text, found = render(commands, results, corners, "commit 0000000")
-    assert commands[0] in text
-    assert "| `line` | ff_hot_low | tau_f_ps = 91 (tau_f budget: at most 70) |" in text
-    assert "| ff_hot_low | 15.5 | 91 | 0.3 | 4.3 |" in text
+    runs, results, commits = read_logs([write_log(tmp_path / "run.log", replace={("line", "ff_hot_low"): slow})])
+    text, found = render(runs, results, commits, table_corners())
+    assert f"| 0000000 | `{runs[0]['command']}` |" in text
+    assert "collected at commit 0000000." in text
+    assert "| `line` | ff_hot_low | 0000000 | tau_f_ps = 91 (tau_f budget: at most 70) |" in text
+    assert "| ff_hot_low | 0000000 | 15.5 | 91 | 0.3 | 4.3 |" in text
     assert len(found) == 1
 
 
@@ -113,7 +121,54 @@ def test_repeated_figure_is_held_at_both_ends(tmp_path):
     assert found == [("stage", "ff_hot_low", "tau_f_ps = 72 (tau_f budget: at most 70)")]
 
 
-def test_long_window_is_caught(tmp_path):
+def test_good_cycle_is_tabled(tmp_path):
+    runs, results, commits = read_logs([write_log(tmp_path / "run.log")])
+    assert results["cycle", "ss_hot"]["cycle_ns"] == 8
+    text, found = render(runs, results, commits, table_corners())
+    assert "| ss_hot | 0000000 | 1.2 | 5.2 | 1.6 | 1 | 2.2 | 8 |" in text
+    assert found == []
+
+
+def test_long_cycle_is_caught(tmp_path):
+    long = GOOD["cycle"].replace("cycle_ns=8", "cycle_ns=10.4")
+    found = found_for(tmp_path, replace={("cycle", "ff_hot_low"): long})
+    assert found == [("cycle", "ff_hot_low", "cycle_ns = 10.4 (cycle budget: at most 10)")]
+
+
+def test_thin_margins_are_caught(tmp_path):
+    window = GOOD["cycle"].replace("window_margin_ns=1", "window_margin_ns=0.42")
+    reset = GOOD["cycle"].replace("reset_margin_ns=2.2", "reset_margin_ns=-0.3")
+    found = found_for(tmp_path, replace={("cycle", "ss_hot"): window, ("cycle", "ff_hot_low"): reset})
+    assert found == [("cycle", "ss_hot", "window_margin_ns = 0.42 (window margin: at least 0.5)"),
+                     ("cycle", "ff_hot_low", "reset_margin_ns = -0.3 (reset margin: at least 0.5)")]
+
+
+def test_line_window_has_no_limit_of_its_own(tmp_path):
     late = GOOD["line"].replace("window_ns=4.3", "window_ns=5.66")
-    found = found_for(tmp_path, replace={("line", "ss_hot"): late})
-    assert found == [("line", "ss_hot", "window_ns = 5.66 (window budget: at most 5)")]
+    assert found_for(tmp_path, replace={("line", "ss_hot"): late}) == []
+
+
+def test_missing_or_garbled_cycle_figures_fail(tmp_path):
+    without = GOOD["cycle"].replace(", cycle_ns=8", "")
+    unmeasured = GOOD["cycle"].replace("cycle_ns=8", "cycle_ns=none")
+    found = found_for(tmp_path, replace={("cycle", "ss_hot"): without, ("cycle", "ff_hot_low"): unmeasured})
+    assert found == [("cycle", "ff_hot_low", f"bench failed ({unmeasured})"),
+                     ("cycle", "ss_hot", "cycle_ns not printed (cycle budget)")]
+    silent = "no line 'name = number' was printed"
+    found = found_for(tmp_path, replace={("cycle", "ss_hot"): silent}, drop={("cycle", "ff_hot_low")})
+    assert found == [("cycle", "ss_hot", f"bench failed ({silent})"),
+                     ("cycle", "ff_hot_low", "no result in the log")]
+
+
+def test_rerun_names_both_commits(tmp_path):
+    first = write_log(tmp_path / "first.log", commit="1111111")
+    again = write_log(tmp_path / "again.log", commit="2222222", benches=("line", "cycle"),
+                      replace={("cycle", "ss_hot"): GOOD["cycle"].replace("cycle_ns=8", "cycle_ns=8.5")})
+    runs, results, commits = read_logs([first, again])
+    assert [run["commit"] for run in runs] == ["1111111", "2222222"]
+    assert commits["cycle", "ss_hot"] == "2222222" and commits["arb", "ss_hot"] == "1111111"
+    text, _ = render(runs, results, commits, table_corners())
+    assert "from runs on two commits. The `stage`, `cell`, `cond`, `arb` and `startup` runs were made on " \
+           "commit 1111111, and the `line` and `cycle` runs on commit 2222222." in text
+    assert "| ss_hot | 2222222 | 1.2 | 5.2 | 1.6 | 1 | 2.2 | 8.5 |" in text
+    assert "the table shows the later one" in text
