@@ -52,21 +52,20 @@ convert-tt: all
 # Each log starts with its command and the commit it ran on, which the table
 # quotes. A failed bench is a result here, so the status of signoff is left to
 # the table. line and cycle have their own log, because a change to the macro
-# moves only them and they can then be run again alone.
+# moves only them and they can then be run again alone. cond runs last, because
+# it took more than 28 min a crossing on commit bcd880d and stopped half done.
 CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 CROSSINGS_JOBS ?= 2
 CROSSINGS_COMMIT = $$(git rev-parse --short HEAD)$$(git status --porcelain -- xschem layout benches scripts/line_metrics.py \
   | grep -q . && echo ' with uncommitted changes')
+CROSSINGS_LOGS := stage lines cell blocks cond
 
 crossings: all
 	@mkdir -p build/crossings
-	@set -- signoff sim benches/crossings/tdc_stage.toml stage --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) \
-	  --out build/crossings/stage; { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } \
-	  | tee build/crossings/stage.log; "$$@" 2>&1 | tee -a build/crossings/stage.log
-	@set -- signoff sim benches/crossings/kurri_vernier.toml cond arb startup --samples 0 \
-	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/blocks; \
-	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/blocks.log; \
-	  "$$@" 2>&1 | tee -a build/crossings/blocks.log
+	@set -- signoff sim benches/crossings/tdc_stage.toml stage \
+	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/stage; \
+	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/stage.log; \
+	  "$$@" 2>&1 | tee -a build/crossings/stage.log
 	@set -- signoff sim benches/crossings/kurri_vernier.toml cycle line --samples 0 \
 	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/lines; \
 	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/lines.log; \
@@ -75,8 +74,15 @@ crossings: all
 	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/cell; \
 	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/cell.log; \
 	  "$$@" 2>&1 | tee -a build/crossings/cell.log
-	python3 -m scripts.crossings_table build/crossings/stage.log build/crossings/blocks.log \
-	  build/crossings/lines.log build/crossings/cell.log --output doc/crossings.md
+	@set -- signoff sim benches/crossings/kurri_vernier.toml arb startup --samples 0 \
+	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/blocks; \
+	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/blocks.log; \
+	  "$$@" 2>&1 | tee -a build/crossings/blocks.log
+	@set -- signoff sim benches/crossings/kurri_vernier.toml cond --samples 0 \
+	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/cond; \
+	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/cond.log; \
+	  "$$@" 2>&1 | tee -a build/crossings/cond.log
+	python3 -m scripts.crossings_table $(CROSSINGS_LOGS:%=build/crossings/%.log) --output doc/crossings.md
 
 # Transition levels at the arbiter outputs at one mismatch seed, beside the line
 # testbench's tap levels of the same seed, outside CI
