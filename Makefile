@@ -53,7 +53,8 @@ convert-tt: all
 # quotes. A failed bench is a result here, so the status of signoff is left to
 # the table. line and cycle have their own log, because a change to the macro
 # moves only them and they can then be run again alone. cond runs last, because
-# it took more than 28 min a crossing on commit bcd880d and stopped half done.
+# on commit bcd880d it had run only half of its eight transients at a crossing
+# after 28 min.
 CROSSINGS := ss_hot,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 CROSSINGS_JOBS ?= 2
 CROSSINGS_COMMIT = $$(git rev-parse --short HEAD)$$(git status --porcelain -- xschem layout benches scripts/line_metrics.py \

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Crossing results table."""
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -75,6 +76,9 @@ CHECKS = [
 RESULT = re.compile(r"^([A-Za-z_]\w*) ([A-Za-z_]\w*): (.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|[-+]?inf"
 FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER}))?$")
+MORE = re.compile(r"^(.*) and (\d+) more$")
+PRINTED = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+FOLDER = re.compile(r"; runs in (\S+)$")
 
 # What the testbenches read, compared between the commits of the runs
 INPUTS = ("xschem", "layout", "benches", "scripts/line_metrics.py")
@@ -88,6 +92,7 @@ def read_logs(paths):
     for path in paths:
         run = None
         commit = None
+        cut = {}
         with open(path) as log:
             for line in log:
                 line = line.rstrip("\n")
@@ -100,22 +105,54 @@ def read_logs(paths):
                     if run and run["commit"] is None:
                         run["commit"] = commit
                     continue
+                folder = FOLDER.search(line)
+                if folder and run:
+                    run["folder"] = folder.group(1)
+                    continue
                 match = RESULT.match(line)
                 if not match or match.group(1) not in BENCHES:
                     continue
                 bench, corner, text = match.groups()
                 parts = [part.strip() for part in text.split(",")]
+                more = MORE.match(parts[-1])
+                if more:
+                    parts[-1] = more.group(1)
                 pairs = [FIGURE.match(part) for part in parts]
                 if all(pairs):
                     results[bench, corner] = {pair.group(1): figure_value(pair) for pair in pairs}
+                    if more:
+                        cut[bench, corner] = int(more.group(2))
                 else:
                     results[bench, corner] = text.strip()
                 commits[bench, corner] = commit
                 if run:
                     run["reported"].append((bench, corner))
+        for (bench, corner), count in cut.items():
+            fill_cut_figures(results, bench, corner, count, run and run.get("folder"))
     if not results:
         raise ValueError(f"no bench results in {', '.join(map(str, paths))}")
     return runs, results, commits
+
+
+def fill_cut_figures(results, bench, corner, count, folder):
+    """Read the figures that signoff left off its summary line from the run's own log.
+
+    The result becomes a failure when the log is missing or holds fewer new figures than were left off.
+    """
+    figures = results[bench, corner]
+    path = os.path.join(folder or "", bench, corner, "run.log")
+    found = {}
+    if folder and os.path.exists(path):
+        with open(path) as log:
+            for line in log:
+                match = PRINTED.match(line)
+                if match and match.group(1) not in figures:
+                    found.setdefault(match.group(1), []).append(float(match.group(2)))
+    if len(found) < count:
+        results[bench, corner] = f"{count} figures left off the summary and not found in {path}"
+        return
+    for name, values in found.items():
+        figures[name] = values[0] if len(set(values)) == 1 else (min(values), max(values))
 
 
 def figure_value(match):
@@ -217,6 +254,17 @@ def commit_sentences(commits):
     return text
 
 
+def run_benches(command):
+    """The benches named in a signoff sim command."""
+    words = command.split()
+    names = []
+    for word in words[3:]:
+        if word.startswith("-"):
+            break
+        names.append(word)
+    return [name for name in names if name in BENCHES]
+
+
 def render(runs, results, commits, corners):
     names = [corner["name"] for corner in corners]
     found = misses(results, names)
@@ -237,8 +285,13 @@ def render(runs, results, commits, corners):
     for corner in corners:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.2f} | {corner['temp']} | "
                      f"{corner.get('res', 'typ')} |")
-    lines += ["", "The runs were:", "", "| Commit | Command |", "|---|---|"]
-    lines += [f"| {run['commit'] or 'unknown'} | `{run['command']}` |" for run in runs]
+    lines += ["", "The runs were:", "", "| Commit | Command | Results |", "|---|---|---|"]
+    lines += [f"| {run['commit'] or 'unknown'} | `{run['command']}` | {len(run['reported']) or 'none'} |" for run in runs]
+    silent = [bench for run in runs if not run["reported"] for bench in run_benches(run["command"])]
+    if silent:
+        one = len(silent) == 1
+        lines += ["", f"The {quoted_list(silent)} {'run' if one else 'runs'} gave no results, so "
+                      f"{'its table is' if one else 'their tables are'} empty."]
     reported = [pair for run in runs for pair in run["reported"]]
     if len(reported) > len(set(reported)):
         lines += ["", "Where two runs give the same testbench at the same crossing, the table shows the later one."]
@@ -259,7 +312,7 @@ def render(runs, results, commits, corners):
         lines.append("")
         lines.append("| Bench | Crossing | Commit | Miss |")
         lines.append("|---|---|---|---|")
-        lines += [f"| `{bench}` | {corner} | {commits.get((bench, corner)) or 'unknown'} | {text} |"
+        lines += [f"| `{bench}` | {corner} | {commits.get((bench, corner)) or ''} | {text} |"
                   for bench, corner, text in found]
     else:
         lines.append("Every bench ran and every figure held its limit at every crossing.")

@@ -101,7 +101,7 @@ def test_table_quotes_the_command_and_the_misses(tmp_path):
     slow = GOOD["line"].replace("tau_f_ps=64", "tau_f_ps=91")
     runs, results, commits = read_logs([write_log(tmp_path / "run.log", replace={("line", "ff_hot_low"): slow})])
     text, found = render(runs, results, commits, table_corners())
-    assert f"| 0000000 | `{runs[0]['command']}` |" in text
+    assert f"| 0000000 | `{runs[0]['command']}` | 14 |" in text
     assert "collected at commit 0000000." in text
     assert "| `line` | ff_hot_low | 0000000 | tau_f_ps = 91 (tau_f budget: at most 70) |" in text
     assert "| ff_hot_low | 0000000 | 15.5 | 91 | 0.3 | 4.3 |" in text
@@ -172,3 +172,27 @@ def test_rerun_names_both_commits(tmp_path):
            "commit 1111111, and the `line` and `cycle` runs on commit 2222222." in text
     assert "| ss_hot | 2222222 | 1.2 | 5.2 | 1.6 | 1 | 2.2 | 8.5 |" in text
     assert "the table shows the later one" in text
+
+
+def test_run_without_results_is_shown(tmp_path):
+    stopped = tmp_path / "cond.log"
+    stopped.write_text("command: signoff sim benches/crossings/kurri_vernier.toml cond\ncommit: 0000000\n")
+    runs, results, commits = read_logs([write_log(tmp_path / "run.log", benches=("stage",)), stopped])
+    text, found = render(runs, results, commits, table_corners())
+    assert "| 0000000 | `signoff sim benches/crossings/kurri_vernier.toml cond` | none |" in text
+    assert ("cond", "ss_hot", "no result in the log") in found
+    assert "The `cond` run gave no results" in text
+
+
+def test_figures_left_off_the_summary_are_read_from_the_run(tmp_path):
+    folder = tmp_path / "spec"
+    (folder / "arb" / "ss_hot").mkdir(parents=True)
+    (folder / "arb" / "ss_hot" / "run.log").write_text("op_settled = 21\nck_done_ps = 250\nhold_ok = 1\n")
+    short = GOOD["arb"].replace(", ck_done_ps=250, hold_ok=1", " and 2 more")
+    log = write_log(tmp_path / "run.log", replace={("arb", "ss_hot"): short, ("arb", "ff_hot_low"): short})
+    log.write_text(log.read_text().replace("runs in build/crossings/blocks/spec", f"runs in {folder}"))
+    _, results, _ = read_logs([log])
+    assert results["arb", "ss_hot"]["hold_ok"] == 1
+    assert results["arb", "ss_hot"]["ck_done_ps"] == 250
+    assert isinstance(results["arb", "ff_hot_low"], str)
+    assert misses(results, CORNERS) == [("arb", "ff_hot_low", f"bench failed ({results['arb', 'ff_hot_low']})")]
