@@ -62,6 +62,9 @@ while index lt 7
   let after_s = after * 1e-9
   alterparam start_after = $&after_s
   reset
+
+  * reset drops the pseudo-transient setting, so it is set again
+  optran 0 0 0 1n 1u 0
   echo "Start $&after ns after clk"
   tran 2p 7n 0 2p
   let half = v(vdd)[0] / 2
@@ -95,6 +98,7 @@ end
 * Start already high 0.4 ns before clk and still high when the window opens
 alterparam start_after = -0.4n
 reset
+optran 0 0 0 1n 1u 0
 echo "Start high across the window opening"
 tran 2p 7n 0 2p
 let half = v(vdd)[0] / 2
