@@ -249,7 +249,7 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
      - ``close`` rises D after the falling edge of ``clk`` from a chain of 26
        inverters, the lines reset from ``close``, and ``cycle_ns`` is
        max(2 (window need - D), 2 (reset need + D)).
-     - ``cycle`` (``cycle_ns`` 5.69, 7.18 and 4.82 ns at tt, ss_cold and ff_hot, D 0.71 to 1.67 ns, window and reset margins at least 1.41 and 1.69 ns at 100 MHz, ``signoff sim`` on commit 6b4aa9d).
+     - ``cycle`` (``cycle_ns`` 5.94, 7.59 and 4.98 ns at tt, ss_cold and ff_hot, D 0.71 to 1.67 ns, window and reset margins at least 1.21 and 1.69 ns at 100 MHz, CI run of commit 6bfe6d5).
    * - R23
      - major
      - The select's tap buffers hang on the line through 8.8 to 11.5 fF risers, so
@@ -268,7 +268,7 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
      - Open. The redrawn selects cut the switched select wiring from 46 to 21 fF a
        stage, but the held arbiter adds about 30 fF, the gated rails still fall in
        every reset and the bias keeps 4 x iref after start-up.
-     - ``staircase`` power at tt: 1.51 mW (``signoff sim`` on commit 6b4aa9d), 1.48 mW in the CI run of commit 99eeed3; listed as ``power``,
+     - ``staircase`` power at tt: 1.51 mW (CI run of commit 6bfe6d5); listed as ``power``,
        ``power_breakdown`` and ``bias_startup_current``.
    * - R25
      - major
@@ -283,11 +283,11 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
      - ``inl_raw`` ran its seeds at tt only, and reached 3.47 LSB at ss_cold.
      - The lock runs 8 seeds at every corner, and the redrawn selects bring the
        select offset down.
-     - ``line`` with 8 seeds at every corner: 0.37 to 0.77, 0.88 to 1.24 and 0.38 to 0.62 LSB at tt, ss_cold and ff_hot, every seed converged (CI run of commit 99eeed3).
+     - ``line`` with 8 seeds at every corner: 0.26 to 0.68, 0.34 to 0.72 and 0.23 to 0.60 LSB at tt, ss_cold and ff_hot, every seed converged (CI run of commit 6bfe6d5).
    * - R27
      - minor
      - Without mismatch the extracted line has 0.65 LSB of INL in its first stages.
      - Not fixed. The cause is the arbiter's input load once Stop has fired it,
        which slows the Start select in the stages where Stop arrives first in a
        zero-interval run (``doc/failures/line-head-select-interaction.md``).
-     - ``line`` without mismatch: 0.53 LSB at tt and 0.88 at ss_cold (``signoff sim`` on commit da31dde); listed as ``line_head_inl``.
+     - ``line`` without mismatch: 0.53 LSB at tt and 0.88 at ss_cold (``signoff sim`` on commit da31dde), and 0.21, 0.27 and 0.10 LSB at tt, ss_cold and ff_hot once Start waits two inverters ahead of its conditioner (``signoff sim`` on commit 9453bd6); listed as ``line_head_inl``.

@@ -21,31 +21,31 @@ The macro makes its window timing from `clk`. `arm` rises with `clk` and falls w
 
 ## Results
 
-The figures come from two sets of runs. The clean-clone CI run of commit 99eeed3 (`.ci/run` with an empty HOME, 8 cores, 59 min for the rows and the faults) ran every row. It ended SIGNOFF FAIL on `signoff/kurri_vernier.toml`, because convert, staircase and power missed where the pending list did not expect them, and it stopped before `signoff/tdc_stage.toml`. The clear driver was then strengthened (commit 6b4aa9d), and the rows that it moves were run again by `signoff sim` on that commit: convert, staircase and cycle at the corners named below. The line, model, startup and engine rows come from the CI run, because that change touches only the release of the lines' reset after a Start 1.0 ns into the window. No full CI run was made on the last commit. The transistor rows run the drawn and extracted `tdc_stage`, with the conditioners, bias and macro from their schematics.
+The figures come from two sets of runs. The clean-clone CI run of commit 6bfe6d5 (`.ci/run` with an empty HOME, 8 cores, 77 min, of which 56 min for the rows and 21 min for the faults) ran every row. Other simulations shared the machine during that run, and `convert` had not finished after the bench limit of 40 minutes at any corner, so the run ended SIGNOFF FAIL on `signoff/kurri_vernier.toml` and stopped before `signoff/tdc_stage.toml`. `convert` was therefore taken from `signoff sim signoff/kurri_vernier.toml convert --corner ss_cold,tt,ff_hot --samples 0` on commit 9453bd6, whose circuit is the same. Every other row below comes from the CI run. The transistor rows run the drawn and extracted `tdc_stage`, with the conditioners, bias and macro from their schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| LSB (`line`) | 9 to 30 ps | 12.52 | 14.06 | 11.44 | CI 99eeed3 | met |
-| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8) | at most 2 LSB | 0.37 to 0.77 | 0.88 to 1.24 | 0.38 to 0.62 | CI 99eeed3 | met, every seed converged |
-| Cycle (`cycle`) | at most 10 ns | 5.69 | 7.18 | 4.82 | sim 6b4aa9d | met |
-| Staircase error (`staircase`) | at most 2 LSB | 1.00 | 1.86 | 0.705 | sim 6b4aa9d | met |
-| Macro power at 100 MS/s (`staircase`) | at most 1 mW | 1.51 | | | sim 6b4aa9d | open |
-| Whole-circuit failures (`convert`) | 0 | 0 | 3 | 0 | sim 6b4aa9d | function_tt met, function open at ss_cold |
-| Bias settling (`startup`) | at most 1000 ns | 329 | 319 | 348 | CI 99eeed3 | met |
-| Model LSB against the line (`model`) | at most 10% | 4.15, 5.41 | 6.69, 8.21 | 3.37, 3.52 | CI 99eeed3 | met |
-| 99th-percentile INL after trim, 1000 dies (`model`) | at most 1.0 LSB | 1.24, 1.20 | 1.53, 1.39 | 1.14, 1.12 | CI 99eeed3 | open |
-| Reduction of that INL by trim (`model`) | at least 20% | -51.7, -50.1 | -39.4, -29.2 | -76.2, -65.8 | CI 99eeed3 | open, out of reach |
-| Engine against the model (`engine`, cocotb on Verilator) | 0 failures | 0 | | | CI 99eeed3 | met |
-| Unknown outputs after reset (`engine`, Icarus) | 0 | 0 | | | CI 99eeed3 | met |
-| Setup slack of the routed engine (`flow`, slow and fast) | at least 0 ns | 0.171 | | | CI 99eeed3 | met |
-| Hold slack of the routed engine (`flow`) | at least 0 ns | 0.108 | | | CI 99eeed3 | met |
-| Route violations (`flow`) | 0 | 0 | | | CI 99eeed3 | met |
+| LSB (`line`) | 9 to 30 ps | 12.28 | 13.53 | 11.35 | CI 6bfe6d5 | met |
+| Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8) | at most 2 LSB | 0.26 to 0.68 | 0.34 to 0.72 | 0.23 to 0.60 | CI 6bfe6d5 | met, every seed converged |
+| Cycle (`cycle`) | at most 10 ns | 5.94 | 7.59 | 4.98 | CI 6bfe6d5 | met |
+| Staircase error (`staircase`) | at most 2 LSB | 0.873 | 1.62 | 0.613 | CI 6bfe6d5 | met |
+| Macro power at 100 MS/s (`staircase`) | at most 1 mW | 1.51 | | | CI 6bfe6d5 | open |
+| Whole-circuit failures (`convert`) | 0 | 0 | 0 | 0 | sim 9453bd6 | met (timed out in CI 6bfe6d5) |
+| Bias settling (`startup`) | at most 1000 ns | 329 | 319 | 348 | CI 6bfe6d5 | met |
+| Model LSB against the line (`model`) | at most 10% | 1.86, 3.25 | 2.98, 4.81 | 2.41, 2.60 | CI 6bfe6d5 | met |
+| 99th-percentile INL after trim, 1000 dies (`model`) | at most 1.0 LSB | 1.24, 1.20 | 1.53, 1.39 | 1.14, 1.12 | CI 6bfe6d5 | open |
+| Reduction of that INL by trim (`model`) | at least 20% | -51.7, -50.1 | -39.4, -29.2 | -76.2, -65.8 | CI 6bfe6d5 | open, out of reach |
+| Engine against the model (`engine`, cocotb on Verilator) | 0 failures | 0 | | | CI 6bfe6d5 | met |
+| Unknown outputs after reset (`engine`, Icarus) | 0 | 0 | | | CI 6bfe6d5 | met |
+| Setup slack of the routed engine (`flow`, slow and fast) | at least 0 ns | 0.171 | | | CI 6bfe6d5 | met |
+| Hold slack of the routed engine (`flow`) | at least 0 ns | 0.108 | | | CI 6bfe6d5 | met |
+| Route violations (`flow`) | 0 | 0 | | | CI 6bfe6d5 | met |
 
-The window now closes D after the falling edge of `clk` (0.71 to 1.67 ns over the corners), and each arbiter holds its decision until the next window, so conversion and reset share the period: the full-scale window needs 5.26 ns at ss_cold and the reset 1.63 ns, with margins of 1.41 and 1.69 ns at 100 MHz. The selects' tap gates beside the delay cells brought the raw INL at ss_cold from 1.58 to 3.47 LSB down to 0.88 to 1.24 LSB. The selects and StrongARMs read Start first until Stop leads by 125 to 210 ps over the corners, which made `convert` fail at ss_cold, so Start now waits two minimum inverters ahead of its conditioner and a 40 ps interval reads 3 to 5 (`doc/failures/tdc_macro-start-offset.md`). The macro power rose, mostly from the held arbiters, the wider clear and clr drivers and the rails that still fall in every reset (`doc/failures/macro-power-current-set-cells.md`). The engine now meets setup, because it registers the macro's outputs on `close` and decodes them a cycle later, but its run-mode power estimate and its cell count are over budget (`doc/failures/engine-power-propagated-activity.md`).
+The window now closes D after the falling edge of `clk` (0.71 to 1.67 ns over the corners), and each arbiter holds its decision until the next window, so conversion and reset share the period: the full-scale window needs 5.47 ns at ss_cold and the reset 1.63 ns, with margins of 1.21 and 1.69 ns at 100 MHz. The selects' tap gates beside the delay cells brought the raw INL at ss_cold from 1.58 to 3.47 LSB down to 0.88 to 1.24 LSB (CI run of commit 99eeed3), and with the Start delay below, which lets Stop reach every arbiter first in the zero-interval run of `line`, it is 0.34 to 0.72 LSB. The selects and StrongARMs read Start first until Stop leads by 125 to 210 ps over the corners, which made `convert` fail at ss_cold, so Start now waits two minimum inverters ahead of its conditioner and a 40 ps interval reads 3 to 5 (`doc/failures/tdc_macro-start-offset.md`). The macro power rose, mostly from the held arbiters, the wider clear and clr drivers and the rails that still fall in every reset (`doc/failures/macro-power-current-set-cells.md`). The engine now meets setup, because it registers the macro's outputs on `close` and decodes them a cycle later, but its run-mode power estimate and its cell count are over budget (`doc/failures/engine-power-propagated-activity.md`).
 
 The trim still makes the model's INL worse at every corner, as the design review expected: the table moves codes by whole LSB, which costs more than the small raw INL it corrects (`doc/failures/model-trim-gain.md`).
 
-The three planted faults of this configuration are caught in the CI run of commit 99eeed3: a fast cell drawn with the slow cell's starving units fails lsb, a median that returns the larger code fails engine_bench, and a fast-line rail header drawn with one finger in the core fails model_lsb. The layout fault, the same slip as the first in the layout script, fails LVS of `tdc_stage` in `signoff run signoff/tdc_stage.toml` on commit 0f59339, which ended SIGNOFF PASS.
+The three planted faults of this configuration are caught in the CI run of commit 6bfe6d5 (1246 s for the three): a fast cell drawn with the slow cell's starving units fails lsb, a median that returns the larger code fails engine_bench, and a fast-line rail header drawn with one finger in the core fails model_lsb. The layout fault, the same slip as the first in the layout script, fails LVS of `tdc_stage` in `signoff run signoff/tdc_stage.toml` on commit 0f59339, which ended SIGNOFF PASS.
 
 ## Stage layout
 
@@ -106,7 +106,7 @@ The datasheet (`doc/datasheet.md`) is the user guide: pins, timing, the output c
 | `engine` | command: cocotb on Verilator with five model dies, then the Icarus reset test | engine_bench, engine_reset | 21, once |
 | `flow` | command: the OpenROAD flow on `tdc_engine`, then timing at the slow and fast corners and run-mode power | engine_setup_slack, engine_hold_slack, engine_route | 1424 on two threads, once |
 | `arb` | 21 `tdc_arb` on shared tap drivers: operating point, aperture bisection, timing near and far from the aperture, and with `--samples 2` a mismatch sweep of all 21 | none (design testbench) | about 270 without mismatch, about 420 for each sample |
-| `cond` | `tdc_macro` behind the `clk` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | about 55 |
+| `cond` | `tdc_macro` behind the `clk` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | over 30 min at tt with the extracted stage (about 55 on the stage schematic); the run of the deck of commit ae48beb stopped at the 30-minute bench limit after 3 of its 8 transients, with other simulations on the machine |
 | `cell` | six `tdc_stage` and 30 separate slow and fast cells, with `tdc_bias` at 10, 9 and 11 uA | none (design testbench): tau, LSB, iref sensitivity, saturation margin, and with `--samples 2` the stage sigma | about 60 |
 | `stage` (configuration `signoff/tdc_stage.toml`) | eight `tdc_stage` biased from mirror diodes fed through 20 MOhm | lsb of `tdc_stage` | about 10 |
 

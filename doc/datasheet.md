@@ -40,8 +40,8 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 | Parameter | Value |
 |---|---|
 | Clock | 100 MHz, engine registers on the falling edge of `clk`, the macro outputs registered on the rising edge of `close` |
-| `close` after the falling edge of `clk` (D) | 1.02 ns at tt, 1.67 ns at ss_cold, 0.71 ns at ff_hot (`cycle` testbench) |
-| Duty of `clk` over which both margins of 0.5 ns hold at 100 MHz | 41% to 62%, set by ss_cold (34% to 74% at tt, 29% to 81% at ff_hot) (`cycle` testbench, all three corners) |
+| `close` after the falling edge of `clk` (D) | 1.02 ns at tt, 1.67 ns at ss_cold, 0.71 ns at ff_hot (`cycle` testbench in the CI run of commit 6bfe6d5) |
+| Duty of `clk` over which both margins of 0.5 ns hold at 100 MHz | 43% to 61%, set by ss_cold (35% to 74% at tt, 30% to 80% at ff_hot) (`cycle` testbench in the CI run of commit 6bfe6d5, all three corners) |
 | `arm` of the conditioners after the rising edge of `clk` | 0.12 ns at ff_hot, 0.16 ns at tt and 0.24 ns at ss_cold (`cycle` testbench); the `cond` testbench, which times the conditioners' own arming, was not rerun on this macro |
 | Start after the rising edge of `clk` | from 0.3 ns |
 | Range | 31 LSB. Start waits two inverters ahead of its conditioner, which cancel most of the selects' and arbiters' offset, so a 40 ps interval reads 5, 3 and 4 at tt, ss_cold and ff_hot (`convert` testbench, `signoff sim` on commit 9453bd6) |
@@ -51,37 +51,28 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 
 ## Performance
 
-The table below is the clean-clone CI run of commit 99eeed3 (`.ci/run`, `signoff run signoff/kurri_vernier.toml`), generated from the run's values by `python3 -m scripts.datasheet_plots build/signoff/kurri_vernier --table`. The transistor rows run the drawn and extracted `tdc_stage` in all 31 stages, with the other blocks from their schematics. inl_raw is taken at the arbiter inputs with 8 mismatch seeds at each corner. The model rows come from the numpy model over 1000 dies, on block simulations at each corner with mismatch samples 1 and 2. The engine rows come from the RTL and from the routed engine timed at its own slow and fast corners.
+The table below is the clean-clone CI run of commit 6bfe6d5 (`.ci/run`, `signoff run signoff/kurri_vernier.toml`), generated from the run's values by `python3 -m scripts.datasheet_plots build/signoff/kurri_vernier --table`. In that run `convert` did not finish within its 40-minute bench limit at any corner, because other simulations shared the machine, so the function rows come from `signoff sim signoff/kurri_vernier.toml convert --corner ss_cold,tt,ff_hot --samples 0` on commit 9453bd6, which has the same circuit. The transistor rows run the drawn and extracted `tdc_stage` in all 31 stages, with the other blocks from their schematics. inl_raw is taken at the arbiter inputs with 8 mismatch seeds at each corner. The model rows come from the numpy model over 1000 dies, on block simulations at each corner with mismatch samples 1 and 2. The engine rows come from the RTL and from the routed engine timed at its own slow and fast corners.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | engine_setup_slack | Worst setup slack of the routed engine, slow and fast corners, 5% derate | at least 0 | ns | 0.171 |  |  |
 | engine_hold_slack | Worst hold slack of the routed engine, slow and fast corners, 5% derate | at least 0 | ns | 0.108 |  |  |
 | engine_route | Routing and DRC violations of the routed engine | at most 0 |  | 0 |  |  |
-| function_tt | Whole circuit with its logic: range ends, missing Stop, rising intervals, one trim triple | at most 0 |  | 1 |  |  |
-| function | Whole circuit with its logic at every corner | at most 0 |  | 1 | 2 | 0 |
-| staircase | Raw code against its best-fit staircase, 16 intervals across the range, whole circuit | at most 2 | LSB | 1.308 | 2.533 | 0.9697 |
-| power | Macro power at 100 MS/s in run mode | at most 1.0 | mW | 1.482 |  |  |
-| cycle | Conversion at full scale plus reset | at most 10 | ns | 5.844 | 7.418 | 4.918 |
-| model_lsb | Model LSB against the transistor line, magnitude of the difference | at most 10 | % | 4.15 to 5.41 | 6.69 to 8.21 | 3.37 to 3.52 |
+| function_tt | Whole circuit with its logic: range ends, missing Stop, rising intervals, one trim triple | at most 0 |  | 0 (sim 9453bd6) |  |  |
+| function | Whole circuit with its logic at every corner | at most 0 |  | 0 (sim 9453bd6) | 0 (sim 9453bd6) | 0 (sim 9453bd6) |
+| staircase | Raw code against its best-fit staircase, 16 intervals across the range, whole circuit | at most 2 | LSB | 0.8727 | 1.622 | 0.613 |
+| power | Macro power at 100 MS/s in run mode | at most 1.0 | mW | 1.508 |  |  |
+| cycle | Conversion at full scale plus reset | at most 10 | ns | 5.94 | 7.588 | 4.977 |
+| model_lsb | Model LSB against the transistor line, magnitude of the difference | at most 10 | % | 1.86 to 3.25 | 2.98 to 4.81 | 2.41 to 2.6 |
 | inl_trimmed | 99th-percentile maximum INL after trim over 1000 dies (model) | at most 1.0 | LSB | 1.2 to 1.24 | 1.39 to 1.53 | 1.12 to 1.14 |
 | trim_gain | Reduction of the 99th-percentile maximum INL by trim (model) | at least 20 | % | -51.7 to -50.1 | -39.4 to -29.2 | -76.2 to -65.8 |
-| lsb | Vernier LSB, mean of the 31 stages of the main line | 9 to 30 | ps | 12.52 | 14.06 | 11.44 |
-| inl_raw | Maximum INL before trim, main line with mismatch | at most 2 | LSB | 0.368 to 0.772 | 0.882 to 1.24 | 0.383 to 0.616 |
+| lsb | Vernier LSB, mean of the 31 stages of the main line | 9 to 30 | ps | 12.28 | 13.53 | 11.35 |
+| inl_raw | Maximum INL before trim, main line with mismatch | at most 2 | LSB | 0.26 to 0.679 | 0.337 to 0.722 | 0.228 to 0.6 |
 | startup | Bias voltages within 1% of final after the supply ramp | at most 1000 | ns | 329.1 | 319.2 | 348.4 |
 | engine_bench | Calibration engine against the model, cocotb on Verilator | at most 0 |  | 0 |  |  |
 | engine_reset | Output bits still unknown after reset, Icarus | at most 0 |  | 0 |  |  |
 
-After that run the driver of the lines' reset was strengthened, because edges 0.3 ns after `clk` met lines still in reset (`doc/failures/tdc_macro-clear-release.md`). `signoff sim` on commit 6b4aa9d gives these figures for the rows that the change moves; the other rows were not run again.
-
-| Row | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| function (failed cases) | 0 | 3 | 0 |
-| staircase (LSB) | 1.00 | 1.856 | 0.705 |
-| power (mW) | 1.51 | | |
-| cycle (ns) | 5.69 | 7.180 | 4.818 |
-
-These rows are not met: function at ss_cold, power, inl_trimmed and trim_gain. `signoff/pending` gives each with its reason. At ss_cold a Stop 0.3 ns after `clk` reads code 1 where 0 is expected, a Start 0.3 ns after `clk` reads two codes low, and a 220 ps interval is beyond the range there. The trim raises the INL instead of lowering it, so the corrected `code` is worse than `code_raw` on a typical die of the model. The engine's run-mode power estimate from the routed netlist is 8.76 mW in the same CI run, beside the macro's.
+These rows are not met: power, inl_trimmed and trim_gain. `signoff/pending` gives each with its reason. The trim raises the INL instead of lowering it, so the corrected `code` is worse than `code_raw` on a typical die of the model. The engine's run-mode power estimate from the routed netlist is 8.76 mW in the same CI run, beside the macro's.
 
 The three plots below were drawn from the CI run of commit 2156c77, before the held arbiter, the close after the falling edge and the redrawn selects, and were not drawn again. The layout picture is the present stage.
 
