@@ -79,6 +79,8 @@ option method=trap trtol=20 xtrtol=20
 save v(vdda) code_raw0 code_raw1 code_raw2 code_raw3 code_raw4 valid i(vsupa)
 + v(xdut.xmacro.xcore.xstage[0].start_tap) v(xdut.xmacro.xcore.xstage[0].stop_tap)
 + v(xdut.xmacro.xcore.xstage[30].start_tap) v(xdut.xmacro.xcore.xstage[30].stop_tap)
++ v(xdut.therm0) v(xdut.therm1) v(xdut.therm2) v(xdut.therm3) v(xdut.therm4) v(xdut.therm5) v(xdut.therm6) v(xdut.therm7) v(xdut.therm8) v(xdut.therm9) v(xdut.therm10) v(xdut.therm11) v(xdut.therm12) v(xdut.therm13) v(xdut.therm14) v(xdut.therm15)
++ v(xdut.therm16) v(xdut.therm17) v(xdut.therm18) v(xdut.therm19) v(xdut.therm20) v(xdut.therm21) v(xdut.therm22) v(xdut.therm23) v(xdut.therm24) v(xdut.therm25) v(xdut.therm26) v(xdut.therm27) v(xdut.therm28) v(xdut.therm29) v(xdut.therm30)
 
 * find the range from one zero-interval conversion in the fourth window
 * The run stops soon after the window closes, because the taps must rise inside it.
@@ -88,12 +90,27 @@ meas tran s1 when v(xdut.xmacro.xcore.xstage[0].start_tap)=half rise=1
 meas tran f1 when v(xdut.xmacro.xcore.xstage[0].stop_tap)=half rise=1
 meas tran s31 when v(xdut.xmacro.xcore.xstage[30].start_tap)=half rise=1
 meas tran f31 when v(xdut.xmacro.xcore.xstage[30].stop_tap)=half rise=1
-let first = s1 - f1
-let last = s31 - f31
-let lsb = (last - first) / 30
-echo "range $&first $&last"
+let lsb = ((s31 - f31) - (s1 - f1)) / 30
 
-* spread 16 intervals from half an LSB below the first level to half above the last
+* read the zero-interval code from the held decisions before the window closes
+let zero_code = 0
+let k = 0
+while k lt 31
+  meas tran bit find v(xdut.therm$&k) at=37.9n
+  if bit gt half
+    let zero_code = zero_code + 1
+  end
+  let k = k + 1
+end
+echo "zero-interval code $&zero_code, LSB from the taps $&lsb"
+
+* spread 16 intervals over the arbiters' own levels
+* A zero interval lies inside code zero_code, so level k sits near
+* (k - zero_code - 1/2) LSB, and the sweep runs from half an LSB below level 1
+* to half an LSB above level 31.
+let first = (0.5 - zero_code) * lsb
+let last = (30.5 - zero_code) * lsb
+echo "range $&first $&last"
 let step = (last - first + lsb) / 15
 let base = first - lsb / 2
 

@@ -50,7 +50,8 @@ def main():
     print(f"reading conversions from {path}", file=sys.stderr)
     intervals, codes, valid = read_log(path)
     error, slope = staircase_error(intervals, codes)
-    print(f"error_lsb = {error:.4g}")
+    # Six decimals, because four significant digits rounded 2.000014 to the limit
+    print(f"error_lsb = {error:.6f}")
     print(f"staircase_lsb_ps = {1e12 / slope:.4g}")
     print(f"invalid_conversions = {int(np.sum(valid != 1))}")
 

@@ -63,3 +63,20 @@ def test_deck_reads_each_window_after_its_decode():
         at = 10 * window + offset_ns
         assert 10 * (window + 1) + 7 < at < 10 * (window + 2) + 2
         assert at < stop_ns
+
+
+def test_printed_error_keeps_a_miss_just_over_the_limit(tmp_path, monkeypatch, capsys):
+    # codes of the ss_cold run whose error is 2.000014 LSB
+    intervals = [float(text) for text in (
+        "0 2.80075E-11 5.6015E-11 8.40225E-11 1.1203E-10 1.40037E-10 1.68045E-10 "
+        "1.96052E-10 2.2406E-10 2.52067E-10 2.80075E-10 3.08083E-10 3.3609E-10 "
+        "3.64098E-10 3.92105E-10 4.20113E-10").split()]
+    codes = [0, 4, 6, 7, 10, 12, 13, 15, 18, 19, 22, 22, 25, 28, 28, 31]
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"conv {k + 3} {i!r} {c} 1\n"
+                           for k, (i, c) in enumerate(zip(intervals, codes))))
+    from scripts import staircase_metrics
+    monkeypatch.setattr("sys.argv", ["staircase_metrics", str(log)])
+    staircase_metrics.main()
+    printed = re.search(r"error_lsb = (\S+)", capsys.readouterr().out)
+    assert printed and float(printed.group(1)) > 2.0

@@ -72,9 +72,9 @@ The table below is the clean-clone CI run of commit 6bfe6d5 (`.ci/run`, `signoff
 | engine_bench | Calibration engine against the model, cocotb on Verilator | at most 0 |  | 0 |  |  |
 | engine_reset | Output bits still unknown after reset, Icarus | at most 0 |  | 0 |  |  |
 
-These rows are not met: power, inl_trimmed and trim_gain. `signoff/pending` gives each with its reason. The trim raises the INL instead of lowering it, so the corrected `code` is worse than `code_raw` on a typical die of the model. The engine's run-mode power estimate from the routed netlist is 8.76 mW in the same CI run, beside the macro's.
+The staircase row of the table swept only codes 10 to 31, because the testbench placed its intervals on the tap levels. Over the whole range it gives 0.876, 2.000014 and 0.640 LSB at tt, ss_cold and ff_hot (`signoff sim` on the commit that moved the sweep, `doc/failures/staircase-range-on-taps.md`). These rows are not met: staircase at ss_cold, power, inl_trimmed and trim_gain. `signoff/pending` gives each with its reason. The trim raises the INL instead of lowering it, so the corrected `code` is worse than `code_raw` on a typical die of the model. The engine's run-mode power estimate from the routed netlist is 8.76 mW in the same CI run, beside the macro's.
 
-The three plots below were drawn from the CI run of commit 2156c77, before the held arbiter, the close after the falling edge and the redrawn selects, and were not drawn again. The layout picture is the present stage.
+The three plots below were drawn from the CI run of commit 6bfe6d5 by `python3 -m scripts.datasheet_plots build/signoff/kurri_vernier --output doc`. The staircase plot is that run's sweep, which covers codes 10 to 31 only, and was not drawn again after the sweep moved. The layout picture is the present stage.
 
 ![Raw code against the interval at each corner, staircase testbench](datasheet_staircase.png)
 
