@@ -28,7 +28,7 @@ The figures come from two sets of runs. The clean-clone CI run of commit 6bfe6d5
 | LSB (`line`) | 9 to 30 ps | 12.28 | 13.53 | 11.35 | CI 6bfe6d5 | met |
 | Raw INL with mismatch at the arbiter inputs (`line`, seeds 1 to 8) | at most 2 LSB | 0.26 to 0.68 | 0.34 to 0.72 | 0.23 to 0.60 | CI 6bfe6d5 | met, every seed converged |
 | Cycle (`cycle`) | at most 10 ns | 5.94 | 7.59 | 4.98 | CI 6bfe6d5 | met |
-| Staircase error over the whole range (`staircase`) | at most 2 LSB | 0.876 | 2.000014 | 0.640 | sim, this commit | open at ss_cold (the CI run's sweep covered only codes 10 to 31 and gave 0.873, 1.62 and 0.613, `doc/failures/staircase-range-on-taps.md`) |
+| Staircase error over the whole range (`staircase`) | at most 2 LSB | 0.876 | 2.000014 | 0.640 | sim 0ff5e30 | open at ss_cold (the CI run's sweep covered only codes 10 to 31 and gave 0.873, 1.62 and 0.613, `doc/failures/staircase-range-on-taps.md`) |
 | Macro power at 100 MS/s (`staircase`) | at most 1 mW | 1.51 | | | CI 6bfe6d5 | open |
 | Whole-circuit failures (`convert`) | 0 | 0 | 0 | 0 | sim 9453bd6 | met (timed out in CI 6bfe6d5) |
 | Bias settling (`startup`) | at most 1000 ns | 329 | 319 | 348 | CI 6bfe6d5 | met |
