@@ -61,28 +61,22 @@ CROSSINGS_COMMIT = $$(git rev-parse --short HEAD)$$(git status --porcelain -- xs
   | grep -q . && echo ' with uncommitted changes')
 CROSSINGS_LOGS := stage lines cell blocks cond
 
+# Run one crossings command, logging the command and its commit first
+# $(1) configuration, $(2) benches and options, $(3) log name
+define crossings_run
+	@set -- signoff sim $(1) $(2) \
+	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/$(3); \
+	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/$(3).log; \
+	  "$$@" 2>&1 | tee -a build/crossings/$(3).log
+endef
+
 crossings: all
 	@mkdir -p build/crossings
-	@set -- signoff sim benches/crossings/tdc_stage.toml stage \
-	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/stage; \
-	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/stage.log; \
-	  "$$@" 2>&1 | tee -a build/crossings/stage.log
-	@set -- signoff sim benches/crossings/kurri_vernier.toml cycle line --samples 0 \
-	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/lines; \
-	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/lines.log; \
-	  "$$@" 2>&1 | tee -a build/crossings/lines.log
-	@set -- signoff sim benches/crossings/kurri_vernier.toml cell --schematic --samples 0 \
-	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/cell; \
-	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/cell.log; \
-	  "$$@" 2>&1 | tee -a build/crossings/cell.log
-	@set -- signoff sim benches/crossings/kurri_vernier.toml arb startup --samples 0 \
-	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/blocks; \
-	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/blocks.log; \
-	  "$$@" 2>&1 | tee -a build/crossings/blocks.log
-	@set -- signoff sim benches/crossings/kurri_vernier.toml cond --samples 0 \
-	  --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings/cond; \
-	  { echo "command: $$*"; echo "commit: $(CROSSINGS_COMMIT)"; } | tee build/crossings/cond.log; \
-	  "$$@" 2>&1 | tee -a build/crossings/cond.log
+	$(call crossings_run,benches/crossings/tdc_stage.toml,stage,stage)
+	$(call crossings_run,benches/crossings/kurri_vernier.toml,cycle line --samples 0,lines)
+	$(call crossings_run,benches/crossings/kurri_vernier.toml,cell --schematic --samples 0,cell)
+	$(call crossings_run,benches/crossings/kurri_vernier.toml,arb startup --samples 0,blocks)
+	$(call crossings_run,benches/crossings/kurri_vernier.toml,cond --samples 0,cond)
 	python3 -m scripts.crossings_table $(CROSSINGS_LOGS:%=build/crossings/%.log) --output doc/crossings.md
 
 # Transition levels at the arbiter outputs at one mismatch seed, beside the line
