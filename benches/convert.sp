@@ -56,9 +56,15 @@ option method=trap trtol=20 xtrtol=20
 
 save v(vdd) code_raw0 code_raw1 code_raw2 code_raw3 code_raw4
 + code0 code1 code2 code3 code4 valid tbl_dout
+
+* macro outputs, for the hold window of the trim windows
+save v(clk) v(xdut.close)
++ v(xdut.therm0) v(xdut.therm1) v(xdut.therm2) v(xdut.therm3) v(xdut.therm4) v(xdut.therm5) v(xdut.therm6) v(xdut.therm7) v(xdut.therm8) v(xdut.therm9) v(xdut.therm10) v(xdut.therm11) v(xdut.therm12) v(xdut.therm13) v(xdut.therm14) v(xdut.therm15) v(xdut.therm16) v(xdut.therm17) v(xdut.therm18) v(xdut.therm19) v(xdut.therm20) v(xdut.therm21) v(xdut.therm22) v(xdut.therm23) v(xdut.therm24) v(xdut.therm25) v(xdut.therm26) v(xdut.therm27) v(xdut.therm28) v(xdut.therm29) v(xdut.therm30)
 tran 50p 430n 0 2n
 echo "convert transient done"
 wrdata convert_pins.txt v(vdd) code_raw0 code_raw1 code_raw2 code_raw3 code_raw4
 + code0 code1 code2 code3 code4 valid tbl_dout
+wrdata convert_therm.txt v(vdd) v(clk) v(xdut.close)
++ v(xdut.therm0) v(xdut.therm1) v(xdut.therm2) v(xdut.therm3) v(xdut.therm4) v(xdut.therm5) v(xdut.therm6) v(xdut.therm7) v(xdut.therm8) v(xdut.therm9) v(xdut.therm10) v(xdut.therm11) v(xdut.therm12) v(xdut.therm13) v(xdut.therm14) v(xdut.therm15) v(xdut.therm16) v(xdut.therm17) v(xdut.therm18) v(xdut.therm19) v(xdut.therm20) v(xdut.therm21) v(xdut.therm22) v(xdut.therm23) v(xdut.therm24) v(xdut.therm25) v(xdut.therm26) v(xdut.therm27) v(xdut.therm28) v(xdut.therm29) v(xdut.therm30)
 .endc
 .end
