@@ -68,10 +68,13 @@ module tdc_engine (
   logic       a_valid;
 
   // Capture on close, not reset
-  // The macro holds its outputs from before close rises until the next window opens,
-  // so they are registered on close and decoded on the next falling edge of clk. The
-  // macro raises close in every cycle of clk, so these registers are known before the
-  // reset synchroniser releases the decode.
+  // The macro outputs settle before close rises, and in run mode they hold until clr
+  // after the next window opens. In trim mode, and when line_sel changes, the line
+  // enabled on the falling edge fires before close, and a few of its decisions change
+  // therm soon after close, so the capture must come first (the SDC's hold window).
+  // They are decoded on the next falling edge of clk. The macro raises close in every
+  // cycle of clk, so these registers are known before the reset synchroniser releases
+  // the decode.
   logic [30:0] therm_q;
   logic        hit_q;
   logic        seen_q;

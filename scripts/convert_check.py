@@ -6,10 +6,11 @@ import sys
 
 import numpy as np
 
-from scripts.convert_stimulus import table_bits
+from scripts.convert_stimulus import FALL_NS, PERIOD_NS, table_bits
 
 PINS = ["code_raw0", "code_raw1", "code_raw2", "code_raw3", "code_raw4",
         "code0", "code1", "code2", "code3", "code4", "valid", "tbl_dout"]
+THERM_BITS = 31
 FULL_CODE = 31
 HEADING = (f"{'case':<25}{'start':>8}{'interval':>11}{'code_raw':>10}{'code':>6}"
            f"{'valid':>7}{'dout':>6}  expected")
@@ -49,6 +50,75 @@ class Pins:
                 "code": self.bus("code", time_ns),
                 "valid": self.bit("valid", time_ns),
                 "dout": self.bit("tbl_dout", time_ns)}
+
+
+def read_therm(path):
+    """Time, vdd, clk, close and the 31 therm outputs from wrdata columns."""
+    data = np.loadtxt(path, ndmin=2)
+    columns = 2 * (THERM_BITS + 3)
+    if data.shape[1] != columns or data.shape[0] < 2:
+        raise ValueError(f"{path}: expected {columns} columns of samples")
+    values = data[:, 1::2]
+    return data[:, 0], values[:, 0], values[:, 1], values[:, 2], values[:, 3:].T
+
+
+def crossings(time, wave, vdd):
+    """Times at which wave crosses vdd/2, each with +1 rising or -1 falling."""
+    above = wave > vdd / 2
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        low, high = wave[index] - vdd[index] / 2, wave[index + 1] - vdd[index + 1] / 2
+        at = time[index] + (time[index + 1] - time[index]) * low / (low - high)
+        found.append((at, 1 if above[index + 1] else -1))
+    return found
+
+
+def first_rise(edges, after, before=np.inf):
+    for at, direction in edges:
+        if direction > 0 and after < at < before:
+            return at
+    return None
+
+
+def changes_after_close(therm_wave, cycle):
+    """Changes of therm from the rise of close in one window until clk rises again.
+
+    Returns the time of close and of the next rising edge of clk in ns, and every
+    change in between as (delay after close in ns, bit, +1 or -1), earliest first.
+    """
+    time, vdd, clk, close, therm = therm_wave
+    falling_ns = cycle * PERIOD_NS + FALL_NS
+    close_at = first_rise(crossings(time, close, vdd), falling_ns * 1e-9,
+                          (falling_ns + PERIOD_NS) * 1e-9)
+    if close_at is None:
+        raise ValueError(f"close does not rise after the falling edge of clk in window {cycle}")
+    opening = first_rise(crossings(time, clk, vdd), close_at)
+    if opening is None:
+        raise ValueError(f"clk does not rise after close in window {cycle}")
+    changes = [((at - close_at) * 1e9, bit, direction)
+               for bit in range(THERM_BITS) for at, direction in crossings(time, therm[bit], vdd)
+               if close_at < at < opening]
+    return close_at * 1e9, opening * 1e9, sorted(changes)
+
+
+def trim_hold(therm_wave, checks, report=print):
+    """Earliest change of therm after close over the trim windows, in ns, or None."""
+    earliest = None
+    for case in checks["cases"]:
+        if case["expect"] != "trim":
+            continue
+        close_ns, opening_ns, changes = changes_after_close(therm_wave, case["cycle"])
+        if changes:
+            delay, bit, direction = changes[0]
+            edge = "rises" if direction > 0 else "falls"
+            report(f"{case['name']}: close at {close_ns:.3f} ns, first therm change "
+                   f"{delay:.3f} ns after it (therm{bit} {edge}), "
+                   f"{len(changes)} changes before clk rises")
+            earliest = delay if earliest is None else min(earliest, delay)
+        else:
+            report(f"{case['name']}: close at {close_ns:.3f} ns, no therm change in the "
+                   f"{opening_ns - close_ns:.3f} ns before clk rises")
+    return earliest
 
 
 def saturate(value):
@@ -175,6 +245,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     pin_file = sys.argv[1] if len(sys.argv) > 1 else os.path.join(folder, "convert_pins.txt")
     check_file = sys.argv[2] if len(sys.argv) > 2 else "tests/cases/convert_checks.json"
+    therm_file = sys.argv[3] if len(sys.argv) > 3 else os.path.join(folder, "convert_therm.txt")
     print(f"reading {pin_file} against {check_file}", file=sys.stderr)
     with open(check_file) as handle:
         checks = json.load(handle)
@@ -182,6 +253,14 @@ def main():
     print(HEADING)
     results = Judge(pins, checks, report=show).run()
     print(f"failures = {sum(failure is not None for _, _, failure in results)}")
+
+    # time the hold window of the trim windows, where the next line fires before close
+    print(f"reading {therm_file}", file=sys.stderr)
+    earliest = trim_hold(read_therm(therm_file), checks)
+    if earliest is None:
+        print("trim windows: therm holds from close until clk rises")
+    else:
+        print(f"trim windows: earliest therm change {earliest:.3f} ns after close")
 
 
 if __name__ == "__main__":

@@ -13,9 +13,10 @@ ENTRY_BITS = 3
 TABLE_BITS = ENTRIES * ENTRY_BITS
 LINES = ("main", "a", "b")
 
-# The first window after trim_en rises only clears the sums. The engine decodes a window
-# one cycle after it closes, so the table is written in the 34 windows after trim_en
-# falls.
+# The tester raises trim_en while clk is low, and the engine samples it on the falling
+# edge, so the next window only clears the sums. A trim_en raised while clk is high
+# leaves no lead window. The engine decodes a window one cycle after it closes, so the
+# table is written in the 34 windows after trim_en falls.
 LEAD_WINDOWS = 1
 WRITE_WINDOWS = 34
 FORMAT = "kurri-vernier trim pattern"

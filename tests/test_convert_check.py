@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from scripts.convert_check import PINS, Pins, judge, read_pins, trim_entry
+from scripts.convert_check import (PINS, Pins, changes_after_close, judge, read_pins,
+                                   read_therm, trim_entry, trim_hold)
 from scripts.convert_stimulus import build, write_source
 
 CHECKS = json.loads(Path("tests/cases/convert_checks.json").read_text())
@@ -207,3 +208,93 @@ def test_run_cut_short_fails():
     with pytest.raises(ValueError):
         judge(Pins(time[keep], vdd[keep], {name: pin[keep] for name, pin in pins.items()}),
               CHECKS)
+
+
+# Hold window of the trim windows
+TRIM_CYCLES = [case["cycle"] for case in CHECKS["cases"] if case["expect"] == "trim"]
+CLOSE_AFTER_FALL_NS = 1.0
+RAMP_NS = 0.02
+
+
+def step(time, at_ns, rising):
+    """A 20 ps ramp through vdd/2 at at_ns."""
+    fraction = np.clip((time - at_ns * 1e-9) / (RAMP_NS * 1e-9) + 0.5, 0, 1)
+    return VDD * (fraction if rising else 1 - fraction)
+
+
+def therm_wave(changes):
+    """clk, close and therm around the trim windows, with changes as (ns, bit, rising)."""
+    time = np.arange(0, 70e-9, 1e-12)
+    clk = np.zeros(time.size)
+    close = np.zeros(time.size)
+    for cycle in range(7):
+        opening = cycle * 10.0 + 2.0
+        clk += step(time, opening, True) - step(time, opening + 5.0, True)
+        close += (step(time, opening + 5.0 + CLOSE_AFTER_FALL_NS, True)
+                  - step(time, opening + 10.0, True))
+    therm = np.zeros((31, time.size))
+    for at_ns, bit, rising in changes:
+        therm[bit] += step(time, at_ns, True) if rising else -step(time, at_ns, True)
+    therm -= therm.min(axis=1, keepdims=True)
+    return time, np.full(time.size, VDD), clk, close, therm
+
+
+def close_ns(cycle):
+    return cycle * 10.0 + 7.0 + CLOSE_AFTER_FALL_NS
+
+
+def test_trim_windows_are_the_triple():
+    assert TRIM_CYCLES == [3, 4, 5]
+
+
+def test_earliest_change_after_close_in_either_order():
+    first, second = TRIM_CYCLES[:2]
+    for early, late in ((first, second), (second, first)):
+        wave = therm_wave([(close_ns(late) + 0.8, 11, False), (close_ns(early) + 0.6, 12, False)])
+        assert trim_hold(wave, CHECKS, report=lambda line: None) == pytest.approx(0.6, abs=0.002)
+
+
+def test_earliest_bit_within_a_window_in_either_order():
+    cycle = TRIM_CYCLES[2]
+    for bits in ((3, 20), (20, 3)):
+        wave = therm_wave([(close_ns(cycle) + 1.0, bits[0], True),
+                           (close_ns(cycle) + 0.7, bits[1], True)])
+        _, _, changes = changes_after_close(wave, cycle)
+        assert [(round(delay, 3), bit, direction) for delay, bit, direction in changes] == \
+            [(0.7, bits[1], 1), (1.0, bits[0], 1)]
+
+
+def test_edge_direction_is_reported():
+    cycle = TRIM_CYCLES[0]
+    _, _, changes = changes_after_close(therm_wave([(close_ns(cycle) + 0.5, 7, False)]), cycle)
+    assert [(bit, direction) for _, bit, direction in changes] == [(7, -1)]
+
+
+def test_changes_before_close_and_after_clk_rises_are_left_out():
+    cycle = TRIM_CYCLES[0]
+    wave = therm_wave([(close_ns(cycle) - 0.3, 11, False),
+                       (cycle * 10.0 + 12.0 + 0.3, 12, False)])
+    assert trim_hold(wave, CHECKS, report=lambda line: None) is None
+
+
+def test_stuck_close_or_clk_fails():
+    time, vdd, clk, close, therm = therm_wave([])
+    with pytest.raises(ValueError):
+        trim_hold((time, vdd, clk, np.zeros(time.size), therm), CHECKS)
+    with pytest.raises(ValueError):
+        trim_hold((time, vdd, np.zeros(time.size), close, therm), CHECKS)
+
+
+def test_therm_file_round_trip_and_garbled_input(tmp_path):
+    wave = therm_wave([(close_ns(TRIM_CYCLES[1]) + 0.9, 12, False)])
+    time = wave[0][::20]
+    vectors = [wave[1][::20], wave[2][::20], wave[3][::20]] + list(wave[4][:, ::20])
+    path = tmp_path / "therm.txt"
+    np.savetxt(path, np.column_stack([column for vector in vectors for column in (time, vector)]))
+    assert trim_hold(read_therm(path), CHECKS, report=lambda line: None) == \
+        pytest.approx(0.9, abs=0.002)
+    (tmp_path / "short.txt").write_text("0 1.2 0 0\n1e-9 1.2 1e-9 0\n")
+    with pytest.raises(ValueError):
+        read_therm(tmp_path / "short.txt")
+    with pytest.raises(OSError):
+        read_therm(tmp_path / "absent.txt")
