@@ -19,6 +19,13 @@ export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.li
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Hold buffers from the plain buffers only
+# The macro outputs hold 0.2 ns after close and settle 0.5 ns before it, which leaves
+# their paths 0.25 to 0.32 ns of setup slack at slow. With the delay gates allowed the
+# resizer picked sg13g2_dlygate4sd3_1 for hold, inserted none on those paths and left
+# them 0.057 ns short of hold.
+export DONT_USE_CELLS += sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+
 # Floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.65
