@@ -291,3 +291,10 @@ from the ``signoff run`` of ``.ci/run`` on commit 97126e4.
        which slows the Start select in the stages where Stop arrives first in a
        zero-interval run (``doc/failures/line-head-select-interaction.md``).
      - ``line`` without mismatch: 0.53 LSB at tt and 0.88 at ss_cold (``signoff sim`` on commit da31dde), and 0.21, 0.27 and 0.10 LSB at tt, ss_cold and ff_hot once Start waits two inverters ahead of its conditioner (``signoff sim`` on commit 9453bd6); listed as ``line_head_inl``.
+   * - R28
+     - minor
+     - In trim mode the next line fires before ``close`` and ``therm`` changes 0.218 ns
+       after it, but the SDC held it until ``clr``.
+     - The SDC holds it 0.2 ns.
+     - ``convert`` (``signoff sim``, commit fa23087); ``flow`` hold slack 0.102 ns
+       (commit d3270cc).

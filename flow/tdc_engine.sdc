@@ -43,9 +43,10 @@ set_output_delay -min [expr {0.0 - $late_arrival}]  -clock clk [all_outputs]
 # They settle 0.5 ns before close rises. In run mode they hold until clr, after the
 # next rising edge of clk, but in a trim window the line enabled on the falling edge
 # fires before close, and the first decision that changes after close moves therm
-# 0.218 ns after it at tt (0.363 at ff_hot, 0.627 at ss_cold, convert testbench), so
-# the hold window is that, rounded down. They reach the engine beside close, so they
-# are timed from the close port and not from the mean arrival of its tree.
+# 0.218 ns after it at tt (0.363 at ff_hot, 0.627 at ss_cold, signoff sim convert on
+# commit fa23087), so the hold window is that, rounded down. They reach the engine
+# beside close, so they are timed from the close port and not from the mean arrival
+# of its tree.
 set macro_hold 0.2
 set_input_delay -max [expr {$clk_period - 0.5}] -clock close $macro_in
 set_input_delay -min $macro_hold -clock close $macro_in

@@ -70,8 +70,8 @@ module tdc_engine (
   // Capture on close, not reset
   // The macro outputs settle before close rises, and in run mode they hold until clr
   // after the next window opens. In trim mode, and when line_sel changes, the line
-  // enabled on the falling edge fires before close, and a few of its decisions change
-  // therm soon after close, so the capture must come first (the SDC's hold window).
+  // enabled on the falling edge fires before close, and some decisions change therm
+  // soon after close, so the capture must come first (the SDC's hold window).
   // They are decoded on the next falling edge of clk. The macro raises close in every
   // cycle of clk, so these registers are known before the reset synchroniser releases
   // the decode.

@@ -17,11 +17,11 @@ The macro (`tdc_macro`) holds two conditioners, the bias and the 31-stage core. 
 
 Each delay cell is one starved stage and a restoring inverter. The rising (measuring) edge discharges the cell's ramp node through a switch and a starving NMOS that mirrors the bias current, so the delay follows the current. The LSB moved by -1.16, -0.96 and -1.09 per unit of relative `iref` at tt, ss_cold and ff_hot in the `cell` testbench (`signoff sim` runs on the schematic of commit 8ed5db2). The slow cell has two starving units of 4.8/0.6 um and the fast cell four, at about 120 uA each, so the fast ramp lasts about one LSB. The lines reset in parallel: from the rise of `close` until `clk` rises again the macro's `clear` net turns off the two headers that feed the restoring inverters of the slow and of the fast cells, and pulls every tap low at once, so the reset takes 0.5 to 1.2 ns over the corners on the stage schematic (see `doc/failures/macro-window-timing.md`) instead of running cell by cell.
 
-The macro makes its window timing from `clk`. `arm` rises with `clk` and falls when `close` rises, `close` rises a delay D after `clk` falls (a chain of 26 minimum inverters, about 1.5 ns at ss_cold) and falls when `clk` rises, and `clr` is a pulse after `clk` rises that clears the arbiters. Each arbiter holds its decision in a latch from the decision until that `clr`, so `therm` and `hit` stay valid while the lines reset, and the engine registers them on the rising edge of `close`.
+The macro makes its window timing from `clk`. `arm` rises with `clk` and falls when `close` rises, `close` rises a delay D after `clk` falls (a chain of 26 minimum inverters, about 1.5 ns at ss_cold) and falls when `clk` rises, and `clr` is a pulse after `clk` rises that clears the arbiters. The engine registers `therm`, `hit` and both `seen` on the rising edge of `close`. In run mode each arbiter holds its decision in a latch from the decision until that `clr`, so they stay valid while the lines reset. In trim mode the engine enables the next line on the falling edge of `clk`, and that line fires before `close`, so some decisions change after `close` and before `clr`, after the capture. The datasheet's Operation section gives how soon.
 
 ## Results
 
-The figures come from two sets of runs. The clean-clone CI run of commit 6bfe6d5 (`.ci/run` with an empty HOME, 8 cores, 77 min, of which 56 min for the rows and 21 min for the faults) ran every row. Other simulations shared the machine during that run, and `convert` had not finished after the bench limit of 40 minutes at any corner, so the run ended SIGNOFF FAIL on `signoff/kurri_vernier.toml` and stopped before `signoff/tdc_stage.toml`. `convert` was therefore taken from `signoff sim signoff/kurri_vernier.toml convert --corner ss_cold,tt,ff_hot --samples 0` on commit 9453bd6, whose circuit is the same. Every other row below comes from the CI run. The transistor rows run the drawn and extracted `tdc_stage`, with the conditioners, bias and macro from their schematics.
+The figures come from two sets of runs. The clean-clone CI run of commit 6bfe6d5 (`.ci/run` with an empty HOME, 8 cores, 77 min, of which 56 min for the rows and 21 min for the faults) ran every row. Other simulations shared the machine during that run, and `convert` had not finished after the bench limit of 40 minutes at any corner, so the run ended SIGNOFF FAIL on `signoff/kurri_vernier.toml` and stopped before `signoff/tdc_stage.toml`. `convert` was therefore taken from `signoff sim signoff/kurri_vernier.toml convert --corner ss_cold,tt,ff_hot --samples 0` on commit 9453bd6, whose circuit is the same. The engine's two slacks come from `signoff sim signoff/kurri_vernier.toml flow` on commit d3270cc, after its SDC took the shorter hold of the macro outputs in trim windows (`doc/failures/engine-macro-hold-window.md`). Every other row below comes from the CI run. The transistor rows run the drawn and extracted `tdc_stage`, with the conditioners, bias and macro from their schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -37,8 +37,8 @@ The figures come from two sets of runs. The clean-clone CI run of commit 6bfe6d5
 | Reduction of that INL by trim (`model`) | at least 20% | -51.7, -50.1 | -39.4, -29.2 | -76.2, -65.8 | CI 6bfe6d5 | open, out of reach |
 | Engine against the model (`engine`, cocotb on Verilator) | 0 failures | 0 | | | CI 6bfe6d5 | met |
 | Unknown outputs after reset (`engine`, Icarus) | 0 | 0 | | | CI 6bfe6d5 | met |
-| Setup slack of the routed engine (`flow`, slow and fast) | at least 0 ns | 0.171 | | | CI 6bfe6d5 | met |
-| Hold slack of the routed engine (`flow`) | at least 0 ns | 0.108 | | | CI 6bfe6d5 | met |
+| Setup slack of the routed engine (`flow`, slow and fast) | at least 0 ns | 0.047 | | | sim d3270cc | met |
+| Hold slack of the routed engine (`flow`) | at least 0 ns | 0.102 | | | sim d3270cc | met |
 | Route violations (`flow`) | 0 | 0 | | | CI 6bfe6d5 | met |
 
 The window now closes D after the falling edge of `clk` (0.71 to 1.67 ns over the corners), and each arbiter holds its decision until the next window, so conversion and reset share the period: the full-scale window needs 5.47 ns at ss_cold and the reset 1.63 ns, with margins of 1.21 and 1.69 ns at 100 MHz. The selects' tap gates beside the delay cells brought the raw INL at ss_cold from 1.58 to 3.47 LSB down to 0.88 to 1.24 LSB (CI run of commit 99eeed3), and with the Start delay below, which lets Stop reach every arbiter first in the zero-interval run of `line`, it is 0.34 to 0.72 LSB. The selects and StrongARMs read Start first until Stop leads by 125 to 210 ps over the corners, which made `convert` fail at ss_cold, so Start now waits two minimum inverters ahead of its conditioner and a 40 ps interval reads 3 to 5 (`doc/failures/tdc_macro-start-offset.md`). The macro power rose, mostly from the held arbiters, the wider clear and clr drivers and the rails that still fall in every reset (`doc/failures/macro-power-current-set-cells.md`). The engine now meets setup, because it registers the macro's outputs on `close` and decodes them a cycle later, but its run-mode power estimate and its cell count are over budget (`doc/failures/engine-power-propagated-activity.md`).
@@ -116,7 +116,7 @@ Every testbench is a plain ngspice deck in `benches/`, run by `signoff` with the
 
 ### Convert testbench
 
-The convert testbench takes its PWL pin sources and its list of checks from `tests/cases/`, both generated by `scripts/convert_stimulus.py` (`make stimulus`). It runs 43 windows of 10 ns. Start comes 0.5 ns after `clk` except in cases start_0p3ns and stop_3ns_late_start_1ns (1.0 ns, the latest conversion that `close` must wait for), and Start and Stop pulses are 1 ns wide. The engine shows a window's codes after the falling edge of `clk` that follows its `close`, so each case is read late in the reset half of the next window. The run-mode cases after the trim triple are converted while the engine writes its table, which takes 34 falling edges, so they cost no extra windows. `make convert-tt` prints the judge's table of cases, with the applied Start and interval, the pins read, and the expected values.
+The convert testbench takes its PWL pin sources and its list of checks from `tests/cases/`, both generated by `scripts/convert_stimulus.py` (`make stimulus`). It runs 43 windows of 10 ns. Start comes 0.5 ns after `clk` except in cases start_0p3ns and stop_3ns_late_start_1ns (1.0 ns, the latest conversion that `close` must wait for), and Start and Stop pulses are 1 ns wide. The engine shows a window's codes after the falling edge of `clk` that follows its `close`, so each case is read late in the reset half of the next window. The run-mode cases after the trim triple are converted while the engine writes its table, which takes 34 falling edges, so they cost no extra windows. `make convert-tt` prints the judge's table of cases, with the applied Start and interval, the pins read, and the expected values. The judge also prints, for each window of the trim triple, the first change of the macro's `therm` outputs after `close` and before `clk` rises, which sets the hold window in the engine's SDC.
 
 | Case | Window | Interval (ps) | Expected |
 |---|---|---|---|

@@ -6,9 +6,11 @@ kurri-vernier is a 5-bit vernier time-to-digital converter hard macro for IHP SG
 
 Each cycle of `clk` is one conversion. The rising edge of `clk` opens the window: the conditioners are armed, and the first rising edge of `start` launches the slow line while the first rising edge of `stop` launches the fast line. Each of the 31 stages holds an arbiter that is clocked by the Stop tap and samples the Start tap, so stage k reads 1 while Start still leads Stop there. The arbiter keeps its decision in a latch until a short `clr` pulse after the next rising edge of `clk`.
 
-The macro closes the window itself. Its `close` output rises a delay D after the falling edge of `clk` (a chain of inverters, so D follows the line over the corners) and falls when `clk` rises. The lines and the arbiters' sense stages reset from the rise of `close`, while the latches hold `therm`, `hit` and both `seen`. The engine registers them on the rising edge of `close`, counts the ones on the next falling edge of `clk`, and presents `code_raw`, `code` and `valid` for one cycle from there. Conversion and reset therefore share the period instead of taking half of it each.
+The macro closes the window itself. Its `close` output rises a delay D after the falling edge of `clk` (a chain of inverters, so D follows the line over the corners) and falls when `clk` rises. In run mode the lines and the arbiters' sense stages reset from the rise of `close`, while the latches hold `therm`, `hit` and both `seen` until `clr`. The engine registers them on the rising edge of `close`, counts the ones on the next falling edge of `clk`, and presents `code_raw`, `code` and `valid` for one cycle from there. Conversion and reset therefore share the period instead of taking half of it each. A conversion whose Stop has not crossed the line by `close` has no `hit` and reads 31 with `valid` 1, so Start must come no later than 1.0 ns after the rising edge of `clk`, the latest that the testbenches place it.
 
 In run mode only the main line pair switches. `code` is `code_raw` plus the table entry for that code, saturated to 0 to 31, once the table is valid; before that `code` equals `code_raw`.
+
+In trim mode, and in a window in which `line_sel` changes, the engine enables the next line on the falling edge of `clk`, D before `close`, while the conditioners still hold their edges. That line fires with Start and Stop together inside the open window, and some decisions change after `close` and before `clr`, after the engine's capture. In the trim windows of the `convert` testbench the first of them moves `therm` 0.218 ns after `close` at tt, 0.627 ns at ss_cold and 0.363 ns at ff_hot (`signoff sim` on commit fa23087), and the engine's timing constraints take the macro outputs as held for 0.2 ns after `close`.
 
 | Case in the window | code_raw | valid |
 |---|---|---|
@@ -27,7 +29,7 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 | `clk` | in | 100 MHz, 50% duty. The rising edge opens the window, and the macro closes it D after the falling edge. |
 | `iref` | in | 10 uA sunk by the macro. |
 | `rst_n` | in | Engine reset, asserted asynchronously and released on the clock. Clears table-valid but not the table. |
-| `trim_en` | in | High for the trim sweep. Its falling edge computes the table and then sets table-valid. |
+| `trim_en` | in | High for the trim sweep, sampled on the falling edge of `clk`. Its fall computes the table and then sets table-valid. |
 | `line_sel[1:0]` | in | Test override. 0 lets the engine choose, 1 to 3 force main, replica A or replica B, and `code` then equals `code_raw`. |
 | `tbl_shift`, `tbl_din`, `tbl_dout` | in, in, out | 96-bit table shift port on the falling edge of `clk`. A load sets table-valid. |
 | `code_raw[4:0]` | out | Ones count of the 31 arbiters. |
@@ -43,7 +45,7 @@ In run mode only the main line pair switches. `code` is `code_raw` plus the tabl
 | `close` after the falling edge of `clk` (D) | 1.02 ns at tt, 1.67 ns at ss_cold, 0.71 ns at ff_hot (`cycle` testbench in the CI run of commit 6bfe6d5) |
 | Duty of `clk` over which both margins of 0.5 ns hold at 100 MHz | 43% to 61%, set by ss_cold (35% to 74% at tt, 30% to 80% at ff_hot) (`cycle` testbench in the CI run of commit 6bfe6d5, all three corners) |
 | `arm` of the conditioners after the rising edge of `clk` | 0.12 ns at ff_hot, 0.16 ns at tt and 0.24 ns at ss_cold (`cycle` testbench); the `cond` testbench, which times the conditioners' own arming, was not rerun on this macro |
-| Start after the rising edge of `clk` | from 0.3 ns |
+| Start after the rising edge of `clk` | from 0.3 ns to 1.0 ns |
 | Range | 31 LSB. Start waits two inverters ahead of its conditioner, which cancel most of the selects' and arbiters' offset, so a 40 ps interval reads 5, 3 and 4 at tt, ss_cold and ff_hot (`convert` testbench, `signoff sim` on commit 9453bd6) |
 | Output latency | the engine registers a window on `close` and shows its codes from the next falling edge of `clk` for one cycle |
 | First conversion after `rst_n` is released | the window closed by the second falling edge, out on the third, on the main line |
@@ -72,7 +74,7 @@ The table below is the clean-clone CI run of commit 6bfe6d5 (`.ci/run`, `signoff
 | engine_bench | Calibration engine against the model, cocotb on Verilator | at most 0 |  | 0 |  |  |
 | engine_reset | Output bits still unknown after reset, Icarus | at most 0 |  | 0 |  |  |
 
-The staircase row of the table swept only codes 10 to 31, because the testbench placed its intervals on the tap levels. Over the whole range it gives 0.876, 2.000014 and 0.640 LSB at tt, ss_cold and ff_hot (`signoff sim` on the commit that moved the sweep, `doc/failures/staircase-range-on-taps.md`). These rows are not met: staircase at ss_cold, power, inl_trimmed and trim_gain. `signoff/pending` gives each with its reason. The trim raises the INL instead of lowering it, so the corrected `code` is worse than `code_raw` on a typical die of the model. The engine's run-mode power estimate from the routed netlist is 8.76 mW in the same CI run, beside the macro's.
+The staircase row of the table swept only codes 10 to 31, because the testbench placed its intervals on the tap levels. Over the whole range it gives 0.876, 2.000014 and 0.640 LSB at tt, ss_cold and ff_hot (`signoff sim` on the commit that moved the sweep, `doc/failures/staircase-range-on-taps.md`). These rows are not met: staircase at ss_cold, power, inl_trimmed and trim_gain. `signoff/pending` gives each with its reason. The trim raises the INL instead of lowering it, so the corrected `code` is worse than `code_raw` on a typical die of the model. The engine's run-mode power estimate from the routed netlist is 8.76 mW in the same CI run, beside the macro's. The engine rows of the table predate its SDC's hold window of 0.2 ns after `close` (Operation). With it, `signoff sim signoff/kurri_vernier.toml flow` on commit d3270cc gives a setup slack of 0.047 ns, a hold slack of 0.102 ns, no route violations and a run-mode power estimate of 9.14 mW.
 
 The three plots below were drawn from the CI run of commit 6bfe6d5 by `python3 -m scripts.datasheet_plots build/signoff/kurri_vernier --output doc`. The staircase plot is that run's sweep, which covers codes 10 to 31 only, and was not drawn again after the sweep moved. The layout picture is the present stage.
 
@@ -90,7 +92,7 @@ The plots are drawn by `python3 -m scripts.datasheet_plots build/signoff/kurri_v
 
 The trim measures the main line against the two replica lines and stores a correction for each main code. It runs once in production, and the table is then kept by the system, because the table is volatile.
 
-1. Hold `line_sel` at 0 and raise `trim_en`. The first window after `trim_en` rises clears the accumulators, and from the second window on the engine converts on main, A and B in turn.
+1. Hold `line_sel` at 0 and raise `trim_en` while `clk` is low, once the engine is out of reset (the `convert` testbench raises it 1 ns after a falling edge). The engine samples `trim_en` on the falling edge of `clk`, so the next window clears the accumulators, and from the one after it the engine converts on main, A and B in turn. A `trim_en` raised while `clk` is high makes the next window main, and a pattern with its lead window then runs one window late.
 2. Sweep the interval from 2 LSB below the first transition level to 2 LSB above the last, in steps of at most LSB/8, and present each interval in three consecutive windows (main, A, B). Repeat the whole sweep R times. That is 281 intervals and 843 windows for R = 1, whatever the LSB.
 3. Lower `trim_en`. The engine writes the 32 entries in the following 34 windows and then sets table-valid.
 4. Read the table back through the shift port and check it (below).
