@@ -95,22 +95,22 @@ The datasheet (`doc/datasheet.md`) is the user guide: pins, timing, the output c
 
 ## Testbenches
 
-| Testbench | Circuit | Rows | Run time of one corner (s) |
-|---|---|---|---|
-| `line` | `tdc_macro`, Start and Stop together | lsb, inl_raw | 171 to 198, mismatch seeds 169 to 187 |
-| `cycle` | `tdc_macro` behind standard-cell drivers, a zero-interval window and a full-scale window | cycle | 415 to 703 |
-| `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 1125 to 1157 |
-| `convert` | `kurri_vernier`, 43 windows with 18 cases around one trim | function_tt, function | 1142 to 1229 |
-| `startup` | `tdc_bias` with the starving gates of 186 cells | startup | 1 |
-| `model` | command: a zero-interval line, a chain of 12 extracted stages with each line launched alone, 21 arbiters bisected together, then the numpy model over 1000 dies | model_lsb, inl_trimmed, trim_gain | 345 to 388 for each mismatch sample |
-| `engine` | command: cocotb on Verilator with five model dies, then the Icarus reset test | engine_bench, engine_reset | 21, once |
-| `flow` | command: the OpenROAD flow on `tdc_engine`, then timing at the slow and fast corners and run-mode power | engine_setup_slack, engine_hold_slack, engine_route | 1424 on two threads, once |
-| `arb` | 21 `tdc_arb` on shared tap drivers: operating point, aperture bisection, timing near and far from the aperture, and with `--samples 2` a mismatch sweep of all 21 | none (design testbench) | about 270 without mismatch, about 420 for each sample |
-| `cond` | `tdc_macro` behind the `clk` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | over 30 min at tt with the extracted stage (about 55 on the stage schematic); the run of the deck of commit ae48beb stopped at the 30-minute bench limit after 3 of its 8 transients, with other simulations on the machine |
-| `cell` | six `tdc_stage` and 30 separate slow and fast cells, with `tdc_bias` at 10, 9 and 11 uA | none (design testbench): tau, LSB, iref sensitivity, saturation margin, and with `--samples 2` the stage sigma | about 60 |
-| `stage` (configuration `signoff/tdc_stage.toml`) | eight `tdc_stage` biased from mirror diodes fed through 20 MOhm | lsb of `tdc_stage` | about 10 |
+| Testbench | Circuit | Rows | Wall time of one corner (s) | CPU time (s) |
+|---|---|---|---|---|
+| `line` | `tdc_macro`, Start and Stop together | lsb, inl_raw | 228 to 234, mismatch seeds 207 to 273 | at most the wall time |
+| `cycle` | `tdc_macro` behind standard-cell drivers, a zero-interval window and a full-scale window | cycle | 715 to 741 | at most the wall time |
+| `staircase` | `kurri_vernier`, one zero-interval window, then 16 intervals | staircase, power | 1598 to 1633 | at most the wall time |
+| `convert` | `kurri_vernier`, 43 windows with 18 cases around one trim | function_tt, function | 2107 to 2256 | at most the wall time |
+| `startup` | `tdc_bias` with the starving gates of 186 cells | startup | 1 | at most the wall time |
+| `model` | command: a zero-interval line, a chain of 12 extracted stages with each line launched alone, 21 arbiters bisected together, then the numpy model over 1000 dies | model_lsb, inl_trimmed, trim_gain | 529 to 579 for each mismatch sample | 527 to 576 in its three simulations |
+| `engine` | command: cocotb on Verilator with five model dies, then the Icarus reset test | engine_bench, engine_reset | 32, once | not recorded |
+| `flow` | command: the OpenROAD flow on `tdc_engine`, then timing at the slow and fast corners and run-mode power | engine_setup_slack, engine_hold_slack, engine_route | 877, once | 1379 (user and system) for the ORFS flow on two threads, whose wall time was 867 |
+| `arb` | 21 `tdc_arb` on shared tap drivers: operating point, aperture bisection, timing near and far from the aperture, and with `--samples 2` a mismatch sweep of all 21 | none (design testbench) | about 270 without mismatch, about 420 for each sample | not recorded |
+| `cond` | `tdc_macro` behind the `clk` driver, Start 0.1 to 0.5 ns after `clk` | none (design testbench) | over 30 min at tt with the extracted stage (about 55 on the stage schematic); the run of the deck of commit ae48beb stopped at the 30-minute bench limit after 3 of its 8 transients, with other simulations on the machine | not recorded |
+| `cell` | six `tdc_stage` and 30 separate slow and fast cells, with `tdc_bias` at 10, 9 and 11 uA | none (design testbench): tau, LSB, iref sensitivity, saturation margin, and with `--samples 2` the stage sigma | about 60 | not recorded |
+| `stage` (configuration `signoff/tdc_stage.toml`) | eight `tdc_stage` biased from mirror diodes fed through 20 MOhm | lsb of `tdc_stage` | 14 to 15 | at most the wall time |
 
-Each run is one ngspice thread, and the flow runs on two. The times are the wall time of each run in the CI run of commit 2156c77, taken from its deck and log files, on an 8-core machine that ran up to eight of them at once, so they include some waiting. The whole-circuit testbenches run the extracted stage. That CI run took 67 min in all, over the 30 min aim (see `signoff/pending`). The rows took 46 min, because signoff starts the benches in the order of the rows and the flow, the last, started 21 min in and took 24 min on its two threads. The faults took 20 min, most of it the core fault, which runs the `model` testbench again at three corners, two samples at a time. The `cell`, `arb` and `cond` design testbenches have no row, so `signoff run` does not run them; their figures come from `signoff sim` runs named in the notes in `doc/failures/`.
+Each run is one ngspice thread, and the flow runs on two. The times come from the clean-clone CI run of commit 5897753 (`.ci/run` with an empty HOME, with the machine to itself), which took 80 min in all, over the 60 min budget (see `signoff/pending`): 52 min for the rows and 24 min for the three faults. The wall time of each run is taken from the file times of its folder. signoff runs up to eight at once on the 8 cores, so they include some waiting. ngspice does not print its CPU time in these runs, and each is one thread, so its CPU time is at most its wall time; the `model` testbench prints the CPU time of each of its simulations, and the flow script the CPU time of ORFS. The design testbenches `arb`, `cond` and `cell` have no row, so `signoff run` does not run them, and their times are from the `signoff sim` runs named in the notes in `doc/failures/`. The whole-circuit testbenches run the extracted stage. Their figures come from the same runs.
 
 Every testbench is a plain ngspice deck in `benches/`, run by `signoff` with the kit's models at each corner. The line, staircase and convert figures are computed by the post scripts in `scripts/`, which have their own tests in `tests/`.
 
