@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from scripts.convert_stimulus import FALL_NS, PERIOD_NS, table_bits
+from scripts.inl_q import first_rise
 
 PINS = ["code_raw0", "code_raw1", "code_raw2", "code_raw3", "code_raw4",
         "code0", "code1", "code2", "code3", "code4", "valid", "tbl_dout"]
@@ -73,13 +74,6 @@ def crossings(time, wave, vdd):
     return found
 
 
-def first_rise(edges, after, before=np.inf):
-    for at, direction in edges:
-        if direction > 0 and after < at < before:
-            return at
-    return None
-
-
 def changes_after_close(therm_wave, cycle):
     """Changes of therm from the rise of close in one window until clk rises again.
 
@@ -88,11 +82,10 @@ def changes_after_close(therm_wave, cycle):
     """
     time, vdd, clk, close, therm = therm_wave
     falling_ns = cycle * PERIOD_NS + FALL_NS
-    close_at = first_rise(crossings(time, close, vdd), falling_ns * 1e-9,
-                          (falling_ns + PERIOD_NS) * 1e-9)
-    if close_at is None:
+    close_at = first_rise(time, close - vdd / 2, 0.0, falling_ns * 1e-9)
+    if close_at is None or close_at > (falling_ns + PERIOD_NS) * 1e-9:
         raise ValueError(f"close does not rise after the falling edge of clk in window {cycle}")
-    opening = first_rise(crossings(time, clk, vdd), close_at)
+    opening = first_rise(time, clk - vdd / 2, 0.0, close_at)
     if opening is None:
         raise ValueError(f"clk does not rise after close in window {cycle}")
     changes = [((at - close_at) * 1e9, bit, direction)
